@@ -1,0 +1,24 @@
+mismatch: one read of a 30 fF pixel (row 0) in the whole column, from a defined state
+* rst_n low for two cycles, start high for one cycle only: one read from c0 at 625 ns, done at 2.625 us.
+* Every latch and shifter starts from the reset state that rst_n gives. Figures: measure/mismatch.py.
+.param tstart=450n tstop_start=700n
+.include ctrl.inc
+
+cf0 plate0 0 30f
+cf1 plate1 0 30f
+cf2 plate2 0 30f
+cf3 plate3 0 30f
+cf4 plate4 0 30f
+cf5 plate5 0 30f
+cf6 plate6 0 30f
+cf7 plate7 0 30f
+
+.tran 1n 2.95u
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata mismatch.dat v(clk) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(samp_o) v(xcol.tsamp_h) v(xcol.adc_in)
+quit
+.endc
+.end

@@ -1,0 +1,158 @@
+* column: the readout column of the fingerprint sensor, written by hand.
+* 8 active rows (pixel, follower, row driver, select shifter), 24 load rows (real pixels and followers
+* held in reset, follower power gate off), column bias, column mux, 6-bit SAR DAC, comparator, and the
+* 12 shared level shifters, each fed by a kit buffer on VDDL from the SAR control's logic nets (*_l).
+* Leaf cells (pixel follower colbias rowdrv colmux sardac comparator lshift) are xschem schematics in
+* cells/, netlisted into build/cells/ and supplied by signoff; this file adds only wiring and wire loads.
+*
+* Ports: logic nets from sar_ctrl and the pins (VDDL levels), the comparator's decision cmp (VDDL),
+* the 32 sense plates (the bench puts the finger capacitance there), the bench bias current, the bench
+* top-plate common mode, supplies.
+.subckt column rst_l cplb_l tsamp_l samp_l b5_l b4_l b3_l b2_l b1_l b0_l cclk_l col_en_l
++ sel0_l sel1_l sel2_l sel3_l sel4_l sel5_l sel6_l sel7_l cmp
++ plate0 plate1 plate2 plate3 plate4 plate5 plate6 plate7 plate8 plate9 plate10 plate11 plate12
++ plate13 plate14 plate15 plate16 plate17 plate18 plate19 plate20 plate21 plate22 plate23 plate24
++ plate25 plate26 plate27 plate28 plate29 plate30 plate31 ibias vcm VDDA VDDL VSS
+
+* --- logic to VDDA: a kit buffer (the logic's output drive at the block edge), then a level shifter
+xbf_rst   rst_d   rst_l   VDDL VSS sg13g2_buf_1
+xbf_cplb  cplb_d  cplb_l  VDDL VSS sg13g2_buf_1
+xbf_tsamp tsamp_d tsamp_l VDDL VSS sg13g2_buf_1
+xbf_samp  samp_d  samp_l  VDDL VSS sg13g2_buf_1
+xbf_b5    b5_d    b5_l    VDDL VSS sg13g2_buf_1
+xbf_b4    b4_d    b4_l    VDDL VSS sg13g2_buf_1
+xbf_b3    b3_d    b3_l    VDDL VSS sg13g2_buf_1
+xbf_b2    b2_d    b2_l    VDDL VSS sg13g2_buf_1
+xbf_b1    b1_d    b1_l    VDDL VSS sg13g2_buf_1
+xbf_b0    b0_d    b0_l    VDDL VSS sg13g2_buf_1
+xbf_cclk  cclk_d  cclk_l  VDDL VSS sg13g2_buf_1
+xbf_en    en_d    col_en_l VDDL VSS sg13g2_buf_1
+xbf_sel0  sel0_d  sel0_l  VDDL VSS sg13g2_buf_1
+xbf_sel1  sel1_d  sel1_l  VDDL VSS sg13g2_buf_1
+xbf_sel2  sel2_d  sel2_l  VDDL VSS sg13g2_buf_1
+xbf_sel3  sel3_d  sel3_l  VDDL VSS sg13g2_buf_1
+xbf_sel4  sel4_d  sel4_l  VDDL VSS sg13g2_buf_1
+xbf_sel5  sel5_d  sel5_l  VDDL VSS sg13g2_buf_1
+xbf_sel6  sel6_d  sel6_l  VDDL VSS sg13g2_buf_1
+xbf_sel7  sel7_d  sel7_l  VDDL VSS sg13g2_buf_1
+
+* shared shifters: in out outb VDDL VDDA VSS
+xls_rst   rst_d   rst_h   rstb_h   VDDL VDDA VSS lshift
+xls_cplb  cplb_d  cplb_h  cplbb_h  VDDL VDDA VSS lshift
+xls_tsamp tsamp_d tsamp_h tsampb_h VDDL VDDA VSS lshift
+xls_samp  samp_d  samp_h  sampb_h  VDDL VDDA VSS lshift
+xls_b5    b5_d    b5_h    b5b_h    VDDL VDDA VSS lshift
+xls_b4    b4_d    b4_h    b4b_h    VDDL VDDA VSS lshift
+xls_b3    b3_d    b3_h    b3b_h    VDDL VDDA VSS lshift
+xls_b2    b2_d    b2_h    b2b_h    VDDL VDDA VSS lshift
+xls_b1    b1_d    b1_h    b1b_h    VDDL VDDA VSS lshift
+xls_b0    b0_d    b0_h    b0b_h    VDDL VDDA VSS lshift
+xls_cclk  cclk_d  cclk_h  cclkb_h  VDDL VDDA VSS lshift
+xls_en    en_d    en_h    enb_h    VDDL VDDA VSS lshift
+* one select shifter a row, in the row's pitch
+xls_sel0  sel0_d  sel0_h  sel0b_h  VDDL VDDA VSS lshift
+xls_sel1  sel1_d  sel1_h  sel1b_h  VDDL VDDA VSS lshift
+xls_sel2  sel2_d  sel2_h  sel2b_h  VDDL VDDA VSS lshift
+xls_sel3  sel3_d  sel3_h  sel3b_h  VDDL VDDA VSS lshift
+xls_sel4  sel4_d  sel4_h  sel4b_h  VDDL VDDA VSS lshift
+xls_sel5  sel5_d  sel5_h  sel5b_h  VDDL VDDA VSS lshift
+xls_sel6  sel6_d  sel6_h  sel6b_h  VDDL VDDA VSS lshift
+xls_sel7  sel7_d  sel7_h  sel7b_h  VDDL VDDA VSS lshift
+
+* --- 8 active rows: row driver (rst cplb sel selb rst_k cplb_k), pixel (sns rst cplb), follower
+* (in fb out vbp selb; fb is the inverting input, tied to out at the cell: unity gain); the follower's power gate follows the row's select
+xrd0 rst_h cplb_h sel0_h sel0b_h rst_k0 cplb_k0 VDDA VSS rowdrv
+xrd1 rst_h cplb_h sel1_h sel1b_h rst_k1 cplb_k1 VDDA VSS rowdrv
+xrd2 rst_h cplb_h sel2_h sel2b_h rst_k2 cplb_k2 VDDA VSS rowdrv
+xrd3 rst_h cplb_h sel3_h sel3b_h rst_k3 cplb_k3 VDDA VSS rowdrv
+xrd4 rst_h cplb_h sel4_h sel4b_h rst_k4 cplb_k4 VDDA VSS rowdrv
+xrd5 rst_h cplb_h sel5_h sel5b_h rst_k5 cplb_k5 VDDA VSS rowdrv
+xrd6 rst_h cplb_h sel6_h sel6b_h rst_k6 cplb_k6 VDDA VSS rowdrv
+xrd7 rst_h cplb_h sel7_h sel7b_h rst_k7 cplb_k7 VDDA VSS rowdrv
+xpx0 plate0 rst_k0 cplb_k0 VDDA VSS pixel
+xpx1 plate1 rst_k1 cplb_k1 VDDA VSS pixel
+xpx2 plate2 rst_k2 cplb_k2 VDDA VSS pixel
+xpx3 plate3 rst_k3 cplb_k3 VDDA VSS pixel
+xpx4 plate4 rst_k4 cplb_k4 VDDA VSS pixel
+xpx5 plate5 rst_k5 cplb_k5 VDDA VSS pixel
+xpx6 plate6 rst_k6 cplb_k6 VDDA VSS pixel
+xpx7 plate7 rst_k7 cplb_k7 VDDA VSS pixel
+xfo0 plate0 col col vbp sel0b_h VDDA VSS follower
+xfo1 plate1 col col vbp sel1b_h VDDA VSS follower
+xfo2 plate2 col col vbp sel2b_h VDDA VSS follower
+xfo3 plate3 col col vbp sel3b_h VDDA VSS follower
+xfo4 plate4 col col vbp sel4b_h VDDA VSS follower
+xfo5 plate5 col col vbp sel5b_h VDDA VSS follower
+xfo6 plate6 col col vbp sel6b_h VDDA VSS follower
+xfo7 plate7 col col vbp sel7b_h VDDA VSS follower
+
+* --- 24 load rows: pixel held in reset (rst and cplb high: sns and coupling plate at VSS), follower
+* powered down (selb at VDDA); their outputs load the column line as the real rows do
+xpx8  plate8  VDDA VDDA VDDA VSS pixel
+xpx9  plate9  VDDA VDDA VDDA VSS pixel
+xpx10 plate10 VDDA VDDA VDDA VSS pixel
+xpx11 plate11 VDDA VDDA VDDA VSS pixel
+xpx12 plate12 VDDA VDDA VDDA VSS pixel
+xpx13 plate13 VDDA VDDA VDDA VSS pixel
+xpx14 plate14 VDDA VDDA VDDA VSS pixel
+xpx15 plate15 VDDA VDDA VDDA VSS pixel
+xpx16 plate16 VDDA VDDA VDDA VSS pixel
+xpx17 plate17 VDDA VDDA VDDA VSS pixel
+xpx18 plate18 VDDA VDDA VDDA VSS pixel
+xpx19 plate19 VDDA VDDA VDDA VSS pixel
+xpx20 plate20 VDDA VDDA VDDA VSS pixel
+xpx21 plate21 VDDA VDDA VDDA VSS pixel
+xpx22 plate22 VDDA VDDA VDDA VSS pixel
+xpx23 plate23 VDDA VDDA VDDA VSS pixel
+xpx24 plate24 VDDA VDDA VDDA VSS pixel
+xpx25 plate25 VDDA VDDA VDDA VSS pixel
+xpx26 plate26 VDDA VDDA VDDA VSS pixel
+xpx27 plate27 VDDA VDDA VDDA VSS pixel
+xpx28 plate28 VDDA VDDA VDDA VSS pixel
+xpx29 plate29 VDDA VDDA VDDA VSS pixel
+xpx30 plate30 VDDA VDDA VDDA VSS pixel
+xpx31 plate31 VDDA VDDA VDDA VSS pixel
+xfo8  plate8  col col vbp VDDA VDDA VSS follower
+xfo9  plate9  col col vbp VDDA VDDA VSS follower
+xfo10 plate10 col col vbp VDDA VDDA VSS follower
+xfo11 plate11 col col vbp VDDA VDDA VSS follower
+xfo12 plate12 col col vbp VDDA VDDA VSS follower
+xfo13 plate13 col col vbp VDDA VDDA VSS follower
+xfo14 plate14 col col vbp VDDA VDDA VSS follower
+xfo15 plate15 col col vbp VDDA VDDA VSS follower
+xfo16 plate16 col col vbp VDDA VDDA VSS follower
+xfo17 plate17 col col vbp VDDA VDDA VSS follower
+xfo18 plate18 col col vbp VDDA VDDA VSS follower
+xfo19 plate19 col col vbp VDDA VDDA VSS follower
+xfo20 plate20 col col vbp VDDA VDDA VSS follower
+xfo21 plate21 col col vbp VDDA VDDA VSS follower
+xfo22 plate22 col col vbp VDDA VDDA VSS follower
+xfo23 plate23 col col vbp VDDA VDDA VSS follower
+xfo24 plate24 col col vbp VDDA VDDA VSS follower
+xfo25 plate25 col col vbp VDDA VDDA VSS follower
+xfo26 plate26 col col vbp VDDA VDDA VSS follower
+xfo27 plate27 col col vbp VDDA VDDA VSS follower
+xfo28 plate28 col col vbp VDDA VDDA VSS follower
+xfo29 plate29 col col vbp VDDA VDDA VSS follower
+xfo30 plate30 col col vbp VDDA VDDA VSS follower
+xfo31 plate31 col col vbp VDDA VDDA VSS follower
+
+* --- column bias, mux, ADC
+xcb   vbp ibias VDDA VSS colbias
+xmux  col adc_in en_h enb_h VDDA VSS colmux
+xdac  adc_in top vcm samp_h sampb_h tsamp_h tsampb_h b5_h b4_h b3_h b2_h b1_h b0_h
++     b5b_h b4b_h b3b_h b2b_h b1b_h b0b_h VDDA VSS sardac
+* the comparator's inp is the common mode, inn the top plate: cmp = 1 when vin >= the trial level
+xcmp  vcm top cclk_h cmp VDDA VDDL VSS comparator
+
+* --- wire-load estimates (kit-free): 32 rows at a 50 um pitch make lines of 1.6 mm; a Metal2/Metal3
+* line of 0.3 um over the array's grounded shields has ~0.15 fF/um (area plus fringe and neighbours)
+ccol   col   VSS 240f
+cvbp   vbp   VSS 240f
+* shared rst and cplb lines: 1.6 mm (240 fF) plus the inputs of the 24 load rows' row drivers that
+* are not simulated as transistors (~3 fF of gate each: 72 fF)
+crst   rst_h  VSS 312f
+ccplb  cplb_h VSS 312f
+* adc_in from the mux to the DAC's switches: ~100 um
+cadc   adc_in VSS 15f
+.ends column

@@ -1,0 +1,1 @@
+"""Measurements of the readout column's benches: product code, each figure by its definition."""

@@ -1,0 +1,83 @@
+"""Figures of the column bench: 8 reads of rows 0..7 (benches/column.sp).
+
+  span_codes       code at 60 fF less code at 0 fF
+  min_step_codes   least code rise over the six 10 fF steps from 0 to 60 fF
+  min_step_lsb     least fall of the sampled voltage over those steps, in LSB = VDDA/64
+  read_cycles      most clock cycles from a read's c0 rise to its done rise
+  power_mw         mean power from VDDA and VDDL from the first c0 to the last done
+  conv_error_lsb   largest |code - (63 - floor(vsample / LSB))| over the 8 reads
+  law_error_codes  largest distance of the 7 codes at 0..60 fF from the least-squares fit of
+                   code = a / (C0 + Cf) + b (C0, a and b free)
+  code0..code7     the codes
+"""
+import os
+
+import numpy as np
+from scipy.optimize import minimize_scalar
+
+from measure.reads import NAMES, ideal_code, reads
+from measure.waves import WaveError, env_float, load, report, run
+
+# the finger capacitance of rows 0..7 in benches/column.sp, in fF
+CF_FF = [0, 10, 20, 30, 40, 50, 60, 30]
+
+
+def law_fit(cf, codes):
+    """(C0, a, b, largest residual) of code = a/(C0+Cf) + b, least squares; C0 in 1..1000 fF."""
+    cf, codes = np.asarray(cf, float), np.asarray(codes, float)
+
+    def solve(c0):
+        basis = np.column_stack([1.0 / (c0 + cf), np.ones_like(cf)])
+        coef, *_ = np.linalg.lstsq(basis, codes, rcond=None)
+        return coef, codes - basis @ coef
+
+    def sse(log_c0):
+        return float(np.sum(solve(np.exp(log_c0))[1] ** 2))
+
+    grid = np.linspace(np.log(1.0), np.log(1000.0), 200)
+    start = grid[int(np.argmin([sse(x) for x in grid]))]
+    best = minimize_scalar(sse, bounds=(max(start - 0.05, grid[0]), min(start + 0.05, grid[-1])), method="bounded")
+    c0 = float(np.exp(best.x))
+    (a, b), residual = solve(c0)
+    return c0, float(a), float(b), float(np.max(np.abs(residual)))
+
+
+def power_mw(data, vdd, vddl, t0, t1):
+    """Mean power drawn from both supplies over [t0, t1], in mW (a source's current is negative when it supplies)."""
+    time = data["time"]
+    inside = (time >= t0) & (time <= t1)
+    if np.count_nonzero(inside) < 3:
+        raise WaveError("the power window holds no samples")
+    power = -(vdd * data["i(vdda)"] + vddl * data["i(vddl)"])
+    return float(np.trapezoid(power[inside], time[inside]) / (time[inside][-1] - time[inside][0]) * 1e3)
+
+
+def figures(data, vdd, vddl):
+    found = reads(data, vdd, vddl, len(CF_FF))
+    lsb = vdd / 64
+    codes = [one.code for one in found]
+    volts = [one.vsample for one in found]
+    sweep = codes[:7]
+    steps = np.diff(sweep)
+    out = {
+        "span_codes": sweep[6] - sweep[0],
+        "min_step_codes": int(np.min(steps)),
+        "min_step_lsb": float(np.min(-np.diff(volts[:7]) / lsb)),
+        "read_cycles": max(one.cycles for one in found),
+        "power_mw": power_mw(data, vdd, vddl, found[0].c0, found[-1].t_done),
+        "conv_error_lsb": max(abs(one.code - ideal_code(one.vsample, vdd)) for one in found),
+        "law_error_codes": law_fit(CF_FF[:7], sweep)[3],
+    }
+    out.update({f"code{k}": code for k, code in enumerate(codes)})
+    out.update({f"vsample{k}": volt for k, volt in enumerate(volts)})
+    return out
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    data = load(os.path.join(folder, "column.dat"), NAMES + ["i(vdda)", "i(vddl)"])
+    report(figures(data, env_float("SIGNOFF_VDD"), env_float("SIGNOFF_VDDL")))
+
+
+if __name__ == "__main__":
+    run(main)

@@ -1,0 +1,25 @@
+"""Figures of the mismatch bench: one read of a 30 fF pixel from a defined state (benches/mismatch.sp).
+
+  code      the read's code
+  vsample   adc_in at the sampling instant, in V (printed beside the code, so that a spread smaller
+            than one code still shows)
+"""
+import os
+
+from measure.reads import NAMES, reads
+from measure.waves import env_float, load, report, run
+
+
+def figures(data, vdd, vddl):
+    (one,) = reads(data, vdd, vddl, 1)
+    return {"code": one.code, "vsample": one.vsample}
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    data = load(os.path.join(folder, "mismatch.dat"), NAMES)
+    report(figures(data, env_float("SIGNOFF_VDD"), env_float("SIGNOFF_VDDL")))
+
+
+if __name__ == "__main__":
+    run(main)

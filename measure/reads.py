@@ -1,0 +1,78 @@
+"""The reads in a column waveform: each read's start (c0), sampling instant, sampled voltage and code.
+
+Signals (wrdata names): v(clk), v(done), v(code5)..v(code0) and v(samp_o) at VDDL levels (the logic's
+outputs), v(xcol.tsamp_h) at VDDA levels (the top-plate switch's gate at the DAC), v(xcol.adc_in).
+  c0 of a read:      samp rises (the logic sets samp at c0's rise)
+  sampling instant:  the first fall of tsamp_h after c0 (the top plate opens)
+  vsample:           adc_in at the sampling instant
+  code:              the code bits at the middle of the done pulse that follows; the code changes at
+                     done's rising edge, so a read at that edge would give the previous code
+  cycles:            clock rises after c0 up to and including done's rise
+"""
+from dataclasses import dataclass
+
+import numpy as np
+
+from measure.waves import WaveError, at, crossings
+
+CODE_BITS = [f"v(code{bit})" for bit in range(5, -1, -1)]
+NAMES = ["v(clk)", "v(done)", *CODE_BITS, "v(samp_o)", "v(xcol.tsamp_h)", "v(xcol.adc_in)"]
+
+
+@dataclass
+class Read:
+    c0: float
+    t_sample: float
+    vsample: float
+    t_done: float
+    code: int
+    cycles: int
+
+
+def code_at(data, when, vddl):
+    """The 6-bit code at time when, each bit read against VDDL/2."""
+    code = 0
+    for name in CODE_BITS:
+        level = at(data["time"], data[name], when)
+        if abs(level - vddl / 2) < 0.1 * vddl:
+            raise WaveError(f"{name} is between levels ({level:.3g} V) at {when:g} s")
+        code = 2 * code + (level > vddl / 2)
+    return code
+
+
+def reads(data, vdd, vddl, count):
+    """The first count reads, in order."""
+    time = data["time"]
+    c0s = crossings(time, data["v(samp_o)"], vddl / 2, "rise")
+    samples = crossings(time, data["v(xcol.tsamp_h)"], vdd / 2, "fall")
+    done_rise = crossings(time, data["v(done)"], vddl / 2, "rise")
+    done_fall = crossings(time, data["v(done)"], vddl / 2, "fall")
+    clk_rise = crossings(time, data["v(clk)"], vddl / 2, "rise")
+    if len(clk_rise) < 3:
+        raise WaveError("the clock does not run")
+    period = float(np.median(np.diff(clk_rise)))
+    found = []
+    for c0 in c0s[:count]:
+        t_sample = samples[samples > c0]
+        t_done = done_rise[done_rise > c0 + period / 2]
+        if not len(t_sample) or not len(t_done):
+            raise WaveError(f"the read from {c0:g} s has no sampling instant or no done")
+        t_sample, t_done = t_sample[0], t_done[0]
+        if t_sample > t_done:
+            raise WaveError(f"the read from {c0:g} s samples after its done")
+        t_end = done_fall[done_fall > t_done]
+        if not len(t_end):
+            raise WaveError(f"the done pulse at {t_done:g} s does not end inside the table")
+        middle = (t_done + t_end[0]) / 2
+        cycles = int(np.count_nonzero((clk_rise > c0 + period / 4) & (clk_rise <= t_done + period / 4)))
+        found.append(Read(c0, t_sample, at(time, data["v(xcol.adc_in)"], t_sample), t_done,
+                          code_at(data, middle, vddl), cycles))
+    if len(found) < count:
+        raise WaveError(f"{len(found)} reads in the table, not {count}")
+    return found
+
+
+def ideal_code(vsample, vdd):
+    """63 - N, N the largest n with n*VDDA/64 <= vsample (clipped to 0..63)."""
+    level = int(np.floor(vsample / (vdd / 64)))
+    return 63 - min(max(level, 0), 63)
