@@ -11,3 +11,26 @@ Each entry names the run where it was seen. Newest last.
 - **Icarus could not compile the kit's whole sg13g2_stdcell.v** (`ifnone with an edge-sensitive path is not
   supported`). Cause: specify blocks of other cells. Fix: the Makefile copies the modules of the two kit
   cells that sar_ctrl instantiates (sg13g2_inv_1, sg13g2_lgcp_1) into build/rtl/kitcells.v.
+
+## Cells
+- **The comparator's kickback moved the DAC's floating top plate while it decided.** Seen on
+  benches/comparator_tb.sp (kickback figure) in the first cut of the StrongARM. Cause: the input pair's
+  gate charge swings as the pair's drains fall, and couples straight onto the top plate, which floats
+  during the conversion. Fix: transmission gates isolate inp and inn onto 20 fF hold caps; they open on
+  clk's rise, before the tail turns on (four delay stages later), and close only after reset. Kickback
+  on the bench now ~2 mV.
+- **The comparator's SR latch loaded its two StrongARM outputs unequally.** Seen on the comparator's
+  benches while the cell was built. Cause: the gate load that the latch's NAND inputs put on o1 and o2
+  depended on the stored state, so one side of the StrongARM was slower after each decision. Fix: both
+  inputs at the bottom of their stacks (MN1a, MN2a), whose gate load does not depend on the state.
+- **An lv inverter inside the level shifter leaked ~5 nA at fast_hot.** Seen on benches/lshift_tb.sp
+  (iq_na). Cause: sg13_lv leakage at 85 C, fast. Fix: the shifter's input inverter is of hv devices on
+  VDDL (about ten times less leakage); the shifter now draws under 1 nA at every corner of its bench.
+- **The DAC bench's LSB, read from code 63, was wrong.** Seen on benches/sardac_tb.sp. Cause: with vin
+  at 0.15 VDDA, code 63 drives the top plate above VDDA, where the switches' junctions clamp it. Fix:
+  the LSB is measured from codes 0 and 32, both inside the rails.
+
+## Column
+- **No operating point of the whole column.** Seen in the first `signoff sim signoff/column.toml column
+  --corner typ`. Cause: the tail nodes of powered-down followers and the DAC's top plate have no DC
+  path. Fix: rshunt = 1 TOhm on every node in [spice] options (doc/design.md gives its error budget).
