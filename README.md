@@ -26,7 +26,42 @@ finger Cf                                                                       
 
 ## Results
 
-RESULTS_TABLE
+Copied from signoff's spec/table.md of `.ci/run` on a clean clone of commit 430bb61 (2026-12-22,
+16 min 52 s on eight cores): build/signoff/column/spec/table.md and build/signoff/lshift/spec/table.md.
+Every figure is from the schematic (no layout is extracted yet); "Where" is the corner that gave the
+worst value. Rows not measured are not built yet and stand on signoff/pending.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Code span between 0 and 60 fF, whole column | at least 16 | 18 | codes | fast_hot | 18 | 20 | met on the schematic |
+| Least code rise over each 10 fF step from 0 to 60 fF | at least 1 | 1 | codes | typ | 1 | 1 | met on the schematic |
+| Clock cycles from the start of a pixel read to its valid code | at most 8 | 8 | cycles | typ | 8 | 8 | met on the schematic |
+| Code sigma at 30 fF over pixel, buffer and comparator mismatch | at most 1 | 0.51299 | LSB | fast_hot, sigma of 20 samples | 0.22361 | 0.51299 | met on the schematic |
+| Leakage of an unselected pixel, from its supply and the column line (worst at fast, 3.6 V, 85 C) | at most 5 | 0.38777 | nA | fast_hot | 0.092435 | 0.38777 | met on the schematic |
+| Sense-node droop over one read, 8 cycles held after coupling (worst at fast, 3.6 V, 85 C) | at most 0.25 | 0.012399 | LSB | typ | 0.0034473 | 0.012399 | met on the schematic |
+| Active power from both supplies at 500 kpixel/s | at most 0.4 | 0.12137 | mW | typ | 0.12137 | 0.12137 | met on the schematic |
+| Code decreases in a 1 fF sweep from 0 to 60 fF (model) | at most 0 |  | steps |  |  |  | not measured |
+| Stretch: code span of 20 codes | at least 20 | 18 | codes | fast_hot | 18 | 20 | missed on the schematic (stretch) |
+| Stretch: follower settles to 0.5 LSB within one clock cycle | at most 250 | 100.7 | ns | slow_cold | 98.884 | 100.7 | met on the schematic (stretch) |
+| Each read's code against the voltage that the DAC sampled | at most 1 | 1 | LSB | slow_cold | 0 | 1 | met on the schematic |
+| Codes at 0 to 60 fF against a fit of the charge-redistribution law | at most 1 | 0.2226 | codes | typ | 0.2226 | 0.2226 | met on the schematic |
+| Follower phase margin with its column and DAC load | at least 60 | 86.453 | deg | fast_hot | 86.453 | 89.958 | met on the schematic |
+| Model against transistors at 0, 30 and 60 fF | at most 1 |  | codes |  |  |  | not measured |
+| Self-checking bench of the SAR control around the model | at most 0 |  | failures |  |  |  | not measured |
+| Outputs unknown after reset, in Icarus | at most 0 |  | outputs |  |  |  | not measured |
+| Worst setup and hold slack at the slow corner | at least 0 |  | ns |  |  |  | not measured |
+| Worst setup and hold slack at the fast corner | at least 0 |  | ns |  |  |  | not measured |
+| Routing violations of the SAR control | at most 0 |  | violations |  |  |  | not measured |
+
+The level shifter at its supply pairings (signoff/lshift.toml; corners typ, sf_cold_hi and ss_cold_hi):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Both outputs past VDDA/2 after the input rises past VDDL/2, 0.3 pF on each | at most 20 | 2.117 | ns | typ | 1.871 | 2.117 | met on the schematic |
+| Both outputs past VDDA/2 after the input falls past VDDL/2, 0.3 pF on each | at most 20 | 2.8994 | ns | ss_cold_hi | 2.365 | 2.8994 | met on the schematic |
+| Static current from VDDA and VDDL in either state (a shifter that never fully flips draws current) | at most 10 | 0.0021579 | nA | typ | 6.5147e-05 | 0.0021579 | met on the schematic |
+
+Codes at typical, Cf = 0, 10, 20, 30, 40, 50, 60, 30 fF (the same run's column bench): 33 40 44 47 49 51 52 47.
 
 ## Use
 
@@ -44,5 +79,5 @@ PDK_ROOT (default /opt/pdk), and **signoff**, the sign-off command. Only signoff
 ## Layout of the project
 cells/ (xschem leaves, one block a file, and column.spice by hand), benches/ (ngspice decks),
 measure/ (Python figures), tests/ (pytest; cases/ self-made inputs), rtl/ (sar_ctrl.sv), signoff/
-(column.toml, the limits copy, pending), doc/ (design.md, failures.md, review.md, runs.md), model/,
+(column.toml, lshift.toml, the limits copy, pending), doc/ (design.md, failures.md, review.md, design_review.rst, runs.md), model/,
 layout/ and flow/ (not built yet: see signoff/pending).

@@ -53,3 +53,10 @@ resistance) into kit buffers (sg13g2_buf_1, transistors) that drive the level sh
 power_mw is the mean power from the VDDA and VDDL sources over the eight reads. It holds every
 transistor of the column and the kit buffers; sar_ctrl itself is behavioural in d_cosim and draws
 nothing there (its budget is 20 uW; it is not in the figure).
+
+## Sign-off configurations
+signoff/column.toml holds the column's rows at the specification's three corners (the locked
+signoff/column.limits.toml). signoff/lshift.toml holds the level shifter's own rows at the supply and
+process pairings that no corner of the column reaches: slow NMOS against fast PMOS (mos_sf) and both
+slow (mos_ss), -40 C, VDDA 3.6 V with VDDL 1.08 V, besides typ. The shifter's sizes were chosen at both
+pairings (doc/design_review.rst).

@@ -1,0 +1,40 @@
+# Runs: bench times and where each figure comes from
+
+Every figure here is from a schematic netlist (no layout is extracted yet). Times are wall-clock, read
+from the run folders' file times; signoff runs up to eight simulations at once on this machine's eight
+cores, one ngspice thread each, so a time here is that of one run under full load.
+
+## Bench times per corner (R9)
+
+Run: `signoff run signoff/column.toml` on 2026-12-22, working tree of the commit that added
+signoff/lshift.toml (same circuits and benches as the first cut). The whole check took 987 s here. `.ci/run`
+on a clean clone of commit 430bb61 took 16 min 52 s here, of which the column's spec check 1006 s.
+
+| bench | what is simulated | typ | slow_cold | fast_hot | runs in CI |
+|---|---|---|---|---|---|
+| column | 8 reads, 16.9 us, whole column with the logic in d_cosim | 616 s | 569 s | 604 s | 3 |
+| mismatch | one read, 2.95 us, whole column (mean / longest of 20 samples) | 92 / 100 s | 101 / 112 s | 100 / 110 s | 60 |
+| hold | held pixel, unselected pixel, follower and column load, 2.4 us | 24 s | 24 s | 24 s | 3 |
+| follower_ac | loop gain, AC | 1 s | 1 s | 1 s | 3 |
+| lshift_tb (signoff/lshift.toml) | one shifter, 240 ns, at typ, sf_cold_hi and ss_cold_hi | about 1 s each | | | 3 |
+
+The mismatch row costs most: 60 runs of about 100 s, some 6000 s of the 7900 s of simulation in all.
+CI's run of the first cut on its own machine took 2126 s (over the 30-minute aim), of which signoff's
+spec check of the column took 2115 s, against 987 s for the same work here.
+
+## Leaf cells' shortest benches at typ
+
+Run: `signoff sim signoff/dev_cells.toml BENCH --corner typ --samples 0` on 2026-12-22 (a working
+configuration that declares the cells' benches; it gates nothing). Each took under 90 s.
+
+| bench | figures printed |
+|---|---|
+| pixel_tb | sense node 1.605 V at 0 fF and 0.578 V at 60 fF; reset injection -10.6 mV; leak 0.03 pA; estimated span 19.9 codes |
+| follower_tb | gbw 12.0 MHz, phase margin 82.7 deg, DC gain 39.8 dB (cell alone, 1 pF) |
+| follower_tran_tb | tail 19.8 uA, off current 2.7 pA, offset -0.82 mV, settle 93.8 ns |
+| colbias_tb | tail 19.89 uA from ibias 10.00 uA (ratio 1.988), vbp kick 13.2 mV |
+| rowdrv_tb | rst_k and cplb_k delays 0.56 and 0.58 ns, edges 0.42 ns |
+| colmux_tb, colmux_tran_tb | on-resistance at most 2.45 kOhm; charge injection 3.3 mV |
+| sardac_tb | LSB 46.6 mV (gain -9.5 % from the top plate's parasitic), DNL at most 0.0008 LSB at codes 6 to 12, break-before-make 4.4 ns |
+| comparator_tb | decision 1.90 ns, static current 0.46 nA, kickback 2.1 mV (0.036 LSB) |
+| lshift_tb | see signoff/lshift.toml and doc/design_review.rst |
