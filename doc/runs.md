@@ -38,3 +38,10 @@ configuration that declares the cells' benches; it gates nothing). Each took und
 | sardac_tb | LSB 46.6 mV (gain -9.5 % from the top plate's parasitic), DNL at most 0.0008 LSB at codes 6 to 12, break-before-make 4.4 ns |
 | comparator_tb | decision 1.90 ns, static current 0.46 nA, kickback 2.1 mV (0.036 LSB) |
 | lshift_tb | see signoff/lshift.toml and doc/design_review.rst |
+
+## The main job at typical
+
+`make` on a clean clone of commit 9b31669 (2026-12-22) ran `signoff sim signoff/column.toml column
+--corner typ --samples 0` alone in 10 min 7 s and printed the codes 33 40 44 47 49 51 52 47 for Cf = 0,
+10, 20, 30, 40, 50, 60, 30 fF (schematic): span 19 codes, least step 1 code, 8 cycles, conversion error
+0 LSB, law error 0.22 codes, 0.121 mW; the same figures as the CI run.
