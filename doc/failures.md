@@ -25,7 +25,7 @@ Each entry names the run where it was seen. Newest last.
   inputs at the bottom of their stacks (MN1a, MN2a), whose gate load does not depend on the state.
 - **An lv inverter inside the level shifter leaked ~5 nA at fast_hot.** Seen on benches/lshift_tb.sp
   (iq_na). Cause: sg13_lv leakage at 85 C, fast. Fix: the shifter's input inverter is of hv devices on
-  VDDL (about ten times less leakage); the shifter now draws under 1 nA at every corner of its bench.
+  VDDL (about ten times less leakage); the shifter now draws at most 0.002 nA at the three corners of signoff/lshift.toml.
 - **The DAC bench's LSB, read from code 63, was wrong.** Seen on benches/sardac_tb.sp. Cause: with vin
   at 0.15 VDDA, code 63 drives the top plate above VDDA, where the switches' junctions clamp it. Fix:
   the LSB is measured from codes 0 and 32, both inside the rails.

@@ -16,5 +16,5 @@ run's post scripts (build/signoff/column/spec/BENCH/CORNER/post.log).
 | R6 | Cp <= 12 fF was below the plate alone | Cp estimated at 16.8 fF in cells/pixel.sch (12.5 fF plate and vias, the rest from the models); tile extraction printing Cs and Cp; column bench on the extracted tile | schematic part done; the tile is not built yet (pending: tile) |
 | R7 | droop budget failed its row | hold bench droop_lsb at every corner | met: droop_lsb 0.012 at typ, 0.011 at slow_cold, 0.0034 at fast_hot against 0.25 (CI run). The plan expected the worst at fast_hot, but fast_hot gives the least; why has not been looked into yet (the figure is abs(start - end), so leaks in opposite directions can cancel in it) |
 | R8 | shifter sized at the wrong supply pairing | lshift_tb at ss and sf, -40 C, VDDA 3.6 V, VDDL 1.08 V: signoff/lshift.toml, run by `make test` | met: worst flip 2.90 ns (ss_cold_hi, falling input) against 20 ns; 2.37 ns at sf_cold_hi |
-| R9 | CI time unbudgeted | bench times per corner, doc/runs.md | recorded; the CI run took 16 min 52 s here (eight cores); CI's run of the first cut took 2126 s on its machine, over the 30-minute aim, mostly the mismatch row's 60 whole-column reads |
+| R9 | CI time unbudgeted | bench times per corner, doc/runs.md | recorded; the CI run took 16 min 52 s here (eight cores); CI's run of the first cut took 2126 s on its own machine, over the 30-minute aim, mostly the mismatch row's 60 whole-column reads |
 | R10 | tail current inconsistent | hold bench tail_ua; column bench power_mw | met: tail 19.7 to 20.0 uA over the corners; power_mw 0.121 at typ against 0.4 (CI run) |

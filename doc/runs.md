@@ -6,21 +6,20 @@ cores, one ngspice thread each, so a time here is that of one run under full loa
 
 ## Bench times per corner (R9)
 
-Run: `signoff run signoff/column.toml` on 2026-12-22, working tree of the commit that added
-signoff/lshift.toml (same circuits and benches as the first cut). The whole check took 987 s here. `.ci/run`
-on a clean clone of commit 430bb61 took 16 min 52 s here, of which the column's spec check 1006 s.
+Run: `.ci/run` on a clean clone of commit 430bb61 (2026-12-22), which took 16 min 52 s here, of which
+signoff's spec check of the column 1006 s.
 
 | bench | what is simulated | typ | slow_cold | fast_hot | runs in CI |
 |---|---|---|---|---|---|
-| column | 8 reads, 16.9 us, whole column with the logic in d_cosim | 616 s | 569 s | 604 s | 3 |
-| mismatch | one read, 2.95 us, whole column (mean / longest of 20 samples) | 92 / 100 s | 101 / 112 s | 100 / 110 s | 60 |
-| hold | held pixel, unselected pixel, follower and column load, 2.4 us | 24 s | 24 s | 24 s | 3 |
-| follower_ac | loop gain, AC | 1 s | 1 s | 1 s | 3 |
+| column | 8 reads, 16.9 us, whole column with the logic in d_cosim | 619 s | 613 s | 608 s | 3 |
+| mismatch | one read, 2.95 us, whole column (mean / longest of 20 samples) | 97 / 109 s | 100 / 115 s | 99 / 106 s | 60 |
+| hold | held pixel, unselected pixel, follower and column load, 2.4 us | 26 s | 31 s | 30 s | 3 |
+| follower_ac | loop gain, AC | 1 s | 1 s | 2 s | 3 |
 | lshift_tb (signoff/lshift.toml) | one shifter, 240 ns, at typ, sf_cold_hi and ss_cold_hi | about 1 s each | | | 3 |
 
 The mismatch row costs most: 60 runs of about 100 s, some 6000 s of the 7900 s of simulation in all.
 CI's run of the first cut on its own machine took 2126 s (over the 30-minute aim), of which signoff's
-spec check of the column took 2115 s, against 987 s for the same work here.
+spec check of the column took 2115 s, against 1006 s for the same work here.
 
 ## Leaf cells' shortest benches at typ
 
