@@ -1,17 +1,4 @@
-// sar_ctrl: the conversion control of the readout column, on sg13g2_stdcell (VDDL).
-//
-// One read is 8 cycles of clk (T = 250 ns at 4 MHz), c0..c7, and the next read's c0 is c8:
-//   c0 rise  start seen (idle, or at the end of a read); samp = tsamp = 1, rst = 0 (sns floats)
-//   c0 fall  cplb = 0: the coupling plate goes to VDDA
-//   c1 fall  tsamp = 0: the DAC's top plate opens, the sampling instant
-//   c2 rise  samp = 0, MSB trial b = 100000; rst = cplb = 1 again
-//   c2..c7 fall  cclk high until the next rise: the comparator decides
-//   c3..c8 rise  the bit is kept (cmp = 1: vin >= DAC) or dropped, the next trial is set
-//   c8 rise  code = 63 - N valid and done high for one cycle; next was high during c6
-// cclk is (not clk) AND enable, from the kit's gating cell clocked by the inverted clk; its enable
-// comes from a rising-edge flop, so cclk rises only at falling edges of clk.
-// After rst_n low every output is at its idle level: rst = cplb = 1, samp = tsamp = 0, b = 0.
-
+// SAR conversion control of the readout column: one pixel read in 8 cycles of clk, on sg13g2_stdcell.
 `timescale 1ns / 10ps
 
 module sar_ctrl (
@@ -89,7 +76,9 @@ module sar_ctrl (
     end
 
     assign tsamp = samp & ~tsamp_off;
-    assign rst   = ~samp;
+    // rst falls at c0's rise and returns at c2's fall, half a cycle after cplb (c2's rise): the
+    // coupling plate falls while sns floats, never through the closed reset switch
+    assign rst   = ~(samp | cpl_on);
     assign cplb  = ~(samp & cpl_on);
 
     // comparator clock: the kit gating cell, clocked by the inverted clk (GCLK = CLK AND latched GATE)
