@@ -3,6 +3,8 @@
 # `make test` runs pytest, then signoff on each configuration in signoff/.
 
 SHELL       := /bin/bash
+# a recipe fails at its first failing command, and a pipe fails when any of its commands does
+.SHELLFLAGS := -eu -o pipefail -c
 PDK_ROOT    ?= /opt/pdk
 PDK         := ihp-sg13g2
 export PDK_ROOT PDK
@@ -16,10 +18,16 @@ KITV        := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 # kit cells that rtl/sar_ctrl.sv instantiates; Icarus can't read the kit's whole file (specify blocks),
 # so their modules are copied out of it into build/ at build time
 KIT_CELLS   := sg13g2_inv_1 sg13g2_lgcp_1
-CONFIGS     := $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
+CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl column test clean
+.PHONY: all pydeps netlists rtl column test clean
 all: column
+
+# the Python packages that the measurements import: checked, and installed when missing
+pydeps:
+	@python3 -c 'import numpy, scipy, pytest' 2>/dev/null || \
+	  python3 -m pip install -q --disable-pip-version-check -r requirements.txt
+	@python3 -c 'import numpy, scipy, pytest'
 
 netlists: $(NETLISTS)
 
@@ -41,12 +49,14 @@ build/rtl/kitcells.v: $(KITV)/sg13g2_stdcell.v
 build/rtl/column_ctrl.vvp: rtl/sar_ctrl.sv benches/column_ctrl.sv build/rtl/kitcells.v
 	iverilog -g2012 -o $@ benches/column_ctrl.sv rtl/sar_ctrl.sv build/rtl/kitcells.v $(KITV)/sg13g2_udp.v
 
-# the main job: the whole column read at typical; prints the eight codes
-column: netlists rtl
+# the main job: the whole column read at typical; prints the eight codes, and fails without them
+column: pydeps netlists rtl
 	signoff sim signoff/column.toml column --corner typ --samples 0 | tee build/column_typ.log
-	@grep -o 'code[0-7]=[0-9.]*' build/column_typ.log | tr '\n' ' '; echo
+	@codes=$$(grep -o 'code[0-7]=[0-9]*' build/column_typ.log | tr '\n' ' '); \
+	  test $$(wc -w <<< "$$codes") -eq 8 || { echo "column: the eight codes were not printed"; exit 1; }; \
+	  echo "$$codes"
 
-test: netlists rtl
+test: pydeps netlists rtl
 	python3 -m pytest -q tests
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 

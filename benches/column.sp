@@ -1,6 +1,6 @@
 column: 8 back-to-back reads of rows 0..7, Cf = 0, 10, 20, 30, 40, 50, 60, 30 fF
 * rst_n low for two cycles; start high from 0.45 us on, so the first read's c0 is the rise at 625 ns and
-* reads run back to back; row select moves on `next` (ctrl.inc). Figures: measure/column.py.
+* reads run back to back; row select moves on `next` (ctrl.inc).
 .param tstart=450n tstop_start=17.5u
 .include ctrl.inc
 
@@ -19,6 +19,7 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata column.dat v(clk) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(samp_o) v(xcol.tsamp_h) v(xcol.adc_in) i(vdda) i(vddl)
++ v(plate0) v(plate1) v(plate2) v(plate3) v(plate4) v(plate5) v(plate6) v(plate7)
 quit
 .endc
 .end

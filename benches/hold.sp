@@ -4,7 +4,6 @@ hold: a pixel coupled and held for 8T with its follower, the column, the mux and
 * for 8T and more. Its follower drives the column line (with the 30 other unselected followers of the
 * column), the mux and the DAC in its sampling state. Pixel B and its follower sit unselected on their
 * own supply VDDB; an ammeter joins B's follower output to the column line.
-* Figures: droop_lsb, pixel_leak_na, tail_ua here; settle_ns from measure/hold.py.
 .param t_rst=200n t_cpl=325n
 
 vdda VDDA 0 {vdd}
@@ -119,10 +118,6 @@ cvbp vbp 0 240f
 cadc adc_in 0 15f
 
 .tran 0.5n 2.8u
-* droop of the held sense node: 0.5T after cplb's fall, and 8T later
-.meas tran vs_early find v(sns_a) at='t_cpl+125n'
-.meas tran vs_late find v(sns_a) at='t_cpl+2125n'
-.meas tran droop_lsb param='abs(vs_early-vs_late)/(vdd/64)'
 * the unselected pixel B: current from its own supply and from the column line, in a window with no edges
 .meas tran ib_sup avg i(vddb) from=1.4u to=2.4u
 .meas tran ib_col avg i(vamm) from=1.4u to=2.4u
@@ -134,7 +129,7 @@ cadc adc_in 0 15f
 run
 set wr_singlescale
 set wr_vecnames
-wrdata hold.dat v(cplb_a) v(adc_in)
+wrdata hold.dat v(cplb_a) v(adc_in) v(sns_a)
 quit
 .endc
 .end

@@ -1,15 +1,3 @@
-"""Figures of the column bench: 8 reads of rows 0..7 (benches/column.sp).
-
-  span_codes       code at 60 fF less code at 0 fF
-  min_step_codes   least code rise over the six 10 fF steps from 0 to 60 fF
-  min_step_lsb     least fall of the sampled voltage over those steps, in LSB = VDDA/64
-  read_cycles      most clock cycles from a read's c0 rise to its done rise
-  power_mw         mean power from VDDA and VDDL from the first c0 to the last done
-  conv_error_lsb   largest |code - (63 - floor(vsample / LSB))| over the 8 reads
-  law_error_codes  largest distance of the 7 codes at 0..60 fF from the least-squares fit of
-                   code = a / (C0 + Cf) + b (C0, a and b free)
-  code0..code7     the codes
-"""
 import os
 
 import numpy as np
@@ -20,6 +8,7 @@ from measure.waves import WaveError, env_float, load, report, run
 
 # the finger capacitance of rows 0..7 in benches/column.sp, in fF
 CF_FF = [0, 10, 20, 30, 40, 50, 60, 30]
+PLATES = [f"v(plate{row})" for row in range(8)]
 
 
 def law_fit(cf, codes):
@@ -52,6 +41,14 @@ def power_mw(data, vdd, vddl, t0, t1):
     return float(np.trapezoid(power[inside], time[inside]) / (time[inside][-1] - time[inside][0]) * 1e3)
 
 
+def sense_min(data, t0, t1):
+    """The lowest level of the eight rows' sense nodes over [t0, t1], in V."""
+    inside = (data["time"] >= t0) & (data["time"] <= t1)
+    if np.count_nonzero(inside) < 3:
+        raise WaveError("the sense-node window holds no samples")
+    return float(min(np.min(data[name][inside]) for name in PLATES))
+
+
 def figures(data, vdd, vddl):
     found = reads(data, vdd, vddl, len(CF_FF))
     lsb = vdd / 64
@@ -67,6 +64,7 @@ def figures(data, vdd, vddl):
         "power_mw": power_mw(data, vdd, vddl, found[0].c0, found[-1].t_done),
         "conv_error_lsb": max(abs(one.code - ideal_code(one.vsample, vdd)) for one in found),
         "law_error_codes": law_fit(CF_FF[:7], sweep)[3],
+        "sns_min_v": sense_min(data, found[0].c0, found[-1].t_done),
     }
     out.update({f"code{k}": code for k, code in enumerate(codes)})
     out.update({f"vsample{k}": volt for k, volt in enumerate(volts)})
@@ -75,7 +73,7 @@ def figures(data, vdd, vddl):
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    data = load(os.path.join(folder, "column.dat"), NAMES + ["i(vdda)", "i(vddl)"])
+    data = load(os.path.join(folder, "column.dat"), NAMES + ["i(vdda)", "i(vddl)"] + PLATES)
     report(figures(data, env_float("SIGNOFF_VDD"), env_float("SIGNOFF_VDDL")))
 
 

@@ -19,7 +19,7 @@ def volts_for(codes, within=0.5):
 
 def figures(tmp_path, codes, volts, **kw):
     path = synth.write(tmp_path / "column.dat", synth.column_table(codes, volts, VDD, VDDL, **kw))
-    return column.figures(load(path, NAMES + ["i(vdda)", "i(vddl)"]), VDD, VDDL)
+    return column.figures(load(path, NAMES + ["i(vdda)", "i(vddl)"] + column.PLATES), VDD, VDDL)
 
 
 def test_known_reads(tmp_path):
@@ -31,6 +31,24 @@ def test_known_reads(tmp_path):
     assert out["conv_error_lsb"] == 0
     assert out["power_mw"] == pytest.approx(0.12, rel=1e-3)
     assert out["min_step_lsb"] == pytest.approx(2.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("read", [0, 7])
+def test_the_sense_node_dip_is_found_in_any_read(tmp_path, read):
+    out = figures(tmp_path, CODES, volts_for(CODES), dip=(read, -0.31))
+    assert out["sns_min_v"] == pytest.approx(-0.31, abs=1e-6)
+    assert figures(tmp_path, CODES, volts_for(CODES))["sns_min_v"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_a_table_without_the_sense_nodes_fails(tmp_path, monkeypatch):
+    table = synth.column_table(CODES, volts_for(CODES), VDD, VDDL)
+    del table["v(plate3)"]
+    synth.write(tmp_path / "column.dat", table)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
+    with pytest.raises(WaveError, match="plate3"):
+        column.main()
 
 
 def test_power_scales_and_has_the_right_sign(tmp_path):

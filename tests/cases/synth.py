@@ -7,13 +7,15 @@ STEP = 1e-9
 
 
 def column_table(codes, volts, vdd=3.3, vddl=1.2, c0_first=625e-9, code_edge="done_rise",
-                 power_w=(1e-4, 2e-5), stretch_read=None):
+                 power_w=(1e-4, 2e-5), stretch_read=None, dip=None):
     """A table of len(codes) back-to-back reads.
 
     codes, volts: each read's code and adc_in at its sampling instant (1.5T after c0).
     code_edge: 'done_rise' puts each new code on done's rise (as the logic does); 'done_fall' late.
     power_w: (from VDDA, from VDDL) in W, constant.
     stretch_read: index of a read made one cycle longer (its done comes at 9T).
+    dip: (read, volts): that read's sense node falls to volts for 2 ns at its c2 rise; the sense nodes
+         are at 0 V outside their read and at 0.5 VDDA from c0's fall to c2's rise.
     """
     n = len(codes)
     starts, dones = [], []
@@ -31,6 +33,7 @@ def column_table(codes, volts, vdd=3.3, vddl=1.2, c0_first=625e-9, code_edge="do
     tsamp = np.zeros_like(time)
     adc = np.full_like(time, 0.2)
     bits = np.zeros((6, len(time)))
+    plates = np.zeros((8, len(time)))
     for k in range(n):
         c0, td = starts[k], dones[k]
         done[(time >= td) & (time < td + PERIOD)] = vddl
@@ -38,6 +41,9 @@ def column_table(codes, volts, vdd=3.3, vddl=1.2, c0_first=625e-9, code_edge="do
         tsamp[(time >= c0) & (time < c0 + 1.5 * PERIOD)] = vdd
         # adc_in settles to the read's level before the sampling instant, then moves on after it
         adc[(time >= c0 + 0.6 * PERIOD) & (time < c0 + 2 * PERIOD)] = volts[k]
+        plates[k % 8, (time >= c0 + PERIOD / 2) & (time < c0 + 2 * PERIOD)] = vdd / 2
+        if dip is not None and dip[0] == k:
+            plates[k % 8, (time >= c0 + 2 * PERIOD) & (time < c0 + 2 * PERIOD + 2e-9)] = dip[1]
         change = td if code_edge == "done_rise" else td + PERIOD
         for bit in range(6):
             level = vddl if (codes[k] >> bit) & 1 else 0.0
@@ -49,6 +55,7 @@ def column_table(codes, volts, vdd=3.3, vddl=1.2, c0_first=625e-9, code_edge="do
         columns[f"v(code{bit})"] = bits[bit]
     columns.update({"v(samp_o)": samp, "v(xcol.tsamp_h)": tsamp, "v(xcol.adc_in)": adc,
                     "i(vdda)": i_vdda, "i(vddl)": i_vddl})
+    columns.update({f"v(plate{row})": plates[row] for row in range(8)})
     return columns
 
 
