@@ -7,7 +7,7 @@ hold: a pixel coupled and held for 8T with its follower, the column, the mux and
 .param t_rst=200n t_cpl=325n
 
 vdda VDDA 0 {vdd}
-* follower A's own feed from VDDA, to read its tail current
+* site A's own feed from VDDA, to read its follower's tail current (the pixel draws only leakage)
 vfa VDDA vdda_fa 0
 * pixel B and its follower on their own supply
 vddb VDDB 0 {vdd}
@@ -21,76 +21,44 @@ rcpl cpl_src cplb_a 1k
 vsel selb_src 0 0
 rsel selb_src selb_a 1k
 
-xpa sns_a rst_a cplb_a VDDA 0 pixel
-xfa sns_a col col vbp selb_a vdda_fa 0 follower
+xsa sns_a col col vbp rst_a cplb_a selb_a vdda_fa 0 pixel_site
 
 * pixel B unselected: held in reset by its own supply, follower B powered down
-xpb sns_b VDDB VDDB VDDB 0 pixel
+xsb sns_b col_b col_b vbp VDDB VDDB VDDB VDDB 0 pixel_site
 cfb sns_b 0 30f
-xfb sns_b col_b col_b vbp VDDB VDDB 0 follower
 vamm col col_b 0
 
-* the other 30 rows of the column: pixels held in reset, followers powered down
-xp2  s2  VDDA VDDA VDDA 0 pixel
-xp3  s3  VDDA VDDA VDDA 0 pixel
-xp4  s4  VDDA VDDA VDDA 0 pixel
-xp5  s5  VDDA VDDA VDDA 0 pixel
-xp6  s6  VDDA VDDA VDDA 0 pixel
-xp7  s7  VDDA VDDA VDDA 0 pixel
-xp8  s8  VDDA VDDA VDDA 0 pixel
-xp9  s9  VDDA VDDA VDDA 0 pixel
-xp10 s10 VDDA VDDA VDDA 0 pixel
-xp11 s11 VDDA VDDA VDDA 0 pixel
-xp12 s12 VDDA VDDA VDDA 0 pixel
-xp13 s13 VDDA VDDA VDDA 0 pixel
-xp14 s14 VDDA VDDA VDDA 0 pixel
-xp15 s15 VDDA VDDA VDDA 0 pixel
-xp16 s16 VDDA VDDA VDDA 0 pixel
-xp17 s17 VDDA VDDA VDDA 0 pixel
-xp18 s18 VDDA VDDA VDDA 0 pixel
-xp19 s19 VDDA VDDA VDDA 0 pixel
-xp20 s20 VDDA VDDA VDDA 0 pixel
-xp21 s21 VDDA VDDA VDDA 0 pixel
-xp22 s22 VDDA VDDA VDDA 0 pixel
-xp23 s23 VDDA VDDA VDDA 0 pixel
-xp24 s24 VDDA VDDA VDDA 0 pixel
-xp25 s25 VDDA VDDA VDDA 0 pixel
-xp26 s26 VDDA VDDA VDDA 0 pixel
-xp27 s27 VDDA VDDA VDDA 0 pixel
-xp28 s28 VDDA VDDA VDDA 0 pixel
-xp29 s29 VDDA VDDA VDDA 0 pixel
-xp30 s30 VDDA VDDA VDDA 0 pixel
-xp31 s31 VDDA VDDA VDDA 0 pixel
-xf2  s2  col col vbp VDDA VDDA 0 follower
-xf3  s3  col col vbp VDDA VDDA 0 follower
-xf4  s4  col col vbp VDDA VDDA 0 follower
-xf5  s5  col col vbp VDDA VDDA 0 follower
-xf6  s6  col col vbp VDDA VDDA 0 follower
-xf7  s7  col col vbp VDDA VDDA 0 follower
-xf8  s8  col col vbp VDDA VDDA 0 follower
-xf9  s9  col col vbp VDDA VDDA 0 follower
-xf10 s10 col col vbp VDDA VDDA 0 follower
-xf11 s11 col col vbp VDDA VDDA 0 follower
-xf12 s12 col col vbp VDDA VDDA 0 follower
-xf13 s13 col col vbp VDDA VDDA 0 follower
-xf14 s14 col col vbp VDDA VDDA 0 follower
-xf15 s15 col col vbp VDDA VDDA 0 follower
-xf16 s16 col col vbp VDDA VDDA 0 follower
-xf17 s17 col col vbp VDDA VDDA 0 follower
-xf18 s18 col col vbp VDDA VDDA 0 follower
-xf19 s19 col col vbp VDDA VDDA 0 follower
-xf20 s20 col col vbp VDDA VDDA 0 follower
-xf21 s21 col col vbp VDDA VDDA 0 follower
-xf22 s22 col col vbp VDDA VDDA 0 follower
-xf23 s23 col col vbp VDDA VDDA 0 follower
-xf24 s24 col col vbp VDDA VDDA 0 follower
-xf25 s25 col col vbp VDDA VDDA 0 follower
-xf26 s26 col col vbp VDDA VDDA 0 follower
-xf27 s27 col col vbp VDDA VDDA 0 follower
-xf28 s28 col col vbp VDDA VDDA 0 follower
-xf29 s29 col col vbp VDDA VDDA 0 follower
-xf30 s30 col col vbp VDDA VDDA 0 follower
-xf31 s31 col col vbp VDDA VDDA 0 follower
+* the other 30 rows of the column: pixel sites held in reset, followers powered down
+xs2 s2 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
+xs3 s3 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
+xs4 s4 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
+xs5 s5 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
+xs6 s6 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
+xs7 s7 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
+xs8 s8 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
+xs9 s9 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
+xs10 s10 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
+xs11 s11 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
+xs12 s12 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
+xs13 s13 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
+xs14 s14 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
+xs15 s15 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
+xs16 s16 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
+xs17 s17 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
+xs18 s18 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
+xs19 s19 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
+xs20 s20 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
+xs21 s21 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
+xs22 s22 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
+xs23 s23 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
+xs24 s24 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
+xs25 s25 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
+xs26 s26 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
+xs27 s27 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
+xs28 s28 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
+xs29 s29 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
+xs30 s30 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
+xs31 s31 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
 
 * bias: bench current sink, 10 uA with 100 MOhm
 xcb vbp ibias VDDA 0 colbias

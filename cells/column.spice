@@ -1,13 +1,3 @@
-* column: the readout column of the fingerprint sensor, written by hand.
-* 8 active rows (pixel, follower, row driver, select shifter), 24 load rows (real pixels and followers
-* held in reset, follower power gate off), column bias, column mux, 6-bit SAR DAC, comparator, and the
-* 12 shared level shifters, each fed by a kit buffer on VDDL from the SAR control's logic nets (*_l).
-* Leaf cells (pixel follower colbias rowdrv colmux sardac comparator lshift) are xschem schematics in
-* cells/, netlisted into build/cells/ and supplied by signoff; this file adds only wiring and wire loads.
-*
-* Ports: logic nets from sar_ctrl and the pins (VDDL levels), the comparator's decision cmp (VDDL),
-* the 32 sense plates (the bench puts the finger capacitance there), the bench bias current, the bench
-* top-plate common mode, supplies.
 .subckt column rst_l cplb_l tsamp_l samp_l b5_l b4_l b3_l b2_l b1_l b0_l cclk_l col_en_l
 + sel0_l sel1_l sel2_l sel3_l sel4_l sel5_l sel6_l sel7_l cmp
 + plate0 plate1 plate2 plate3 plate4 plate5 plate6 plate7 plate8 plate9 plate10 plate11 plate12
@@ -59,8 +49,9 @@ xls_sel5  sel5_d  sel5_h  sel5b_h  VDDL VDDA VSS lshift
 xls_sel6  sel6_d  sel6_h  sel6b_h  VDDL VDDA VSS lshift
 xls_sel7  sel7_d  sel7_h  sel7b_h  VDDL VDDA VSS lshift
 
-* --- 8 active rows: row driver (rst cplb sel selb rst_k cplb_k), pixel (sns rst cplb), follower
-* (in fb out vbp selb; fb is the inverting input, tied to out at the cell: unity gain); the follower's power gate follows the row's select
+* --- 8 active rows: row driver (rst cplb sel selb rst_k cplb_k) and pixel site (sns col fb vbp rst
+* cplb selb: the pixel and its power-gated follower, fb tied to col here for unity gain); the follower's
+* power gate follows the row's select
 xrd0 rst_h cplb_h sel0_h sel0b_h rst_k0 cplb_k0 VDDA VSS rowdrv
 xrd1 rst_h cplb_h sel1_h sel1b_h rst_k1 cplb_k1 VDDA VSS rowdrv
 xrd2 rst_h cplb_h sel2_h sel2b_h rst_k2 cplb_k2 VDDA VSS rowdrv
@@ -69,73 +60,41 @@ xrd4 rst_h cplb_h sel4_h sel4b_h rst_k4 cplb_k4 VDDA VSS rowdrv
 xrd5 rst_h cplb_h sel5_h sel5b_h rst_k5 cplb_k5 VDDA VSS rowdrv
 xrd6 rst_h cplb_h sel6_h sel6b_h rst_k6 cplb_k6 VDDA VSS rowdrv
 xrd7 rst_h cplb_h sel7_h sel7b_h rst_k7 cplb_k7 VDDA VSS rowdrv
-xpx0 plate0 rst_k0 cplb_k0 VDDA VSS pixel
-xpx1 plate1 rst_k1 cplb_k1 VDDA VSS pixel
-xpx2 plate2 rst_k2 cplb_k2 VDDA VSS pixel
-xpx3 plate3 rst_k3 cplb_k3 VDDA VSS pixel
-xpx4 plate4 rst_k4 cplb_k4 VDDA VSS pixel
-xpx5 plate5 rst_k5 cplb_k5 VDDA VSS pixel
-xpx6 plate6 rst_k6 cplb_k6 VDDA VSS pixel
-xpx7 plate7 rst_k7 cplb_k7 VDDA VSS pixel
-xfo0 plate0 col col vbp sel0b_h VDDA VSS follower
-xfo1 plate1 col col vbp sel1b_h VDDA VSS follower
-xfo2 plate2 col col vbp sel2b_h VDDA VSS follower
-xfo3 plate3 col col vbp sel3b_h VDDA VSS follower
-xfo4 plate4 col col vbp sel4b_h VDDA VSS follower
-xfo5 plate5 col col vbp sel5b_h VDDA VSS follower
-xfo6 plate6 col col vbp sel6b_h VDDA VSS follower
-xfo7 plate7 col col vbp sel7b_h VDDA VSS follower
+xs0 plate0 col col vbp rst_k0 cplb_k0 sel0b_h VDDA VSS pixel_site
+xs1 plate1 col col vbp rst_k1 cplb_k1 sel1b_h VDDA VSS pixel_site
+xs2 plate2 col col vbp rst_k2 cplb_k2 sel2b_h VDDA VSS pixel_site
+xs3 plate3 col col vbp rst_k3 cplb_k3 sel3b_h VDDA VSS pixel_site
+xs4 plate4 col col vbp rst_k4 cplb_k4 sel4b_h VDDA VSS pixel_site
+xs5 plate5 col col vbp rst_k5 cplb_k5 sel5b_h VDDA VSS pixel_site
+xs6 plate6 col col vbp rst_k6 cplb_k6 sel6b_h VDDA VSS pixel_site
+xs7 plate7 col col vbp rst_k7 cplb_k7 sel7b_h VDDA VSS pixel_site
 
-* --- 24 load rows: pixel held in reset (rst and cplb high: sns and coupling plate at VSS), follower
-* powered down (selb at VDDA); their outputs load the column line as the real rows do
-xpx8  plate8  VDDA VDDA VDDA VSS pixel
-xpx9  plate9  VDDA VDDA VDDA VSS pixel
-xpx10 plate10 VDDA VDDA VDDA VSS pixel
-xpx11 plate11 VDDA VDDA VDDA VSS pixel
-xpx12 plate12 VDDA VDDA VDDA VSS pixel
-xpx13 plate13 VDDA VDDA VDDA VSS pixel
-xpx14 plate14 VDDA VDDA VDDA VSS pixel
-xpx15 plate15 VDDA VDDA VDDA VSS pixel
-xpx16 plate16 VDDA VDDA VDDA VSS pixel
-xpx17 plate17 VDDA VDDA VDDA VSS pixel
-xpx18 plate18 VDDA VDDA VDDA VSS pixel
-xpx19 plate19 VDDA VDDA VDDA VSS pixel
-xpx20 plate20 VDDA VDDA VDDA VSS pixel
-xpx21 plate21 VDDA VDDA VDDA VSS pixel
-xpx22 plate22 VDDA VDDA VDDA VSS pixel
-xpx23 plate23 VDDA VDDA VDDA VSS pixel
-xpx24 plate24 VDDA VDDA VDDA VSS pixel
-xpx25 plate25 VDDA VDDA VDDA VSS pixel
-xpx26 plate26 VDDA VDDA VDDA VSS pixel
-xpx27 plate27 VDDA VDDA VDDA VSS pixel
-xpx28 plate28 VDDA VDDA VDDA VSS pixel
-xpx29 plate29 VDDA VDDA VDDA VSS pixel
-xpx30 plate30 VDDA VDDA VDDA VSS pixel
-xpx31 plate31 VDDA VDDA VDDA VSS pixel
-xfo8  plate8  col col vbp VDDA VDDA VSS follower
-xfo9  plate9  col col vbp VDDA VDDA VSS follower
-xfo10 plate10 col col vbp VDDA VDDA VSS follower
-xfo11 plate11 col col vbp VDDA VDDA VSS follower
-xfo12 plate12 col col vbp VDDA VDDA VSS follower
-xfo13 plate13 col col vbp VDDA VDDA VSS follower
-xfo14 plate14 col col vbp VDDA VDDA VSS follower
-xfo15 plate15 col col vbp VDDA VDDA VSS follower
-xfo16 plate16 col col vbp VDDA VDDA VSS follower
-xfo17 plate17 col col vbp VDDA VDDA VSS follower
-xfo18 plate18 col col vbp VDDA VDDA VSS follower
-xfo19 plate19 col col vbp VDDA VDDA VSS follower
-xfo20 plate20 col col vbp VDDA VDDA VSS follower
-xfo21 plate21 col col vbp VDDA VDDA VSS follower
-xfo22 plate22 col col vbp VDDA VDDA VSS follower
-xfo23 plate23 col col vbp VDDA VDDA VSS follower
-xfo24 plate24 col col vbp VDDA VDDA VSS follower
-xfo25 plate25 col col vbp VDDA VDDA VSS follower
-xfo26 plate26 col col vbp VDDA VDDA VSS follower
-xfo27 plate27 col col vbp VDDA VDDA VSS follower
-xfo28 plate28 col col vbp VDDA VDDA VSS follower
-xfo29 plate29 col col vbp VDDA VDDA VSS follower
-xfo30 plate30 col col vbp VDDA VDDA VSS follower
-xfo31 plate31 col col vbp VDDA VDDA VSS follower
+* --- 24 load rows: pixel sites held in reset (rst and cplb high: sns and coupling plate at VSS),
+* followers powered down (selb at VDDA); their outputs load the column line as the real rows do
+xs8 plate8 col col vbp VDDA VDDA VDDA VDDA VSS pixel_site
+xs9 plate9 col col vbp VDDA VDDA VDDA VDDA VSS pixel_site
+xs10 plate10 col col vbp VDDA VDDA VDDA VDDA VSS pixel_site
+xs11 plate11 col col vbp VDDA VDDA VDDA VDDA VSS pixel_site
+xs12 plate12 col col vbp VDDA VDDA VDDA VDDA VSS pixel_site
+xs13 plate13 col col vbp VDDA VDDA VDDA VDDA VSS pixel_site
+xs14 plate14 col col vbp VDDA VDDA VDDA VDDA VSS pixel_site
+xs15 plate15 col col vbp VDDA VDDA VDDA VDDA VSS pixel_site
+xs16 plate16 col col vbp VDDA VDDA VDDA VDDA VSS pixel_site
+xs17 plate17 col col vbp VDDA VDDA VDDA VDDA VSS pixel_site
+xs18 plate18 col col vbp VDDA VDDA VDDA VDDA VSS pixel_site
+xs19 plate19 col col vbp VDDA VDDA VDDA VDDA VSS pixel_site
+xs20 plate20 col col vbp VDDA VDDA VDDA VDDA VSS pixel_site
+xs21 plate21 col col vbp VDDA VDDA VDDA VDDA VSS pixel_site
+xs22 plate22 col col vbp VDDA VDDA VDDA VDDA VSS pixel_site
+xs23 plate23 col col vbp VDDA VDDA VDDA VDDA VSS pixel_site
+xs24 plate24 col col vbp VDDA VDDA VDDA VDDA VSS pixel_site
+xs25 plate25 col col vbp VDDA VDDA VDDA VDDA VSS pixel_site
+xs26 plate26 col col vbp VDDA VDDA VDDA VDDA VSS pixel_site
+xs27 plate27 col col vbp VDDA VDDA VDDA VDDA VSS pixel_site
+xs28 plate28 col col vbp VDDA VDDA VDDA VDDA VSS pixel_site
+xs29 plate29 col col vbp VDDA VDDA VDDA VDDA VSS pixel_site
+xs30 plate30 col col vbp VDDA VDDA VDDA VDDA VSS pixel_site
+xs31 plate31 col col vbp VDDA VDDA VDDA VDDA VSS pixel_site
 
 * --- column bias, mux, ADC
 xcb   vbp ibias VDDA VSS colbias

@@ -1,1 +1,0 @@
-"""Measurements of the readout column's benches: product code, each figure by its definition."""

@@ -1,9 +1,3 @@
-"""Figures of the follower's loop gain (benches/follower_ac.sp): T = -v(col)/v(fb).
-
-  dc_gain_db  |T| at the lowest frequency, in dB
-  gbw_mhz     the frequency where |T| falls through 1 (the first such crossing)
-  pm_deg      180 deg + the phase of T there (phase unwrapped from 0 deg at low frequency)
-"""
 import os
 
 import numpy as np

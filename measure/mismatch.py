@@ -1,9 +1,3 @@
-"""Figures of the mismatch bench: one read of a 30 fF pixel from a defined state (benches/mismatch.sp).
-
-  code      the read's code
-  vsample   adc_in at the sampling instant, in V (printed beside the code, so that a spread smaller
-            than one code still shows)
-"""
 import os
 
 from measure.reads import NAMES, reads

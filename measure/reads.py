@@ -1,14 +1,3 @@
-"""The reads in a column waveform: each read's start (c0), sampling instant, sampled voltage and code.
-
-Signals (wrdata names): v(clk), v(done), v(code5)..v(code0) and v(samp_o) at VDDL levels (the logic's
-outputs), v(xcol.tsamp_h) at VDDA levels (the top-plate switch's gate at the DAC), v(xcol.adc_in).
-  c0 of a read:      samp rises (the logic sets samp at c0's rise)
-  sampling instant:  the first fall of tsamp_h after c0 (the top plate opens)
-  vsample:           adc_in at the sampling instant
-  code:              the code bits at the middle of the done pulse that follows; the code changes at
-                     done's rising edge, so a read at that edge would give the previous code
-  cycles:            clock rises after c0 up to and including done's rise
-"""
 from dataclasses import dataclass
 
 import numpy as np

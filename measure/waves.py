@@ -1,9 +1,3 @@
-"""Reading the waveform tables that the benches write with ngspice's wrdata, and finding edges in them.
-
-A table has one header line of vector names (wr_vecnames) and one time column (wr_singlescale).
-Anything else (a missing file, a missing vector, a short, ragged or non-numeric table) raises WaveError:
-a figure that can't be computed must fail, never read as zero.
-"""
 import math
 import os
 import sys

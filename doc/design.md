@@ -60,3 +60,39 @@ signoff/column.limits.toml). signoff/lshift.toml holds the level shifter's own r
 process pairings that no corner of the column reaches: slow NMOS against fast PMOS (mos_sf) and both
 slow (mos_ss), -40 C, VDDA 3.6 V with VDDL 1.08 V, besides typ. The shifter's sizes were chosen at both
 pairings (doc/design_review.rst).
+
+## Figures: where each is defined
+Each figure that a bench prints is defined here once; the code in measure/ computes it.
+
+Reads in a column waveform (measure/reads.py): a read's c0 is samp's rise at the logic output; its
+sampling instant is the first fall of tsamp at the DAC (VDDA/2) after c0; vsample is adc_in there; its
+code is the six code bits (each against VDDL/2) at the middle of the done pulse that follows (the code
+changes at done's rise); its cycles are the clock rises after c0 up to and including done's rise.
+The waveform tables are ngspice wrdata files with a header of vector names and one scale column; a
+missing file or vector, or a short, ragged or non-numeric table fails the figure (measure/waves.py).
+
+column (benches/column.sp, eight back-to-back reads, Cf = 0, 10, ..., 60, 30 fF on rows 0 to 7):
+- span_codes: code at 60 fF less code at 0 fF.
+- min_step_codes: least code rise over the six 10 fF steps; min_step_lsb: least fall of vsample over
+  them, in LSB = VDDA/64.
+- read_cycles: most cycles of any read.
+- power_mw: mean power from the VDDA and VDDL sources from the first c0 to the last done.
+- conv_error_lsb: largest |code - (63 - floor(vsample / LSB))| (clipped to 0..63).
+- law_error_codes: largest distance of the seven codes at 0 to 60 fF from the least-squares fit of
+  code = a/(C0 + Cf) + b, C0, a and b free.
+- sns_min_v: the lowest level of rows 0 to 7's sense nodes from the first c0 to the last done.
+- code0 to code7, vsample0 to vsample7: each read's code and sampled voltage.
+
+mismatch (benches/mismatch.sp, one read of a 30 fF pixel from the reset state): code, and vsample
+beside it, so that a spread under one code still shows.
+
+hold (benches/hold.sp, a pixel at Cf = 0 coupled and held 8T with its follower and the column load):
+- droop_lsb: the largest |v(sns) - v(sns at 0.5T after cplb's fall)| over the next 8T, in LSB; a leak
+  that turns back still counts.
+- settle_ns: from cplb's fall until adc_in stays within 0.5 LSB of its value 4T after that fall.
+- pixel_leak_na: mean current into the unselected pixel from its own supply and from the column line,
+  from 1.4 to 2.4 us (no edges). tail_ua: the selected follower's supply current there.
+
+follower_ac (benches/follower_ac.sp): loop gain T = -v(col)/v(fb) with the loop opened at fb;
+dc_gain_db is |T| at the lowest frequency, gbw_mhz the first frequency where |T| falls through 1, and
+pm_deg 180 deg plus T's phase there, unwrapped from 0 deg at low frequency.
