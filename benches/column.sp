@@ -20,6 +20,8 @@ set wr_singlescale
 set wr_vecnames
 wrdata column.dat v(clk) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(samp_o) v(xcol.tsamp_h) v(xcol.adc_in) i(vdda) i(vddl)
 + v(plate0) v(plate1) v(plate2) v(plate3) v(plate4) v(plate5) v(plate6) v(plate7)
+* the simulation's CPU seconds, for the record of bench times
+rusage time
 quit
 .endc
 .end

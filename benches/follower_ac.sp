@@ -69,6 +69,8 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata follower_ac.dat real(v(col)) imag(v(col)) real(v(fb)) imag(v(fb))
+* the simulation's CPU seconds, for the record of bench times
+rusage time
 quit
 .endc
 .end

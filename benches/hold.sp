@@ -98,6 +98,8 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata hold.dat v(cplb_a) v(adc_in) v(sns_a)
+* the simulation's CPU seconds, for the record of bench times
+rusage time
 quit
 .endc
 .end

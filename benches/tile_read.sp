@@ -99,6 +99,8 @@ let cs_ff = (v00-v00_pre)/v_cpl*$c0v
 let cp_ff = $c0v - cs_ff
 let k_cs = cs_ff / $c0v
 print cs_ff cp_ff k_cs
+* the simulation's CPU seconds, for the record of bench times
+rusage time
 quit
 .endc
 .end
