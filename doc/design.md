@@ -42,7 +42,26 @@ schematic.
   adds 3.6 pA at most to any node, against 150 pA of the sense node's leakage budget.
 
 ## Logic
-rtl/sar_ctrl.sv runs the read table (architecture section 2): code = 63 - N, `next` high in c6, cclk
+rtl/sar_ctrl.sv runs the read, 8 cycles of clk (T = 250 ns), c0 to c7, the next read's c0 being c8:
+
+| edge | outputs |
+|---|---|
+| c0 rise | start seen (idle, or at the end of a read); samp = tsamp = 1; rst = 0: sns floats |
+| c0 fall | cplb = 0: the coupling plate goes to VDDA |
+| c1 fall | tsamp = 0: the DAC's top plate opens, the sampling instant |
+| c2 rise | samp = 0, MSB trial b = 100000; cplb = 1: the coupling plate falls while sns floats |
+| c2 fall | rst = 1: MN1 holds sns at VSS again |
+| c2..c7 fall | cclk high until the next rise: the comparator decides |
+| c3..c8 rise | the bit on trial is kept (cmp = 1: vin at or above the trial level) or dropped; the next set |
+| c8 rise | code = 63 - N and done high for one cycle; `next` was high during c6 |
+
+rst returns half a cycle after cplb, never with it or before it: with rst first, MN1 would hold sns while
+cpl falls by VDDA and Cs*VDDA would flow through the switch, pulling sns below VSS; with both at once,
+MN1 is still turning on as cpl falls. With cplb first, sns floats while cpl falls and charge
+conservation takes it back to about its level before coupling (-Qinj/(C0+Cf)); the column bench prints
+the lowest level of the sense nodes as sns_min_v.
+After rst_n low every output is at its idle level: rst = cplb = 1, samp = tsamp = 0, b = 0.
+Code = 63 - N, `next` high in c6, cclk
 from the kit gating cell sg13g2_lgcp_1 clocked by the inverted clk (sg13g2_inv_1), its enable from a
 rising-edge flop. In the benches it runs in ngspice's d_cosim with Icarus (build/rtl/column_ctrl.vvp,
 made by `make rtl`), wrapped with the outside world's row-select register (benches/column_ctrl.sv, bench
@@ -96,3 +115,15 @@ hold (benches/hold.sp, a pixel at Cf = 0 coupled and held 8T with its follower a
 follower_ac (benches/follower_ac.sp): loop gain T = -v(col)/v(fb) with the loop opened at fb;
 dc_gain_db is |T| at the lowest frequency, gbw_mhz the first frequency where |T| falls through 1, and
 pm_deg 180 deg plus T's phase there, unwrapped from 0 deg at low frequency.
+
+## The sense node while held (droop_lsb)
+`signoff sim signoff/column.toml hold --corner fast_hot` on the schematic pixel (before the site was
+drawn, commit 0d2de52) shows what moves the held sense node at fast_hot. In the first 125 ns after
+cplb's fall sns rises by a further 70 mV beyond its coupled step (1.587 V to 1.657 V) while the column
+line slews from 0.14 V to 1.65 V: the follower's input pair carries the rise of its tail and drain
+nodes onto the floating gate through its gate-source and gate-drain capacitance. This is part of every
+read (it sets the sampled level, and the sensing law absorbs it). After the reference point (0.5T after
+cplb's fall) the last of that settling lifts sns by another 0.7 mV, to its highest at about 0.6 us; from
+there the reset switch MN1 (subthreshold, 85 C) and its drain junction pull it down by 0.8 mV over the
+remaining 1.85 us. The two moves are opposite, so the older figure abs(start - end) read 0.0034 LSB
+there while the largest excursion is 0.016 LSB; droop_lsb is now the excursion.
