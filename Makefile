@@ -18,7 +18,7 @@ KITV        := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 KIT_CELLS   := sg13g2_inv_1 sg13g2_lgcp_1
 CONFIGS     := $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl column test clean
+.PHONY: all netlists rtl column layout test clean
 all: column
 
 netlists: $(NETLISTS)
@@ -30,6 +30,15 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
 rtl: build/rtl/column_ctrl.vvp
+
+# the drawn pixel site and 2x2 tile: KLayout with the kit's PCells (its technology and macros on KLAYOUT_PATH);
+# HOME is a folder of the build, since KLayout keeps its settings there and CI's HOME is empty
+KLAYOUT_HOME := $(CURDIR)/build/klayout_home
+layout: build/gds/pixel_site.gds build/gds/tile.gds
+
+build/gds/pixel_site.gds build/gds/tile.gds &: layout/tile.py
+	@mkdir -p build/gds $(KLAYOUT_HOME)
+	HOME=$(KLAYOUT_HOME) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/tile.py -rd out=build/gds
 
 build/rtl/kitcells.v: $(KITV)/sg13g2_stdcell.v
 	@mkdir -p build/rtl

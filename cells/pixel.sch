@@ -31,11 +31,4 @@ C {sg13g2_pr/cap_cmim.sym} 780 0 0 0 {name=C1 model=cap_cmim w=3.28e-6 l=3.28e-6
 C {lab_pin.sym} 780 -30 0 0 {name=l13 lab=sns}
 C {lab_pin.sym} 780 30 0 0 {name=l14 lab=cpl}
 T {Cs 3.28 x 3.28 um cmim = 16.1 fF: k = Cs/(Cs+Cp) ~ 0.49 against the simulated Cp ~ 16.8 fF; top plate on sns} 720 50 0 0 0.15 0.15 {}
-C {capa.sym} 0 260 0 0 {name=C2 value=12.5f m=1}
-C {lab_pin.sym} 0 230 0 0 {name=l15 lab=sns}
-C {lab_pin.sym} 0 290 0 0 {name=l16 lab=VSS}
-T {Cp wire-load estimate 12.5 fF to VSS: TopMetal2 sense plate 40 x 40 um, t = 3 um, 11.2 um over substrate, Sakurai: area 1.15 x eps_ox x 1600/11.2 = 5.7 fF, fringe 4 x 40 um x 0.036 fF/um = 5.8 fF, corners 0.5 fF (plate ~12 fF), via stack to Metal1 0.5 fF. MN1 junction (~0.2 fF) and the follower's input (~4.7 fF) come from the models: Cp ~ 16.8 fF} -60 310 0 0 0.15 0.15 {}
-C {capa.sym} 260 260 0 0 {name=C3 value=1f m=1}
-C {lab_pin.sym} 260 230 0 0 {name=l17 lab=cpl}
-C {lab_pin.sym} 260 290 0 0 {name=l18 lab=VSS}
-T {cpl wire-load estimate 1 fF: Metal5 coupling plate ~4 x 4 um, 4.9 um over substrate (0.1 fF) plus fringe and the strap to MP1/MN2} 200 310 0 0 0.15 0.15 {}
+T {No wire loads here: the sense plate (TopMetal2 40 x 40 um over the substrate), the coupling plate and their wiring are in the extraction of the drawn pixel_site (layout/tile.py)} -60 260 0 0 0.15 0.15 {}
