@@ -179,75 +179,81 @@ def pixel_site():
         rect(c, "Metal1", x - 0.08, y, x + 0.08, y_from)
         via1(c, x, y)
 
-    # --- band 1: G1 (NMOS) and G2 (PMOS), Activ from y 10.8, terminals up to one channel ---------------
+    # --- band 1: G1 (NMOS) and G2's lower row (PMOS), Activ from y 10.8, terminals up to channel 1 ------
+    # sns is the channel's lowest track, with no track below it and a free slot above it, so that its
+    # wiring is short (the pair's gates reach it within 0.6 um) and its neighbours few
     yd = 10.8
-    ch1 = Channel(c, {"VSS": 21.9, "cpl": 22.5, "sns": 23.1, "nd": 23.7, "tail": 24.3, "np": 24.9,
-                      "out": 25.5, "fb": 26.1, "vbp": 26.7, "VDDA": 27.3})
+    ch1 = Channel(c, {"sns": 14.9, "tail": 15.8, "out": 16.4, "nd": 17.0, "cpl": 17.6, "np": 18.2,
+                      "fb": 18.8, "VDDA": 20.0, "VSS": 20.6})
     hv_n, hv_p = "nmosHV", "pmosHV"
-    # G1: the pixel's MN2 (coupling plate to VSS) and MN1 (reset), the follower's MN3 (mirror gate to VSS)
+    # G1: the pixel's MN2 (coupling plate to VSS), the follower's MN3 (mirror gate to VSS), the pixel's
+    # MN1 (reset), nearest the follower's input pair
     mn2 = Mos(c, hv_n, 1.8, yd, 0.5, 0.45)   # the pixel's MN2 0.5/0.45
-    mn1 = Mos(c, hv_n, 3.6, yd, 0.3, 0.45)   # the pixel's MN1 0.3/0.45, drain on sns
-    mn3 = Mos(c, hv_n, 5.4, yd, 0.3, 0.45)   # the follower's MN3 0.3/0.45
-    for dev, gate_net, drain in ((mn2, "cplb", "cpl"), (mn1, "rst", "sns"), (mn3, "selb", "nd")):
+    mn3 = Mos(c, hv_n, 3.6, yd, 0.3, 0.45)   # the follower's MN3 0.3/0.45
+    mn1 = Mos(c, hv_n, 5.4, yd, 0.3, 0.45)   # the pixel's MN1 0.3/0.45, drain on sns
+    for dev, gate_net, drain in ((mn2, "cplb", "cpl"), (mn3, "selb", "nd"), (mn1, "rst", "sns")):
         ch1.reach("VSS", dev.strip(0), yd + dev.w)
         ch1.reach(drain, dev.strip(1), yd + dev.w)
         stub(dev.gate(0), dev.gate_contact(c, 0, "bottom"), gate_net)
-    ring(c, 0.5, 9.4, 7.83, 28.4, "p", [d.gate(0) for d in (mn2, mn1, mn3)])
+    ring(c, 0.5, 9.4, 7.83, 21.6, "p", [d.gate(0) for d in (mn2, mn3, mn1)])
     ch1.tap("VSS", 7.63)
-    # G2: the pixel's MP1, the input pair D A B B A D (3/0.5 pieces), tail units MT1 MT2, power gate MPG
-    mp1 = Mos(c, hv_p, 11.0, yd, 1.0, 0.4)    # the pixel's MP1 1/0.4: cpl to VDDA
-    ch1.reach("VDDA", mp1.strip(0), yd + 1.0)
-    ch1.reach("cpl", mp1.strip(1), yd + 1.0)
-    stub(mp1.gate(0), mp1.gate_contact(c, 0, "bottom"), "cplb")
-    pair = {}
-    for name, x in (("D1", 12.8), ("A1", 14.7), ("B1", 16.6), ("B2", 18.5), ("A2", 20.4), ("D2", 22.3)):
-        dev = pair[name] = Mos(c, hv_p, x, yd, 3.0, 0.5)   # halves of MP1/MP2 6/0.5, and dummies
+    # G2, lower row: the input pair D A B B A D (3/0.5 pieces), the pixel's MP1, the power gate MPG
+    for name, x in (("D1", 11.0), ("A1", 12.68), ("B1", 14.36), ("B2", 16.04), ("A2", 17.72), ("D2", 19.4)):
+        dev = Mos(c, hv_p, x, yd, 3.0, 0.5)   # halves of the follower's MP1/MP2 6/0.5, and dummies
         gate_net, drain = {"D": ("VDDA", "VDDA"), "A": ("sns", "nd"), "B": ("fb", "out")}[name[0]]
         ch1.reach("VDDA" if name[0] == "D" else "tail", dev.strip(0), yd + 3.0)
         ch1.reach(drain, dev.strip(1), yd + 3.0)
         ch1.reach(gate_net, dev.gate(0), dev.gate_contact(c, 0, "top"))
-    for x in (24.3, 28.1):                    # tail units MT1, MT2 20/1, two fingers of 10 um each
-        dev = Mos(c, hv_p, x, yd, 20.0, 1.0, ng=2)
-        for k, net in enumerate(("np", "tail", "np")):
-            ch1.reach(net, dev.strip(k), yd + 10.0)
-        for k in range(2):
-            ch1.reach("vbp", dev.gate(k), dev.gate_contact(c, k, "top"))
-    mpg = Mos(c, hv_p, 31.9, yd, 4.0, 0.4, ng=2)  # power gate MPG 4/0.4, two fingers of 2 um
+    rect(c, "pSD", 11.0 - 0.18, yd - 0.4, dev.end() + 0.18, yd + 3.4)  # one implant over the six pieces
+    mp1 = Mos(c, hv_p, 21.3, yd, 1.0, 0.4)    # the pixel's MP1 1/0.4: cpl to VDDA
+    ch1.reach("VDDA", mp1.strip(0), yd + 1.0)
+    ch1.reach("cpl", mp1.strip(1), yd + 1.0)
+    stub(mp1.gate(0), mp1.gate_contact(c, 0, "bottom"), "cplb")
+    mpg = Mos(c, hv_p, 23.1, yd, 4.0, 0.4, ng=2)  # power gate MPG 4/0.4, two fingers of 2 um
     for k, net in enumerate(("VDDA", "np", "VDDA")):
         ch1.reach(net, mpg.strip(k), yd + 2.0)
     pads = [mpg.gate_contact(c, k, "bottom") for k in range(2)]
     rect(c, "Metal1", mpg.gate(0) - 0.08, pads[0], mpg.gate(1) + 0.08, pads[0] + 0.26)
     stub(mpg.gate(0), pads[0], "selb")
-    ring(c, 9.7, 9.4, 35.06, 28.4, "n", [mp1.gate(0), mpg.gate(0)])
-    rect(c, "NWell", 9.0, 8.7, 35.76, 29.1)
-    ch1.tap("VDDA", 34.86)
+    # G2, upper row: the tail units MT1, MT2 20/1, four fingers of 5 um each, terminals up to channel 2
+    ch2 = Channel(c, {"np": 27.3, "tail": 27.9, "vbp": 28.5})
+    for x in (11.0, 17.6):
+        dev = Mos(c, hv_p, x, 21.2, 20.0, 1.0, ng=4)
+        for k, net in enumerate(("np", "tail", "np", "tail", "np")):
+            ch2.reach(net, dev.strip(k), 26.2)
+        for k in range(4):
+            ch2.reach("vbp", dev.gate(k), dev.gate_contact(c, k, "top"))
+    ring(c, 9.7, 9.4, 26.26, 29.6, "n", [mp1.gate(0), mpg.gate(0)])
+    rect(c, "NWell", 9.0, 8.7, 26.96, 30.3)
     ch1.tap("VDDA", 9.9)
-    for net in ("out", "fb", "vbp", "VDDA", "VSS"):
+    ch1.tap("VDDA", 26.06)
+    for net in ("out", "fb", "VDDA", "VSS"):
         ch1.to_bus(net, bx["col" if net == "out" else net])
+    ch2.to_bus("vbp", bx["vbp"])
 
-    # --- band 2: G3, the mirror D A B B A D (4/4 pieces), terminals down to its channel ----------------
-    y3 = 33.3
-    ch3 = Channel(c, {"VSS": 31.1, "nd": 31.7, "out": 32.3})
+    # --- band 2: G3, the mirror D A B B A D (4/4 pieces), terminals down to channel 3 ------------------
+    y3 = 34.5
+    ch3 = Channel(c, {"VSS": 32.3, "nd": 32.9, "out": 33.5})
     for name, x in (("D1", 1.8), ("A1", 7.18), ("B1", 12.56), ("B2", 17.94), ("A2", 23.32), ("D2", 28.7)):
-        dev = Mos(c, hv_n, x, y3, 4.0, 4.0)   # halves of MN1/MN2 8/4, and dummies
+        dev = Mos(c, hv_n, x, y3, 4.0, 4.0)   # halves of the follower's MN1/MN2 8/4, and dummies
         gate_net, drain = {"D": ("VSS", "VSS"), "A": ("nd", "nd"), "B": ("nd", "out")}[name[0]]
         ch3.reach("VSS", dev.strip(0), y3)
         ch3.reach(drain, dev.strip(1), y3)
         ch3.reach(gate_net, dev.gate(0), dev.gate_contact(c, 0, "bottom"))
-    ring(c, 0.5, 30.0, 34.68, 38.6, "p")
+    ring(c, 0.5, 31.2, 34.68, 39.8, "p")
     ch3.tap("VSS", 34.48)
     ch3.to_bus("VSS", bx["VSS"])
     ch3.to_bus("out", bx["col"])
-    # nd crosses from band 1 to band 2 on Metal3
-    xj = 19.1
-    ch1.to_metal3("nd", xj)
-    ch3.to_metal3("nd", xj)
-    rect(c, "Metal3", xj - 0.15, ch1.y["nd"], xj + 0.15, ch3.y["nd"])
-    rect(c, "ThickGateOx", 0.1, 8.2, 36.2, 39.0)
+    # Metal3 jumpers between the channels: tail and np (G2's rows), nd (G2 to the mirror)
+    for net, x, upper in (("tail", 13.5, ch2), ("np", 24.6, ch2), ("nd", 20.1, ch3)):
+        ch1.to_metal3(net, x)
+        upper.to_metal3(net, x)
+        rect(c, "Metal3", x - 0.15, ch1.y[net], x + 0.15, upper.y[net])
+    rect(c, "ThickGateOx", 0.1, 8.2, 36.2, 40.2)
 
     # --- Cs and the plates -----------------------------------------------------------------------------
     # coupling plate: via stack from the cpl track up to Metal5, which the cmim's bottom plate overlaps
-    xc, xm, ym = 2.6, 2.0, 23.0
+    xc, xm, ym = 2.6, 2.0, 18.1
     ch1.to_metal3("cpl", xc)
     pcell(c, "via_stack", xc, ch1.y["cpl"], b_layer="Metal3", t_layer="Metal5", vn_columns=2, vn_rows=2)
     pcell(c, "cmim", xm, ym, w=f"{CS_SIDE:g}u", l=f"{CS_SIDE:g}u")
@@ -262,8 +268,8 @@ def pixel_site():
     # TopMetal2 wider than 30 um needs a slit (Slt.c); one of the least size (2.8 um) at the centre, clear
     # of the MIM and of every TopVia2
     rect(c, "TopMetal2.slit", 18.6, 28.6, 21.4, 31.4)
-    ch1.draw()
-    ch3.draw()
+    for ch in (ch1, ch2, ch3):
+        ch.draw()
     label(c, "TopMetal2", "sns", 10, 40)
     return c
 
