@@ -18,7 +18,7 @@
 import os
 import pya
 
-CS_SIDE = float(os.environ.get("CS_SIDE", "3.28"))  # cap_cmim side (um), sized for k = Cs/(Cs+Cp) = 0.49
+CS_SIDE = float(os.environ.get("CS_SIDE", "3.32"))  # cap_cmim side (um), sized for k = Cs/(Cs+Cp) = 0.49
 OUT = globals().get("out", "build/gds")
 
 L_ = {name: (num, dt) for name, num, dt in [

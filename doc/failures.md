@@ -34,3 +34,25 @@ Each entry names the run where it was seen. Newest last.
 - **No operating point of the whole column.** Seen in the first `signoff sim signoff/column.toml column
   --corner typ`. Cause: the tail nodes of powered-down followers and the DAC's top plate have no DC
   path. Fix: rshunt = 1 TOhm on every node in [spice] options (doc/design.md gives its error budget).
+
+## Layout
+- **The 40 x 40 um sense plate failed DRC as a wide metal without a slit** (Slt.c.TM2, TopMetal2 wider
+  than 30 um). Seen in the first `signoff run signoff/tile.toml` of the drawn site. Cause: the kit's
+  maximal deck asks for slits in any metal wider than 30 um. Fix: one slit of the least size, 2.8 x 2.8 um,
+  on TopMetal2's slit layer at the plate's centre, clear of the MIM and of every TopVia2; Magic cuts it
+  out of the plate, so the extraction carries the plate as made.
+- **A tap ring's corner contact stood outside its Activ** (Cnt.c), same run. Cause: layout/tile.py placed
+  a side's contacts to within 0.04 um of the side's end. Fix: contacts keep 0.12 um of Activ and Metal1
+  around them.
+- **The Via2 joining the cpl track to the coupling plate's via stack sat on the track's end** (V2.c1), same
+  run. Cause: the via was drawn apart from the track, whose length came only from the devices it joins.
+  Fix: every via onto a track lengthens the track to cover it.
+- **The input pair's implants left 0.14 um gaps** (pSD.b) once its pieces were packed 0.5 um apart.
+  Cause: each PCell draws its own pSD 0.18 um past its Activ. Fix: one pSD rectangle over the six pieces.
+- **The sense node's wiring came to 24.5 fF in the first extraction**, 5.3 fF of it to the mirror node nd
+  and 2.6 fF to the tail. Cause: the 10 um fingers of the tail units set the channel's height, so the
+  input pair's gates climbed 8.7 um to their track beside their own drain and source strips, and the sns
+  track ran 15 um between the nd and cpl tracks. Fix: the tail units (four 5 um fingers each) in a row of
+  their own above the channel, and sns the channel's lowest track, 0.6 um from the next one (the tail,
+  which follows sns); the pair's gates reach it within 0.6 um. The sense wiring is now 16.3 fF (nd 1.1 fF,
+  tail 1.1 fF), and Cp 17.9 fF at typical.
