@@ -1,6 +1,6 @@
 # bidplatesense: readout column of a capacitive fingerprint sensor, IHP SG13G2.
 # `make` builds the netlists and the logic, runs the whole column at typical and prints its eight codes.
-# `make test` runs pytest, then signoff on each configuration in signoff/.
+# `make test` runs pytest, then signoff on each configuration in signoff/ (after `make layout` draws the tile).
 
 SHELL       := /bin/bash
 PDK_ROOT    ?= /opt/pdk
@@ -60,7 +60,7 @@ column: netlists rtl
 	signoff sim signoff/column.toml column --corner typ --samples 0 | tee build/column_typ.log
 	@grep -o 'code[0-7]=[0-9.]*' build/column_typ.log | tr '\n' ' '; echo
 
-test: netlists rtl
+test: netlists rtl layout
 	python3 -m pytest -q tests
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
