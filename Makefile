@@ -1,6 +1,6 @@
 # bidplatesense: readout column of a capacitive fingerprint sensor, IHP SG13G2.
 # `make` builds the netlists and the logic, runs the whole column at typical and prints its eight codes.
-# `make test` runs pytest, then signoff on each configuration in signoff/.
+# `make test` runs pytest, then signoff on each configuration in signoff/ (after `make layout` draws the tile).
 
 SHELL       := /bin/bash
 # a recipe fails at its first failing command, and a pipe fails when any of its commands does
@@ -47,6 +47,11 @@ layout: build/gds/pixel_site.gds build/gds/tile.gds
 build/gds/pixel_site.gds build/gds/tile.gds &: layout/tile.py
 	@mkdir -p build/gds $(KLAYOUT_HOME)
 	HOME=$(KLAYOUT_HOME) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/tile.py -rd out=build/gds
+
+# the picture of the drawn tile in doc/ (committed)
+doc/tile.png: build/gds/tile.gds layout/tile_png.py
+	@mkdir -p $(KLAYOUT_HOME)
+	HOME=$(KLAYOUT_HOME) klayout -zz -r layout/tile_png.py
 
 build/rtl/kitcells.v: $(KITV)/sg13g2_stdcell.v
 	@mkdir -p build/rtl
