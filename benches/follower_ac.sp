@@ -58,9 +58,8 @@ vvcm vcm_src 0 {vdd/2}
 rvcm vcm_src vcm 500
 cvcm vcm 0 5p
 
-* wire-load estimates as in cells/column.spice
-ccol col 0 240f
-cvbp vbp 0 240f
+* wire-load estimate as in cells/column.spice (the column line and vbp are the 32 sites' own bus
+* segments, in their extraction)
 cadc adc_in 0 15f
 
 .ac dec 40 1k 10g

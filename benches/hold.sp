@@ -80,9 +80,8 @@ vvcm vcm_src 0 {vdd/2}
 rvcm vcm_src vcm 500
 cvcm vcm 0 5p
 
-* wire-load estimates as in cells/column.spice: column line and bias line 240 fF, adc_in 15 fF
-ccol col 0 240f
-cvbp vbp 0 240f
+* wire-load estimate as in cells/column.spice: adc_in 15 fF (the column line and vbp are the 32 sites'
+* own bus segments, in their extraction)
 cadc adc_in 0 15f
 
 .tran 0.5n 2.8u

@@ -104,10 +104,8 @@ xdac  adc_in top vcm samp_h sampb_h tsamp_h tsampb_h b5_h b4_h b3_h b2_h b1_h b0
 * the comparator's inp is the common mode, inn the top plate: cmp = 1 when vin >= the trial level
 xcmp  vcm top cclk_h cmp VDDA VDDL VSS comparator
 
-* --- wire-load estimates (kit-free): 32 rows at a 50 um pitch make lines of 1.6 mm; a Metal2/Metal3
-* line of 0.3 um over the array's grounded shields has ~0.15 fF/um (area plus fringe and neighbours)
-ccol   col   VSS 240f
-cvbp   vbp   VSS 240f
+* --- wire-load estimates (kit-free). The column line, fb and vbp are the 32 stacked sites' own bus
+* segments (1.6 mm at a 50 um pitch), held by each site's extraction; no estimate is added for them.
 * shared rst and cplb lines: 1.6 mm (240 fF) plus the inputs of the 24 load rows' row drivers that
 * are not simulated as transistors (~3 fF of gate each: 72 fF)
 crst   rst_h  VSS 312f

@@ -22,6 +22,12 @@ schematic.
 | column | rst_l cplb_l tsamp_l samp_l b5_l..b0_l cclk_l col_en_l sel0_l..sel7_l cmp plate0..plate31 ibias vcm VDDA VDDL VSS |
 
 ## Departures from the architecture, and why
+- **No wire-load estimate for the column line and vbp.** The architecture keeps estimates of the
+  column's length on col and vbp in cells/column.spice. Every row of the column is now a drawn pixel
+  site whose extraction holds its own 50 um segments of the col, fb and vbp buses, and the 32 sites
+  stacked are the 1.6 mm line, so an estimate on top would count the line twice (it did: 240 fF more
+  on the column line lengthened the follower's slew and lifted the held sense node past the droop
+  row). The estimates of the shared rst and cplb lines (not drawn) and of adc_in stay.
 - **follower has a port fb, its inverting input.** The architecture gives `in out vbp selb`. With the
   feedback wire inside the cell, no bench can open the loop of the real cell to show its phase margin.
   The column ties fb to out at every follower (`xfoK plateK col col vbp ...`), so the circuit is the
