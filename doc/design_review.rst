@@ -1,25 +1,188 @@
-Design review cases
+Design review table
 ===================
 
-Cases found by reading the plan and the specification, kept with what the project did about each. The
-review table of the plan's own findings (R1 to R10) is doc/review.md.
+Every finding of the design reviews (R1 to R10 on the plan, R11 to R18 on the first cut, R19 to R24 on
+the plan of the tile, crossings and budget) and the level shifter's pairing case, each with the failing
+case, its severity, the fix or the reason for none, the test or run that shows it, and its result now.
+Severity: *high* would give wrong codes or miss a row; *medium* would hide a miss or make a figure
+untrustworthy; *low* is a record or a tidy-up. "CI run" is named in doc/runs.md; figures marked
+extracted come from the drawn pixel site's extraction in every row of the column.
 
-Level shifter at its worst supply and process pairing
-------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 6 22 20 25
 
-:Case: The shifter flips only when its NMOS, with VDDL on its gate, overpowers a cross-coupled PMOS that
-   has the full VDDA of gate drive. The plan sized it at ss, -40 C, which weakens both sides. With slow
-   NMOS and fast PMOS (the kit's ``mos_sf``) the pull-down is as weak but the load it fights is stronger;
-   a shifter that only just flips at ss could flip late or stay stuck there, and a stuck rst, samp or DAC
-   bit leaves the column dead. The column's three corners move NMOS and PMOS together and give VDDL
-   1.08 V only with VDDA 3.0 V, so no row of the specification reaches this pairing.
-:Held for the plan: yes. The cell itself was sized with its pull-downs against the load at both ss and
-   sf, cold, VDDA 3.6 V and VDDL 1.08 V (the reasons beside MN1, MN2, MP1 and MP2 in cells/lshift.sch).
-:Kept as: signoff/lshift.toml, a configuration of its own whose corners are typ, sf_cold_hi (mos_sf,
-   -40 C, VDDA 3.6 V, VDDL 1.08 V) and ss_cold_hi (mos_ss, same supplies). Its rows bind the flip time
-   of both edges (under 20 ns, the architecture's budget) and the static current of either state (under
-   10 nA; a shifter that stops half-flipped draws current) on the shifter's shortest bench
-   (benches/lshift_tb.sp: a kit buffer on VDDL drives it, 0.3 pF on each output). ``make test`` runs it.
-:Result: ``signoff run signoff/lshift.toml`` (schematic): rise flip 1.87 ns and fall flip 2.37 ns at
-   sf_cold_hi, 2.08 ns and 2.90 ns at ss_cold_hi (the worse of the two pairings for this sizing), static
-   current at most 0.002 nA; all rows met.
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result now
+   * - R1
+     - The kit's gating cell gives cclk high while clk is high, so the comparator would decide on a
+       settling DAC: every code wrong.
+     - high
+     - cclk from sg13g2_lgcp_1 clocked by the inverted clk, its enable from rising-edge flops.
+     - column bench conv_error_lsb <= 1 at every corner (row main_conversion); the logic bench's
+       check of cclk's edges.
+     - @R1@
+   * - R2
+     - Row select rising at c0 while sns floats moves sns by up to 1.3 LSB, depending on Cf.
+     - high
+     - `next` high in c6; the outside register moves sel at c7's rise while rst_k holds sns.
+     - column bench drives sel from `next` (benches/column_ctrl.sv); law_error_codes, min_step_codes.
+     - @R2@
+   * - R3
+     - settle_ns referred to adc_in at the sampling instant could never exceed 250 ns.
+     - medium
+     - Reference is adc_in 4T after cplb's fall, in a held read.
+     - hold bench settle_ns; tests/test_hold.py::test_a_late_settle_prints_more_than_one_cycle.
+     - @R3@
+   * - R4
+     - Shared rst/cplb reset and couple every pixel each read: ~17 nA per unselected pixel, and
+       data-dependent crosstalk from swinging neighbours.
+     - high
+     - A row driver per row (rst_k = rst OR !sel_k, cplb_k = cplb OR !sel_k); unselected rows stay in
+       reset as a grounded guard.
+     - hold bench pixel_leak_na (row leak_unselected); the crosstalk target.
+     - @R4@
+   * - R5
+     - The last 10 fF step had ~3 % margin at fast_hot.
+     - high
+     - C0 ~ 31 fF (Cs ~ 15 to 17 fF, k 0.49); DAC DNL plus kickback <= 0.15 LSB near codes 6 to 12.
+     - column bench min_step_codes and min_step_lsb at every corner.
+     - @R5@
+   * - R6
+     - Cp <= 12 fF was below the plate alone.
+     - high
+     - Cp estimated at ~16 fF on the schematic; Cs resized against the extracted Cp.
+     - tile_read prints Cs and Cp of the extracted tile; the column on the extracted sites.
+     - @R6@
+   * - R7
+     - The droop budget failed its row (0.33 LSB against 0.25), and "over one read" matched no
+       interval.
+     - high
+     - Droop over one read is sns held 8T after coupling at Cf = 0; leak <= 0.15 nA.
+     - hold bench droop_lsb at every corner (row droop).
+     - @R7@
+   * - R8
+     - The shifter was sized at a pairing that is not its worst (ss cold against sf cold, VDDA 3.6 V,
+       VDDL 1.08 V).
+     - high
+     - Size at that pairing; no hv cascode over an lv pull-down.
+     - signoff/lshift.toml (typ, sf_cold_hi, ss_cold_hi), run by `make test`; the crossings.
+     - @R8@
+   * - R9
+     - CI time was unbudgeted.
+     - medium
+     - A per-bench budget; the mismatch bench reads once from a defined state.
+     - doc/runs.md.
+     - Superseded by R16 and R21: see there.
+   * - R10
+     - 10 uA into a matched diode gives a 10 uA tail, not the 20 uA of the budgets.
+     - medium
+     - The tail is two unit devices of colbias's diode: 20 uA from ibias 10 uA.
+     - hold bench tail_ua; column bench power_mw.
+     - @R10@
+   * - R11
+     - `make` passed without its result: the post script failed, `| tee` hid the status, no codes.
+     - medium
+     - `make` checks (and installs when missing) requirements.txt, runs recipes with pipefail, and
+       fails when the eight codes are not printed.
+     - tests/test_make.py plants tests/faults/make_post_import.patch on a copy and runs `make column`.
+     - The test passes: `make` exits non-zero and the post's ModuleNotFoundError is shown.
+   * - R12
+     - The leaf benches ran only through an uncommitted configuration, so the crossings could not be
+       reproduced.
+     - medium
+     - benches/crossings.toml (outside signoff/) declares the leaf cells' shortest benches at the
+       crossings; `make crossings` runs it and writes doc/crossings.md.
+     - `make crossings`.
+     - @R12@
+   * - R13
+     - droop_lsb = abs(start - end) let opposing moves cancel: fast_hot read least.
+     - medium
+     - droop_lsb is the largest excursion over the 8T window; what moves sns at fast_hot is in
+       doc/design.md (the follower's settling lifts it, MN1's leak pulls it down).
+     - hold bench at every corner; tests/test_hold.py::test_a_node_that_leaves_and_returns_reads_its_excursion.
+     - @R13@
+   * - R14
+     - rst and cplb returned together at c2's rise: sns dipped to -0.22 V at slow_cold.
+     - medium
+     - cplb returns at c2's rise while sns floats, rst at c2's fall (see R23).
+     - column bench sns_min_v at every corner.
+     - @R14@
+   * - R15
+     - power_mw omits the logic (sar_ctrl in d_cosim draws nothing).
+     - low
+     - The datasheet adds the routed sar_ctrl's power at typ beside the transistor figure.
+     - the flow script's power at typ; the datasheet.
+     - Not built yet: the flow and the datasheet (signoff/pending).
+   * - R16
+     - CI did not fit a 2-core machine (~7,900 s of simulation CPU before the tile, model and flow).
+     - medium
+     - The whole of `make test` within 9,000 s of simulation CPU; the mismatch read lighter.
+     - doc/runs.md: CPU seconds per bench and corner from the named CI run, and the total.
+     - @R16@
+   * - R17
+     - Two review tables.
+     - low
+     - One table, this file; doc/review.md dropped.
+     - this file.
+     - Done.
+   * - R18
+     - Summarising headers; definitions repeated across files.
+     - low
+     - rtl/sar_ctrl.sv opens with one sentence; measure/*.py and cells/column.spice lose their
+       headers; each figure is defined once, in doc/design.md.
+     - the files.
+     - Done.
+   * - R19
+     - Pixel and follower drawn as separate cells would leave what lies under the plate out of every
+       column netlist, and Cs resized on the tile would overshoot k in the column.
+     - high
+     - One drawn pixel_site a pitch (plate, Cs, switches, follower, bus segments); the tile is 2 x 2
+       sites; every row of cells/column.spice is a pixel_site, and column.toml keys its layout.
+     - tile_read on the extracted tile; column, mismatch, hold and follower_ac on the extracted site.
+     - @R19@
+   * - R20
+     - A row line under the plate that falls as cpl rises subtracts from Cs.
+     - high
+     - rst_k, cplb_k and selb_k run in the gap between plate rows, never under a plate.
+     - tile_read prints each row line's coupling into sns; column min_step_lsb at fast_hot.
+     - @R20@
+   * - R21
+     - The CPU budget did not close once faults rerun their rows at every corner.
+     - medium
+     - Faults counted; faults aimed at short benches; seconds from the named CI run.
+     - doc/runs.md.
+     - @R21@
+   * - R22
+     - The crosstalk target could not show anything: the same-row neighbour's plate coupling is beyond
+       the extractor's 8 um reach.
+     - medium
+     - Read both pixels of a row; move the neighbour's Cf from 0 to 60 fF; add the plate-to-plate
+       coupling as a stated estimate.
+     - `make crosstalk` at typ and fast_hot.
+     - @R22@
+   * - R23
+     - R14's first remedy (rst first) would force Cs*VDDA through MN1: sns near -0.45 V.
+     - high
+     - cplb at c2's rise, rst at c2's fall (rtl/sar_ctrl.sv).
+     - sns_min_v at every corner.
+     - @R14@
+   * - R24
+     - follower_ac could not open the loop on the drawn follower.
+     - low
+     - fb stays a port of pixel_site, tied to col in cells/column.spice.
+     - follower_ac on the extracted site.
+     - @R24@
+   * - LS
+     - The level shifter flips only if its NMOS (VDDL on its gate) overpowers a cross-coupled PMOS
+       with VDDA of drive; slow NMOS against fast PMOS (mos_sf), cold, VDDA 3.6 V, VDDL 1.08 V is in
+       no column corner.
+     - high
+     - Sized at both sf and ss, -40 C, 3.6 V / 1.08 V (reasons beside the devices in
+       cells/lshift.sch); kept as rows in signoff/lshift.toml.
+     - signoff/lshift.toml: flip time of both edges < 20 ns, static current < 10 nA.
+     - @LS@
