@@ -45,6 +45,8 @@ cd outd 0 1p
 .meas tran tail_ua param='-ia*1e6'
 .meas tran off_na param='abs(ib_off)*1e9'
 .meas tran offcol_na param='abs(icol_off)*1e9'
+* the unselected follower's whole current: from its supply and from the column line
+.meas tran unsel_na param='(abs(ib_off)+abs(icol_off))*1e9'
 .meas tran tail_hi_pct param='100*id/ic'
 .meas tran overshoot_mv param='(vpk-vfin)*1000'
 * input-referred offset of follower C at 0.3 VDDA (systematic part plus, with --samples, mismatch)
