@@ -1,6 +1,7 @@
 # bidplatesense: readout column of a capacitive fingerprint sensor, IHP SG13G2.
 # `make` builds the netlists and the logic, runs the whole column at typical and prints its eight codes.
 # `make test` runs pytest, then signoff on each configuration in signoff/.
+# `make crossings` runs the leaf cells' shortest benches at the crossings (outside CI) into doc/crossings.md.
 
 SHELL       := /bin/bash
 PDK_ROOT    ?= /opt/pdk
@@ -18,7 +19,7 @@ KITV        := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 KIT_CELLS   := sg13g2_inv_1 sg13g2_lgcp_1
 CONFIGS     := $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl column test clean
+.PHONY: all netlists rtl column test crossings clean
 all: column
 
 netlists: $(NETLISTS)
@@ -49,6 +50,16 @@ column: netlists rtl
 test: netlists rtl
 	python3 -m pytest -q tests
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+# The leaf cells' shortest benches at the crossings of the specification's ranges (benches/crossings.toml;
+# not in CI). Only its spec check is asked for: the lock check compares the whole project with the locked
+# files, which the runs of signoff/ do.
+# The table is written whatever the verdict; the target then exits with signoff's status.
+CROSSINGS_JOBS ?= 3
+crossings: netlists
+	signoff run benches/crossings.toml --only spec -j $(CROSSINGS_JOBS); status=$$?; \
+	  python3 doc/crossings.py benches/crossings.toml build/signoff/crossings doc/crossings.md || exit 1; \
+	  exit $$status
 
 clean:
 	rm -rf build
