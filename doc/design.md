@@ -60,3 +60,15 @@ signoff/column.limits.toml). signoff/lshift.toml holds the level shifter's own r
 process pairings that no corner of the column reaches: slow NMOS against fast PMOS (mos_sf) and both
 slow (mos_ss), -40 C, VDDA 3.6 V with VDDL 1.08 V, besides typ. The shifter's sizes were chosen at both
 pairings (doc/design_review.rst).
+
+benches/crossings.toml, outside signoff/ (CI runs every configuration there), holds the leaf cells'
+shortest benches at the crossings of the specification's ranges: ss, -40 C, VDDA 3.0 V, VDDL 1.08 V with
+wcs passives; ff, 85 C at 3.0 V and 1.08 V with bcs passives; ss MOS with bcs passives and ff MOS with wcs
+passives at 27 C, 3.3 V; sf and fs at 27 C, 3.3 V; typ beside them. Its rows are the blocks' budgets on
+their benches' figures, a few read through a choice: the DAC's DNL plus kickback (0.15 LSB) is split in
+halves, DNL on sardac_tb and the top plate's excursion at the decision on comparator_tb; the follower's
+input range is its tail current at 0.58 VDDA within 10 % of that at 0.3 VDDA; the follower's tail and
+colbias's ratio are held within 10 % of 20 uA and 2; rowdrv's delays are held to the 10 ns of its
+edges; the comparator's static current to the shifter's 10 nA; offsets are sigmas of 20 seeded samples
+at every corner. colmux_tran_tb has no budget and is not run. `make crossings` runs its spec check and
+writes doc/crossings.md (doc/crossings.py, whatever the verdict; the target exits with signoff's status).

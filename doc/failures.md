@@ -12,6 +12,16 @@ Each entry names the run where it was seen. Newest last.
   supported`). Cause: specify blocks of other cells. Fix: the Makefile copies the modules of the two kit
   cells that sar_ctrl instantiates (sg13g2_inv_1, sg13g2_lgcp_1) into build/rtl/kitcells.v.
 
+- **comparator_offset stopped at slow_cold with 'timestep too small' (trouble with node inp, at
+  1.46 us).** Seen in the first runs of benches/crossings.toml, at reltol 1e-3 without rshunt. Cause not
+  isolated: the same deck at the same corner completes at reltol 1e-4, and at 1e-3 with rshunt 1 TOhm.
+  Fix: the crossings configuration runs at reltol 1e-4.
+- **The simulator's shunts entered the leaf benches' leakage figures.** Seen at typ in the first run of
+  benches/crossings.toml with the column's options: the unselected follower drew 70 pA from its supply
+  (2.7 pA without rshunt) and the pixel's leak read 3.3 pA (0.025 pA without). Cause: rshunt puts 1 TOhm
+  from every node to ground, about 3 pA for each node near VDDA. Fix: the crossings configuration has no
+  rshunt; its benches find their operating point without it.
+
 ## Cells
 - **The comparator's kickback moved the DAC's floating top plate while it decided.** Seen on
   benches/comparator_tb.sp (kickback figure) in the first cut of the StrongARM. Cause: the input pair's

@@ -38,6 +38,13 @@ configuration that declares the cells' benches; it gates nothing). Each took und
 | comparator_tb | decision 1.90 ns, static current 0.46 nA, kickback 2.1 mV (0.036 LSB) |
 | lshift_tb | see signoff/lshift.toml and doc/design_review.rst |
 
+## Crossings
+
+`make crossings` on commit 58d2b08 (2026-12-22) took 12 min 55 s here with three simulations at a time
+(38 min of CPU), most of it the 280 mismatch samples of the two offset rows (comparator_offset about 12 s
+a run); a trial without those rows, at reltol 1e-3, ran the other 63 runs in 40 s. Its figures are
+doc/crossings.md.
+
 ## The main job at typical
 
 `make` on a clean clone of commit 9b31669 (2026-12-22) ran `signoff sim signoff/column.toml column
