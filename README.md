@@ -69,6 +69,7 @@ Two commands do all the set-up on a machine with the tools below:
 
     make        # netlists the cells, builds the logic, runs the whole column at typical; prints the eight codes
     make test   # pytest on the measurements, then signoff run on each configuration in signoff/
+    make crossings  # the leaf cells' shortest benches at the crossings (not in CI), into doc/crossings.md
 
 The project needs these tools on PATH: ngspice (with d_cosim and Icarus's ivlng), xschem, Icarus
 Verilog, GNU make, Python 3 with numpy, scipy and pytest (requirements.txt), the IHP SG13G2 kit under
