@@ -133,3 +133,16 @@ cplb's fall) the last of that settling lifts sns by another 0.7 mV, to its highe
 there the reset switch MN1 (subthreshold, 85 C) and its drain junction pull it down by 0.8 mV over the
 remaining 1.85 us. The two moves are opposite, so the older figure abs(start - end) read 0.0034 LSB
 there while the largest excursion is 0.016 LSB; droop_lsb is now the excursion.
+
+## Crossings
+benches/crossings.toml, outside signoff/ (CI runs every configuration there), holds the leaf cells'
+shortest benches at the crossings of the specification's ranges: ss, -40 C, VDDA 3.0 V, VDDL 1.08 V with
+wcs passives; ff, 85 C at 3.0 V and 1.08 V with bcs passives; ss MOS with bcs passives and ff MOS with wcs
+passives at 27 C, 3.3 V; sf and fs at 27 C, 3.3 V; typ beside them. Its rows are the blocks' budgets on
+their benches' figures, a few read through a choice: the DAC's DNL plus kickback (0.15 LSB) is split in
+halves, DNL on sardac_tb and the top plate's excursion at the decision on comparator_tb; the follower's
+input range is its tail current at 0.58 VDDA within 10 % of that at 0.3 VDDA; the follower's tail and
+colbias's ratio are held within 10 % of 20 uA and 2; rowdrv's delays are held to the 10 ns of its
+edges; the comparator's static current to the shifter's 10 nA; offsets are sigmas of 20 seeded samples
+at every corner. colmux_tran_tb has no budget and is not run. `make crossings` runs it and
+writes doc/crossings.md (doc/crossings.py, whatever the verdict; the target exits with signoff's status).
