@@ -1,7 +1,8 @@
 * ctrl.inc: the logic and the outside world around the column, shared by the column and mismatch decks.
 * sar_ctrl (and the outside world's row-select register) run in d_cosim on Icarus; build/rtl/column_ctrl.vvp
 * is compiled from rtl/sar_ctrl.sv and benches/column_ctrl.sv by `make rtl`.
-* The deck sets: .param tstart (start's rise) and tstop_start (start's fall) before including this file.
+* The deck sets: .param tstart (start's rise) and tstop_start (start's fall) before including this file;
+* rst_n rises at tstart + 40 ns.
 
 * supplies
 vdda VDDA 0 {vdd}
@@ -11,8 +12,9 @@ vddl VDDL 0 {vddl}
 vclk clk_src 0 pulse(0 {vddl} 125n 1n 1n 124n 250n)
 rclk clk_src clk_pin 100
 xclkrx clk clk_pin VDDL 0 sg13g2_buf_2
-* rst_n low for the first two rising edges of clk (125 and 375 ns), then high; start from the deck's times
-vrstn rstn_src 0 pwl(0 0 490n 0 492n {vddl})
+* rst_n low from the start, rising 40 ns after start's rise (between clock edges), so that every flop has
+* seen rst_n low at a rising and a falling edge of clk; start from the deck's times
+vrstn rstn_src 0 pwl(0 0 {tstart+40n} 0 {tstart+42n} {vddl})
 rrstn rstn_src rst_n 1k
 vstart start_src 0 pwl(0 0 {tstart} 0 {tstart+2n} {vddl} {tstop_start} {vddl} {tstop_start+2n} 0)
 rstart start_src start 1k

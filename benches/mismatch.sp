@@ -1,7 +1,8 @@
 mismatch: one read of a 30 fF pixel (row 0) in the whole column, from a defined state
-* rst_n low for two cycles, start high for one cycle only: one read from c0 at 625 ns, done at 2.625 us.
+* rst_n low over the first rising (125 ns) and falling (250 ns) edge of clk, high from 300 ns; start high
+* from 260 to 510 ns, over one rising edge only: one read from c0 at 375 ns, done from 2.375 to 2.625 us.
 * Every latch and shifter starts from the reset state that rst_n gives. Figures: measure/mismatch.py.
-.param tstart=450n tstop_start=700n
+.param tstart=260n tstop_start=510n
 .include ctrl.inc
 
 cf0 plate0 0 30f
@@ -13,7 +14,8 @@ cf5 plate5 0 30f
 cf6 plate6 0 30f
 cf7 plate7 0 30f
 
-.tran 1n 2.95u
+* stop 13 ns after done's fall, which the figures need
+.tran 1n 2.64u
 .control
 run
 set wr_singlescale
