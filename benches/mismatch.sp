@@ -14,9 +14,13 @@ cf5 plate5 0 30f
 cf6 plate6 0 30f
 cf7 plate7 0 30f
 
-* stop 13 ns after done's fall, which the figures need
-.tran 1n 2.64u
+* stop 13 ns after done's fall, which the figures need; steps of at most 10 ns between edges
+.tran 1n 2.64u 0 10n
 .control
+* with d_cosim's 'A' devices ngspice lowers trtol from 7 to 1 for the whole circuit; 2 keeps code and
+* vsample within 0.7 mV of trtol 1 at typ and slow_cold (doc/runs.md), 7 does not (doc/failures.md)
+set xtrtol=2
+save v(clk) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(samp_o) v(xcol.tsamp_h) v(xcol.adc_in)
 run
 set wr_singlescale
 set wr_vecnames
