@@ -14,6 +14,8 @@ cf5 plate5 0 30f
 cf6 plate6 0 30f
 cf7 plate7 0 30f
 
+* KLU: the same code and vsample as Sparse 1.3 at typ and slow_cold, with a faster factor and solve
+.option klu
 * stop 13 ns after done's fall, which the figures need; steps of at most 10 ns between edges
 .tran 1n 2.64u 0 10n
 .control
