@@ -11,6 +11,18 @@ Each entry names the run where it was seen. Newest last.
 - **Icarus could not compile the kit's whole sg13g2_stdcell.v** (`ifnone with an edge-sensitive path is not
   supported`). Cause: specify blocks of other cells. Fix: the Makefile copies the modules of the two kit
   cells that sar_ctrl instantiates (sg13g2_inv_1, sg13g2_lgcp_1) into build/rtl/kitcells.v.
+- **A looser time step moved the mismatch read's vsample by more than 1 mV.** Seen in trials of
+  benches/mismatch.sp (the deck that signoff wrote, run by ngspice by hand) with `set xtrtol`: 7 alone moved
+  vsample by +1.89 mV at typ; with the shorter prelude and steps of at most 5 ns, 4 moved it by
+  +0.24 mV at typ but +1.26 mV at slow_cold, and 3 by +0.99 mV at typ.
+  Cause: trtol scales the truncation-error limit, and the steps across the reset switch's opening (c0)
+  and the coupling plate's edge (c0's fall) leave a different charge on the floating sense node: adc_in's
+  level before sampling moved by up to 1.4 mV. Fix: xtrtol = 2 (+0.51 mV at typ, +0.61 mV at slow_cold,
+  code unchanged at the three corners).
+- **A run split by `stop when time > 800n` and `resume`, to loosen trtol after sampling, did not
+  resume.** Seen in the same trials: ngspice stopped at 803 ns with "Too many iterations without
+  convergence". Cause: not found; the co-simulation does not pick up again. Fix: none needed; the
+  mismatch deck keeps one `run` and one trtol.
 
 ## Cells
 - **The comparator's kickback moved the DAC's floating top plate while it decided.** Seen on

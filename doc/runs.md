@@ -21,6 +21,50 @@ The mismatch row costs most: 60 runs of about 100 s, some 6000 s of the 7900 s o
 CI's run of the first cut on its own machine took 2126 s (over the 30-minute aim), of which signoff's
 spec check of the column took 2115 s, against 1006 s for the same work here.
 
+## The mismatch read
+
+benches/mismatch.sp still reads one 30 fF pixel (row 0) of the whole column (32 rows, DAC, comparator,
+shifters, sar_ctrl in d_cosim) from the reset state. What changed:
+
+1. Prelude and stop (commit 8b55e17): rst_n is low over the first rising (125 ns) and falling (250 ns)
+   edge of clk, which reset every flop, and rises at 300 ns; start is high from 260 to 510 ns; c0 is at
+   375 ns (was 625 ns). The run stops at 2.64 us, 13 ns after done's fall (was 2.95 us). ctrl.inc now
+   sets rst_n's rise at tstart + 40 ns, which is 490 ns for the column deck as before: a deck with only
+   that source gave the same waveform, bit for bit, from the old and the new line.
+2. Step control (commit 55e819f): `.tran 1n 2.64u 0 10n` (at most 10 ns a step; the old `.tran 1n
+   2.95u` allowed 1 ns) and `set xtrtol=2`: with d_cosim's 'A' devices ngspice lowers trtol from 7 to 1
+   for the whole circuit, and xtrtol sets it. Only the table's eleven vectors are saved.
+3. KLU in place of Sparse 1.3 (`.option klu` in the deck only): the same code and vsample, to six
+   digits, at typ and slow_cold, with factor and solve taking 4.6 s in place of 7.9 s.
+
+Each step at one corner, `signoff sim signoff/column.toml mismatch --corner C --samples 0`:
+
+| deck | typ code, vsample | slow_cold code, vsample | accepted time points (typ) |
+|---|---|---|---|
+| before (7763b8b) | 47, 0.834866 V | 46, 0.815659 V | 5249 |
+| 1: prelude and stop | 47, 0.834897 V (+0.03 mV) | 46, 0.815574 V (-0.09 mV) | 4886 |
+| 1 and 2 | 47, 0.835375 V (+0.51 mV) | 46, 0.816264 V (+0.61 mV) | 2216 |
+| 1, 2 and 3 | 47, 0.835375 V (+0.51 mV) | 46, 0.816264 V (+0.61 mV) | 2215 |
+
+The deck that signoff wrote, run by hand with `rusage all` after `run`, at typ: 19114 transient
+iterations before, 11709 after (1, 2 and 3); the matrix load (the devices' models) took 83 % and 88 % of
+the analysis time.
+
+CPU seconds, /usr/bin/time on `signoff sim ... --corner C --samples 0 --out DIR`, on 2026-12-22. The
+before and after decks ran side by side (a clean copy of 7763b8b beside this tree), one corner after
+the other, while other jobs shared the machine (load 2.3 to 2.6 with these two):
+
+| corner | before: code, vsample, CPU | after: code, vsample, CPU | after / before |
+|---|---|---|---|
+| typ | 47, 0.834866 V, 114.6 s | 47, 0.835375 V, 64.7 s | 0.56 |
+| slow_cold | 46, 0.815659 V, 111.1 s | 46, 0.816264 V, 62.6 s | 0.56 |
+| fast_hot | 49, 0.839091 V, 115.4 s | 49, 0.839625 V, 64.5 s | 0.56 |
+
+A second fast_hot pair, five minutes later: 117.3 s before, 64.6 s after (0.55).
+The same before deck took 80.8, 83.1 and 85.5 s (typ, slow_cold, fast_hot) an hour earlier, with
+the machine almost idle: the machine's speed moved by 40 % within the hour, so the ratio is the firmer
+figure. At the idle hour's speed the after deck comes to about 45, 47 and 48 s.
+
 ## Leaf cells' shortest benches at typ
 
 Run: `signoff sim signoff/dev_cells.toml BENCH --corner typ --samples 0` on 2026-12-22 (a working
