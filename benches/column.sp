@@ -13,8 +13,14 @@ cf5 plate5 0 50f
 cf6 plate6 0 60f
 cf7 plate7 0 30f
 
-.tran 1n 16.9u
+.option klu
+* steps of at most 10 ns between edges (as the mismatch read; doc/runs.md)
+.tran 1n 16.9u 0 10n
 .control
+* with d_cosim's 'A' devices ngspice lowers trtol to 1 for the whole circuit; 2 as in the mismatch read
+set xtrtol=2
+save v(clk) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(samp_o) v(xcol.tsamp_h)
++ v(xcol.adc_in) i(vdda) i(vddl) v(plate0) v(plate1) v(plate2) v(plate3) v(plate4) v(plate5) v(plate6) v(plate7)
 run
 set wr_singlescale
 set wr_vecnames

@@ -1,7 +1,7 @@
 mismatch: one read of a 30 fF pixel (row 0) in the whole column, from a defined state
 * rst_n low over the first rising (125 ns) and falling (250 ns) edge of clk, high from 300 ns; start high
 * from 260 to 510 ns, over one rising edge only: one read from c0 at 375 ns, done from 2.375 to 2.625 us.
-* Every latch and shifter starts from the reset state that rst_n gives. Figures: measure/mismatch.py.
+* Every latch and shifter starts from the reset state that rst_n gives.
 .param tstart=260n tstop_start=510n
 .include ctrl.inc
 
@@ -27,6 +27,8 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata mismatch.dat v(clk) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(samp_o) v(xcol.tsamp_h) v(xcol.adc_in)
+* the simulation's CPU seconds, for the record of bench times
+rusage time
 quit
 .endc
 .end
