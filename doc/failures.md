@@ -57,6 +57,20 @@ Each entry names the run where it was seen. Newest last.
   --corner typ`. Cause: the tail nodes of powered-down followers and the DAC's top plate have no DC
   path. Fix: rshunt = 1 TOhm on every node in [spice] options (doc/design.md gives its error budget).
 
+- **The first drawn site gave a span of 15 codes at typ** (row code_span: at least 16). Seen in
+  `signoff sim signoff/column.toml column --corner typ --samples 0` on the first extraction of the site
+  (codes 37 to 52). Cause: its sense wiring (24.5 fF, see Layout) made C0 = Cs + Cp 42 fF and k 0.43.
+  Fix: the sense wiring redrawn (16.3 fF) and Cs resized to k = 0.49; the same run on the redrawn site
+  gives 19 codes (33 to 52).
+- **The held sense node moved 0.89 LSB on the first extracted site** (row droop: at most 0.25), with
+  settle_ns 189 ns. Seen in `signoff sim signoff/column.toml hold --corner typ --samples 0`. Cause: the
+  column line carried its 240 fF estimate on top of the 32 drawn sites' own bus segments (~21 fF each),
+  so the selected follower took ~150 ns to slew it up; while it slews, the input pair's tail and drain
+  nodes rise and lift the floating sense node, and the part of that lift after the reference point
+  (0.5T after cplb's fall) counts as droop. Fix: no estimate on the column line and vbp (the sites'
+  segments are the line), which gave 0.27 LSB at typ; the site's column buses then drawn with less
+  capacitance (see Layout).
+
 ## Layout
 - **The 40 x 40 um sense plate failed DRC as a wide metal without a slit** (Slt.c.TM2, TopMetal2 wider
   than 30 um). Seen in the first `signoff run signoff/tile.toml` of the drawn site. Cause: the kit's
