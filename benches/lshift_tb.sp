@@ -11,7 +11,6 @@ xbuf in ina VDDLB 0 sg13g2_buf_1
 x1 in out outb VDDL VDDA 0 lshift
 cout out 0 0.3p
 coutb outb 0 0.3p
-.tran 0.05n 240n
 .meas tran tr1 trig v(in) val='vddl/2' rise=1 targ v(out) val='vdd/2' rise=1
 .meas tran tr2 trig v(in) val='vddl/2' rise=1 targ v(outb) val='vdd/2' fall=1
 .meas tran tf1 trig v(in) val='vddl/2' fall=1 targ v(out) val='vdd/2' fall=1
@@ -28,4 +27,10 @@ coutb outb 0 0.3p
 .meas tran ia_lo avg i(vdda) from=200n to=238n
 .meas tran il_lo avg i(vddl) from=200n to=238n
 .meas tran iq_na param='max(abs(ia_hi+il_hi),abs(ia_lo+il_lo))*1e9'
+.control
+tran 0.05n 240n
+* the simulation's CPU seconds, for the record of bench times
+rusage time
+quit
+.endc
 .end
