@@ -70,15 +70,18 @@ Two commands do all the set-up on a machine with the tools below:
     make        # netlists the cells, builds the logic, runs the whole column at typical; prints the eight codes
     make test   # pytest on the measurements, then signoff run on each configuration in signoff/
     make crossings  # the leaf cells' shortest benches at the crossings (not in CI), into doc/crossings.md
+    make crosstalk  # a 0 fF pixel read beside a 0 and a 60 fF neighbour, typ and fast_hot (not in CI)
 
-The project needs these tools on PATH: ngspice (with d_cosim and Icarus's ivlng), xschem, Icarus
-Verilog, GNU make, Python 3 with numpy, scipy and pytest (requirements.txt), the IHP SG13G2 kit under
+The project needs these tools on PATH: ngspice (with d_cosim and Icarus's ivlng), xschem, KLayout
+(with the kit's PCells), Icarus Verilog, GNU make, Python 3 with numpy, scipy and pytest (requirements.txt), the IHP SG13G2 kit under
 PDK_ROOT (default /opt/pdk), and **signoff**, the sign-off command. Only signoff's last line
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item stands on signoff/pending.
 .ci/run installs what a registry serves and runs `make test`.
 
 ## Layout of the project
-cells/ (xschem leaves, one block a file, and column.spice by hand), benches/ (ngspice decks),
-measure/ (Python figures), tests/ (pytest; cases/ self-made inputs), rtl/ (sar_ctrl.sv), signoff/
-(column.toml, lshift.toml, the limits copy, pending), doc/ (design.md, failures.md, review.md, design_review.rst, runs.md), model/,
-layout/ and flow/ (not built yet: see signoff/pending).
+cells/ (xschem leaves, one block a file; column.spice, pixel_site.spice and tile.spice by hand),
+benches/ (ngspice decks; crossings.toml, the leaf benches at the crossings), measure/ (Python figures),
+tests/ (pytest; cases/ self-made inputs, faults/ planted bugs), rtl/ (sar_ctrl.sv), layout/ (tile.py,
+the script that draws the pixel site and the 2x2 tile; tile_png.py), signoff/ (column.toml, tile.toml,
+lshift.toml, the limits copies, pending), doc/ (design.md, design_review.rst, failures.md, runs.md,
+crossings.md, tile.png), model/ and flow/ (not built yet: see signoff/pending).
