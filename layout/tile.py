@@ -5,16 +5,20 @@
 # pixel_site, one 50 x 50 um pitch (um, origin at the lower left):
 #   y 0..10   the gap between plate rows: row lines rst, cplb, selb and the VDDA/VSS rails (Metal2,
 #             left to right, so that sites abut into a row); only gate stubs (Metal1) cross to them.
-#   x 40..50  the gap between plate columns: column buses col, fb, vbp, VDDA, VSS (Metal3, bottom to top).
-#   x 0..40, y 10..50: the sense plate (TopMetal2, net sns) over everything below it:
+#   x 40..50  the gap between plate columns: the column buses, bottom to top: col and fb (Metal3) next to
+#             the plate, vbp (Metal3), VDDA (Metal3) under VSS (Metal4) at the far side.
+#   x 0..40, y 10..50: the sense plate (TopMetal2, net sns) over everything below it, which keeps to
+#   its right half, next to the column buses:
 #     G1  NMOS, substrate-tap ring: the pixel's MN2 (cpl to VSS), MN1 (reset), the follower's MN3.
-#     G2  PMOS in one well, well-tap ring: the pixel's MP1, the follower's input pair with dummies
-#         (D A B B A D), its two tail units and its power gate MPG.
-#     G3  NMOS, substrate-tap ring: the follower's mirror with dummies (D A B B A D).
+#     G2  PMOS in one well, well-tap ring: the pixel's MP1, the power gate MPG, the follower's input
+#         pair with dummies (D A B A D, B with a shared drain) next to the buses; its two tail units
+#         in a row above.
+#     G3  NMOS, substrate-tap ring: the follower's mirror in two cross-coupled rows (D B A over D A B).
 #     Cs  cap_cmim; its Metal5 bottom plate (net cpl) is the coupling plate, the MIM plus its enclosure
 #         and one via tab; its top plate joins the sense plate through a TopVia2.
-#   Devices' terminals go up (G1, G2) or down (G3) on Metal1 to Metal2 tracks of their group's channel;
-#   Metal3 crosses between channels and carries the buses.
+#   Devices' terminals go up or down on Metal1 to Metal2 tracks of their group's channel; Metal3 crosses
+#   between channels and carries the buses. col and fb reach their buses on short tracks that no inner
+#   node of the follower runs beside; the sense node has no track at all.
 import os
 import pya
 
@@ -25,7 +29,8 @@ L_ = {name: (num, dt) for name, num, dt in [
     ("Activ", 1, 0), ("GatPoly", 5, 0), ("Cont", 6, 0), ("Metal1", 8, 0), ("pSD", 14, 0), ("NWell", 31, 0),
     ("ThickGateOx", 44, 0), ("Via1", 19, 0), ("Metal2", 10, 0), ("Via2", 29, 0), ("Metal3", 30, 0),
     ("TopVia2", 133, 0), ("TopMetal2", 134, 0),
-    ("TopMetal2.slit", 134, 24), ("Metal2.text", 10, 25), ("Metal3.text", 30, 25), ("TopMetal2.text", 134, 25)]}
+    ("TopMetal2.slit", 134, 24), ("Metal2.text", 10, 25), ("Metal3.text", 30, 25), ("Metal4", 50, 0), ("Metal4.text", 50, 25),
+    ("TopMetal2.text", 134, 25)]}
 
 ly = pya.Layout()
 ly.technology_name = "sg13g2"
@@ -164,111 +169,162 @@ def pixel_site():
         rect(c, "Metal2", 0, y0, 50, y1)
     for net in ("rst", "cplb", "selb"):
         label(c, "Metal2", net, 0.5, sum(rows[net]) / 2)
-    # --- the column buses, Metal3 from bottom to top --------------------------------------------------
-    buses = {"col": (41.0, 41.6), "fb": (42.2, 42.8), "vbp": (43.4, 44.0), "VDDA": (44.8, 46.3), "VSS": (47.2, 48.7)}
+    # --- the column buses, from bottom to top -------------------------------------------------------------
+    # col and fb side by side next to the plate, where the follower's tracks reach them soonest (they are
+    # one net in the column, so their coupling costs nothing); the rails at the far side, 6 um away:
+    # VDDA on Metal3 under VSS on Metal4 (a supply decoupling cap for free), vbp beside them under VSS.
+    # A wire's fringe that no neighbour takes goes to the substrate, so only length and width count.
+    buses = {"col": (40.6, 41.0), "fb": (41.25, 41.65), "vbp": (47.6, 47.9), "VDDA": (48.5, 49.3)}
     bx = {net: (a + b) / 2 for net, (a, b) in buses.items()}
     for net, (x0, x1) in buses.items():
         rect(c, "Metal3", x0, 0, x1, 50)
         label(c, "Metal3", net, (x0 + x1) / 2, 49.5)
-    for net in ("VDDA", "VSS"):
-        for dx in (-0.3, 0.3):
-            via2(c, bx[net] + dx, sum(rows[net]) / 2)
+    rect(c, "Metal4", 47.3, 0, 49.3, 50)
+    label(c, "Metal4", "VSS", 48.9, 49.5)
+    for dx in (-0.3, 0.3):
+        via2(c, bx["VDDA"] + dx, sum(rows["VDDA"]) / 2)
+    # VSS: down to the VSS row line through a via stack beside vbp
+    yv = sum(rows["VSS"]) / 2
+    pcell(c, "via_stack", 46.95, yv, b_layer="Metal2", t_layer="Metal4", vn_columns=2, vn_rows=2)
 
     def stub(x, y_from, net):  # a gate stub from its pad down to its row line
         y = sum(rows[net]) / 2
         rect(c, "Metal1", x - 0.08, y, x + 0.08, y_from)
         via1(c, x, y)
 
-    # --- band 1: G1 (NMOS) and G2's lower row (PMOS), Activ from y 10.8, terminals up to channel 1 ------
-    # sns is the channel's lowest track, with no track below it and a free slot above it, so that its
-    # wiring is short (the pair's gates reach it within 0.6 um) and its neighbours few
+    def sns_stack(x, y):  # the sense node from Metal1 up to the plate (2 x 2 vias: each pad has its least area)
+        pcell(c, "via_stack", x, y, b_layer="Metal1", t_layer="TopMetal2", vn_columns=2, vn_rows=2)
+
+    # --- band 1: G1 (NMOS), G2's lower row (PMOS), Activ from y 10.8 -------------------------------------
+    # The follower's input pair is at the right, next to the column buses, so that col and fb reach them
+    # in 13 um. Tracks of different nets share a height where their spans do not meet. nd runs on a
+    # track of its own under the pair (A's drains go down), so that it crosses neither sns nor col/fb;
+    # sns has no track: each A gate, and MN1's drain, goes straight up to the plate.
     yd = 10.8
-    ch1 = Channel(c, {"sns": 14.9, "tail": 15.8, "out": 16.4, "nd": 17.0, "cpl": 17.6, "np": 18.2,
-                      "fb": 18.8, "VDDA": 20.0, "VSS": 20.6})
+    ch1 = Channel(c, {"VSS": 14.9, "VDDA": 14.9, "np": 15.6, "tail": 15.6, "cpl": 16.3, "out": 17.0, "fb": 17.6})
+    chb = Channel(c, {"nd": 10.15})
     hv_n, hv_p = "nmosHV", "pmosHV"
-    # G1: the pixel's MN2 (coupling plate to VSS), the follower's MN3 (mirror gate to VSS), the pixel's
-    # MN1 (reset), nearest the follower's input pair
-    mn2 = Mos(c, hv_n, 1.8, yd, 0.5, 0.45)   # the pixel's MN2 0.5/0.45
-    mn3 = Mos(c, hv_n, 3.6, yd, 0.3, 0.45)   # the follower's MN3 0.3/0.45
-    mn1 = Mos(c, hv_n, 5.4, yd, 0.3, 0.45)   # the pixel's MN1 0.3/0.45, drain on sns
-    for dev, gate_net, drain in ((mn2, "cplb", "cpl"), (mn3, "selb", "nd"), (mn1, "rst", "sns")):
+    # G1: the pixel's MN2 (coupling plate to VSS) and MN1 (reset), the follower's MN3 (mirror gate to VSS),
+    # nearest the follower
+    g1 = 12.92
+    mn2 = Mos(c, hv_n, g1 + 1.3, yd, 0.5, 0.45)   # the pixel's MN2 0.5/0.45
+    mn1 = Mos(c, hv_n, g1 + 3.1, yd, 0.3, 0.45)   # the pixel's MN1 0.3/0.45, drain on sns
+    mn3 = Mos(c, hv_n, g1 + 4.9, yd, 0.3, 0.45)   # the follower's MN3 0.3/0.45, drain on nd
+    for dev, gate_net in ((mn2, "cplb"), (mn1, "rst"), (mn3, "selb")):
         ch1.reach("VSS", dev.strip(0), yd + dev.w)
-        ch1.reach(drain, dev.strip(1), yd + dev.w)
         stub(dev.gate(0), dev.gate_contact(c, 0, "bottom"), gate_net)
-    ring(c, 0.5, 9.4, 7.83, 21.6, "p", [d.gate(0) for d in (mn2, mn3, mn1)])
-    ch1.tap("VSS", 7.63)
-    # G2, lower row: the input pair D A B B A D (3/0.5 pieces), the pixel's MP1, the power gate MPG
-    for name, x in (("D1", 11.0), ("A1", 12.68), ("B1", 14.36), ("B2", 16.04), ("A2", 17.72), ("D2", 19.4)):
-        dev = Mos(c, hv_p, x, yd, 3.0, 0.5)   # halves of the follower's MP1/MP2 6/0.5, and dummies
-        gate_net, drain = {"D": ("VDDA", "VDDA"), "A": ("sns", "nd"), "B": ("fb", "out")}[name[0]]
-        ch1.reach("VDDA" if name[0] == "D" else "tail", dev.strip(0), yd + 3.0)
-        ch1.reach(drain, dev.strip(1), yd + 3.0)
-        ch1.reach(gate_net, dev.gate(0), dev.gate_contact(c, 0, "top"))
-    rect(c, "pSD", 11.0 - 0.18, yd - 0.4, dev.end() + 0.18, yd + 3.4)  # one implant over the six pieces
-    mp1 = Mos(c, hv_p, 21.3, yd, 1.0, 0.4)    # the pixel's MP1 1/0.4: cpl to VDDA
+    ch1.reach("cpl", mn2.strip(1), yd + mn2.w)
+    xs = mn1.strip(1) + 0.07
+    rect(c, "Metal1", mn1.strip(1) - 0.08, yd + mn1.w, mn1.strip(1) + 0.08, 11.7)
+    sns_stack(xs, 11.9)
+    chb.reach("nd", mn3.strip(1), yd)
+    ring(c, g1, 9.4, g1 + 7.33, 17.6, "p", [d.gate(0) for d in (mn2, mn1, mn3)])
+    ch1.tap("VSS", g1 + 7.13)
+    # the G1 ring to the VSS row line
+    rect(c, "Metal1", g1 + 0.5, sum(rows["VSS"]) / 2, g1 + 0.66, 9.6)
+    via1(c, g1 + 0.58, sum(rows["VSS"]) / 2)
+    # G2, lower row: the pixel's MP1, the power gate MPG, then the input pair D A B B A D (3/0.5 pieces)
+    g2 = 22.12
+    mp1 = Mos(c, hv_p, g2 + 1.3, yd, 1.0, 0.4)    # the pixel's MP1 1/0.4: cpl to VDDA
     ch1.reach("VDDA", mp1.strip(0), yd + 1.0)
     ch1.reach("cpl", mp1.strip(1), yd + 1.0)
     stub(mp1.gate(0), mp1.gate_contact(c, 0, "bottom"), "cplb")
-    mpg = Mos(c, hv_p, 23.1, yd, 4.0, 0.4, ng=2)  # power gate MPG 4/0.4, two fingers of 2 um
+    mpg = Mos(c, hv_p, g2 + 3.1, yd, 4.0, 0.4, ng=2)  # power gate MPG 4/0.4, two fingers of 2 um
     for k, net in enumerate(("VDDA", "np", "VDDA")):
         ch1.reach(net, mpg.strip(k), yd + 2.0)
     pads = [mpg.gate_contact(c, k, "bottom") for k in range(2)]
     rect(c, "Metal1", mpg.gate(0) - 0.08, pads[0], mpg.gate(1) + 0.08, pads[0] + 0.26)
     stub(mpg.gate(0), pads[0], "selb")
+    # the pair D A B A D: B is the follower's MP2 as one device of two 3 um fingers round a shared drain
+    # (half the drain area on col), A and D are 3/0.5 pieces, the halves of MP1 and dummies
+    pair = {}
+    for name, x, w, ng in (("D1", 28.92, 3.0, 1), ("A1", 30.6, 3.0, 1), ("B", 32.28, 6.0, 2),
+                           ("A2", 34.84, 3.0, 1), ("D2", 36.52, 3.0, 1)):
+        pair[name] = Mos(c, hv_p, x, yd, w, 0.5, ng=ng)
+    rect(c, "pSD", 28.92 - 0.18, yd - 0.4, pair["D2"].end() + 0.18, yd + 3.4)  # one implant over them all
+    top = yd + 3.0
+    d1, d2, b = pair["D1"], pair["D2"], pair["B"]
+    for x in (d1.strip(0), d1.strip(1)):
+        ch1.reach("VDDA", x, top)
+    ch1.reach("VDDA", d1.gate(0), d1.gate_contact(c, 0, "top"))
+    # D2: its terminals and gate on a Metal1 bar to the ring's right side (VDDA)
+    gp = d2.gate_contact(c, 0, "top")
+    for x in (d2.strip(0), d2.strip(1)):
+        rect(c, "Metal1", x - 0.08, top, x + 0.08, gp + 0.3)
+    rect(c, "Metal1", d2.strip(0) - 0.08, gp - 0.05, 38.7, gp + 0.3)
+    for dev in (pair["A1"], pair["A2"]):
+        # A: source up to tail, sns gate straight up to the plate, nd drain down to its own track
+        ch1.reach("tail", dev.strip(0), top)
+        gp = dev.gate_contact(c, 0, "top")
+        xs = dev.strip(0) + 0.84   # midway between its source and the next device's
+        sns_stack(xs, gp - 0.26 + 0.31)
+        rect(c, "Metal1", dev.gate(0) - 0.08, gp - 0.26, xs, gp)
+        chb.reach("nd", dev.strip(1), yd)
+    for k in (0, 2):
+        ch1.reach("tail", b.strip(k), top)
+    ch1.reach("out", b.strip(1), top)
+    for k in (0, 1):
+        ch1.reach("fb", b.gate(k), b.gate_contact(c, k, "top"))
     # G2, upper row: the tail units MT1, MT2 20/1, four fingers of 5 um each, terminals up to channel 2
     ch2 = Channel(c, {"np": 27.3, "tail": 27.9, "vbp": 28.5})
-    for x in (11.0, 17.6):
+    for x in (g2 + 1.3, g2 + 7.9):
         dev = Mos(c, hv_p, x, 21.2, 20.0, 1.0, ng=4)
         for k, net in enumerate(("np", "tail", "np", "tail", "np")):
             ch2.reach(net, dev.strip(k), 26.2)
         for k in range(4):
             ch2.reach("vbp", dev.gate(k), dev.gate_contact(c, k, "top"))
-    ring(c, 9.7, 9.4, 26.26, 29.6, "n", [mp1.gate(0), mpg.gate(0)])
-    rect(c, "NWell", 9.0, 8.7, 26.96, 30.3)
-    ch1.tap("VDDA", 9.9)
-    ch1.tap("VDDA", 26.06)
-    for net in ("out", "fb", "VDDA", "VSS"):
+    ring(c, g2, 9.4, 39.0, 29.6, "n", [mp1.gate(0), mpg.gate(0)])
+    rect(c, "NWell", g2 - 0.7, 8.7, 39.7, 30.3)
+    ch1.tap("VDDA", g2 + 0.2)
+    # the G2 ring to the VDDA bus, above the out and fb tracks
+    via1(c, 38.8, 24.0)
+    rect(c, "Metal2", 38.6, 23.85, bx["VDDA"] + 0.2, 24.15)
+    via2(c, bx["VDDA"], 24.0)
+    for net in ("out", "fb"):
         ch1.to_bus(net, bx["col" if net == "out" else net])
     ch2.to_bus("vbp", bx["vbp"])
 
-    # --- band 2: G3, the mirror D A B B A D (4/4 pieces), terminals down to channel 3 ------------------
-    y3 = 34.5
+    # --- band 2: G3, the mirror in two rows of 4/4 pieces, cross-coupled (row b: D B A over row a: D A B),
+    # right-aligned so that both out drains are near the column bus; row a's terminals go down to
+    # channel 3, row b's up to channel 4
+    y3a, y3b = 34.5, 40.0
     ch3 = Channel(c, {"VSS": 32.3, "nd": 32.9, "out": 33.5})
-    for name, x in (("D1", 1.8), ("A1", 7.18), ("B1", 12.56), ("B2", 17.94), ("A2", 23.32), ("D2", 28.7)):
-        dev = Mos(c, hv_n, x, y3, 4.0, 4.0)   # halves of the follower's MN1/MN2 8/4, and dummies
-        gate_net, drain = {"D": ("VSS", "VSS"), "A": ("nd", "nd"), "B": ("nd", "out")}[name[0]]
-        ch3.reach("VSS", dev.strip(0), y3)
-        ch3.reach(drain, dev.strip(1), y3)
-        ch3.reach(gate_net, dev.gate(0), dev.gate_contact(c, 0, "bottom"))
-    ring(c, 0.5, 31.2, 34.68, 39.8, "p")
-    ch3.tap("VSS", 34.48)
-    ch3.to_bus("VSS", bx["VSS"])
-    ch3.to_bus("out", bx["col"])
-    # Metal3 jumpers between the channels: tail and np (G2's rows), nd (G2 to the mirror)
-    for net, x, upper in (("tail", 13.5, ch2), ("np", 24.6, ch2), ("nd", 20.1, ch3)):
-        ch1.to_metal3(net, x)
-        upper.to_metal3(net, x)
-        rect(c, "Metal3", x - 0.15, ch1.y[net], x + 0.15, upper.y[net])
-    rect(c, "ThickGateOx", 0.1, 8.2, 36.2, 40.2)
+    ch4 = Channel(c, {"nd": 45.1, "VSS": 45.7, "out": 46.6})
+    for y3, ch, order, side in ((y3a, ch3, "DAB", "bottom"), (y3b, ch4, "DBA", "top")):
+        for k, kind in enumerate(order):
+            dev = Mos(c, hv_n, 22.26 + 5.38 * k, y3, 4.0, 4.0)   # halves of the follower's MN1/MN2 8/4, dummies
+            gate_net, drain = {"D": ("VSS", "VSS"), "A": ("nd", "nd"), "B": ("nd", "out")}[kind]
+            edge = y3 if side == "bottom" else y3 + 4.0
+            ch.reach("VSS", dev.strip(0), edge)
+            ch.reach(drain, dev.strip(1), edge)
+            ch.reach(gate_net, dev.gate(0), dev.gate_contact(c, 0, side))
+    ring(c, 20.96, 31.2, 39.0, 47.7, "p")
+    for ch in (ch3, ch4):
+        ch.tap("VSS", 21.16)
+        ch.to_bus("out", bx["col"])
+    # Metal3 jumpers: VSS (G1 to G3), np and tail (G2's rows), nd (under the pair, G3's rows a and b)
+    for net, x, lower, uppers in (("VSS", 20.6, ch1, [ch3]), ("np", 24.86, ch1, [ch2]),
+                                  ("tail", 29.63, ch1, [ch2]), ("nd", 28.4, chb, [ch3, ch4])):
+        lower.to_metal3(net, x)
+        for upper in uppers:
+            upper.to_metal3(net, x)
+        rect(c, "Metal3", x - 0.15, lower.y[net], x + 0.15, uppers[-1].y[net])
+    rect(c, "ThickGateOx", g1 - 0.4, 8.2, 40.2, 48.1)
 
     # --- Cs and the plates -----------------------------------------------------------------------------
     # coupling plate: via stack from the cpl track up to Metal5, which the cmim's bottom plate overlaps
-    xc, xm, ym = 2.6, 2.0, 18.1
+    xc, xm, ym = g1 + 2.1, g1 + 1.5, ch1.y["cpl"] + 0.5
     ch1.to_metal3("cpl", xc)
     pcell(c, "via_stack", xc, ch1.y["cpl"], b_layer="Metal3", t_layer="Metal5", vn_columns=2, vn_rows=2)
     pcell(c, "cmim", xm, ym, w=f"{CS_SIDE:g}u", l=f"{CS_SIDE:g}u")
     # the cmim's top plate (TopMetal1) joins the sense plate through one TopVia2 at its centre
     cx, cy = xm + CS_SIDE / 2, ym + CS_SIDE / 2
     rect(c, "TopVia2", cx - 0.45, cy - 0.45, cx + 0.45, cy + 0.45)
-    # sense node: via stack from the sns track up to the sense plate
-    xs = 8.4
-    ch1.to_metal3("sns", xs)
-    pcell(c, "via_stack", xs, ch1.y["sns"], b_layer="Metal3", t_layer="TopMetal2", vn_columns=2, vn_rows=2)
     rect(c, "TopMetal2", 0, 10, 40, 50)
     # TopMetal2 wider than 30 um needs a slit (Slt.c); one of the least size (2.8 um) at the centre, clear
     # of the MIM and of every TopVia2
     rect(c, "TopMetal2.slit", 18.6, 28.6, 21.4, 31.4)
-    for ch in (ch1, ch2, ch3):
+    for ch in (ch1, chb, ch2, ch3, ch4):
         ch.draw()
     label(c, "TopMetal2", "sns", 10, 40)
     return c
@@ -281,13 +337,13 @@ def tile(site):
             t.insert(pya.CellInstArray(site.cell_index(), pya.Trans(um(50 * col), um(50 * r))))
             label(t, "TopMetal2", f"sns{r}{col}", 50 * col + 10, 50 * r + 40)
     for col in range(2):
-        for net, x in (("col", 41.3), ("fb", 42.5), ("vbp", 43.7)):
+        for net, x in (("col", 40.8), ("fb", 41.45), ("vbp", 47.75)):
             label(t, "Metal3", f"{net}{col}", 50 * col + x, 49.5)
     for r in range(2):
         for net, y in (("selb", 3.8), ("rst", 5.4), ("cplb", 7.0)):
             label(t, "Metal2", f"{net}{r}", 0.5, 50 * r + y)
-    label(t, "Metal3", "VDDA", 45.55, 49.5)
-    label(t, "Metal3", "VSS", 47.95, 49.5)
+    label(t, "Metal3", "VDDA", 48.9, 49.5)
+    label(t, "Metal4", "VSS", 48.9, 49.5)
     return t
 
 
