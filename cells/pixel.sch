@@ -30,5 +30,5 @@ T {MN2 0.5/0.45: holds cpl at VSS while cplb is high} 460 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 780 0 0 0 {name=C1 model=cap_cmim w=3.32e-6 l=3.32e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 780 -30 0 0 {name=l13 lab=sns}
 C {lab_pin.sym} 780 30 0 0 {name=l14 lab=cpl}
-T {Cs 3.32 x 3.32 um cmim = 16.5 fF: resized on the extracted pixel_site to k = Cs/(Cs+Cp) = 0.49 at typ (coupling step at typ: effective Cs 17.3 fF, Cp 17.9 fF); top plate on sns} 720 50 0 0 0.15 0.15 {}
+T {Cs 3.32 x 3.32 um cmim = 16.5 fF: sized on the extracted pixel_site for k = Cs/(Cs+Cp) = 0.49 at typ (tile_read at typ: effective Cs 17.5 fF, Cp 17.9 fF, k 0.494); top plate on sns} 720 50 0 0 0.15 0.15 {}
 T {No wire loads here: the sense plate (TopMetal2 40 x 40 um over the substrate), the coupling plate and their wiring are in the extraction of the drawn pixel_site (layout/tile.py)} -60 260 0 0 0.15 0.15 {}

@@ -56,3 +56,22 @@ Each entry names the run where it was seen. Newest last.
   their own above the channel, and sns the channel's lowest track, 0.6 um from the next one (the tail,
   which follows sns); the pair's gates reach it within 0.6 um. The sense wiring is now 16.3 fF (nd 1.1 fF,
   tail 1.1 fF), and Cp 17.9 fF at typical.
+- **The held sense node moved 0.268 LSB at typical on the extracted site** (droop_lsb, limit 0.25), with
+  settle_ns 150. Seen in `signoff sim signoff/column.toml hold --corner typ` once the column simulated the
+  extracted site on all 32 rows. Cause: after cplb's fall the selected follower slews its column line with
+  its 20 uA tail, and the rise of its tail and drain nodes lifts the floating sense node; the slew took
+  ~150 ns, so part of the lift came after the 125 ns reference. The line's load was ~1.4 pF, of which each
+  site's col and fb wiring carried 21 fF: the follower sat at the plate's left, so its out and fb tracks
+  ran 25 um on Metal2 to the buses, beside the nd and tail tracks, and the Metal3 buses lay 0.6 um from vbp
+  and VDDA. Fix: the site redrawn with its devices at the plate's right half next to the buses; col and
+  fb beside the plate, the rails across the gap (VDDA on Metal3 under VSS on Metal4); MP2 one device of
+  two fingers round a shared drain (half its drain area on col); the mirror in two cross-coupled rows;
+  nd on a track of its own under the pair; sns with no track (each A gate and MN1's drain go straight up
+  to the plate). col+fb wiring 9.8 fF a site; droop_lsb 0.052 at typ, 0.045 at slow_cold, 0.054 at fast_hot; settle_ns 121.
+  Moving the rails further from col and fb did not help: a fringe that no neighbour takes goes to the
+  substrate (VSS) in the extraction, so only the wires' length counts.
+- **The sense node shorted to VDDA in the first extraction of the redrawn site** (LVS: ports sns and
+  VDDA shorted). Cause: layout/tile.py placed A2's via stack to the plate midway between A2's drain and
+  the next device's source, where its Metal1 pad met the Metal1 bar that ties the dummy D2 to the well
+  ring. Fix: each stack sits midway between its own source strip and the next device's (0.41 um of
+  Metal1 space on both sides).
