@@ -132,5 +132,5 @@ On the extracted site (every one of the column's 32 rows) the column line's own 
 of that lift comes after the reference point: the selected follower slews the line with its 20 uA tail,
 and the lift lasts as long as the slew. Each site puts its col and fb wiring (9.8 fF, layout/tile.py
 keeps the follower beside the column buses), its MP2 and MN2 drains and, for the 31 unselected rows,
-MP2's gate on the line. With that, droop_lsb is 0.052 at typ, 0.045 at slow_cold and 0.054 at fast_hot, and settle_ns 121
-ns at typ (doc/failures.md, Layout, has the drawing that gave 0.268).
+MP2's gate on the line. With that, droop_lsb is 0.052 at typ, 0.045 at slow_cold and 0.054 at fast_hot,
+and settle_ns 121 ns at typ (doc/failures.md, Layout, has the drawing that gave 0.268).

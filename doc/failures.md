@@ -67,8 +67,9 @@ Each entry names the run where it was seen. Newest last.
   fb beside the plate, the rails across the gap (VDDA on Metal3 under VSS on Metal4); MP2 one device of
   two fingers round a shared drain (half its drain area on col); the mirror in two cross-coupled rows;
   nd on a track of its own under the pair; sns with no track (each A gate and MN1's drain go straight up
-  to the plate). col+fb wiring 9.8 fF a site; droop_lsb 0.052 at typ, 0.045 at slow_cold, 0.054 at fast_hot; settle_ns 121.
-  Moving the rails further from col and fb did not help: a fringe that no neighbour takes goes to the
+  to the plate). col+fb wiring 9.8 fF a site; droop_lsb 0.052 at typ, 0.045 at slow_cold, 0.054 at
+  fast_hot; settle_ns 121. The sense wiring is 15.8 fF (nd 1.0 fF, tail 0.6 fF), k 0.494 at typ, and Cs
+  keeps its size. Moving the rails further from col and fb did not help: a fringe that no neighbour takes goes to the
   substrate (VSS) in the extraction, so only the wires' length counts.
 - **The sense node shorted to VDDA in the first extraction of the redrawn site** (LVS: ports sns and
   VDDA shorted). Cause: layout/tile.py placed A2's via stack to the plate midway between A2's drain and
