@@ -134,6 +134,13 @@ there the reset switch MN1 (subthreshold, 85 C) and its drain junction pull it d
 remaining 1.85 us. The two moves are opposite, so the older figure abs(start - end) read 0.0034 LSB
 there while the largest excursion is 0.016 LSB; droop_lsb is now the excursion.
 
+On the extracted site (every one of the column's 32 rows) the column line's own load decides how much
+of that lift comes after the reference point: the selected follower slews the line with its 20 uA tail,
+and the lift lasts as long as the slew. Each site puts its col and fb wiring (9.8 fF, layout/tile.py
+keeps the follower beside the column buses), its MP2 and MN2 drains and, for the 31 unselected rows,
+MP2's gate on the line. With that, droop_lsb is 0.052 at typ, 0.045 at slow_cold and 0.054 at fast_hot,
+and settle_ns 121 ns at typ (doc/failures.md, Layout, has the drawing that gave 0.268).
+
 ## Crossings
 benches/crossings.toml, outside signoff/ (CI runs every configuration there), holds the leaf cells'
 shortest benches at the crossings of the specification's ranges: ss, -40 C, VDDA 3.0 V, VDDL 1.08 V with
