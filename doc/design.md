@@ -1,13 +1,22 @@
 # Design notes: the readout column
 
-What was built, and where and why it departs from the architecture (version 2). Figures stand in the
+What was built, and where and why it departs from the architecture (version 4). Figures stand in the
 README's table and in doc/runs.md, each with the run that made it.
 
 ## Blocks
 Leaf cells are xschem schematics in cells/ (one block a file, each with its symbol; the symbol's pin
-order is the subcircuit's port order). `make netlists` writes build/cells/NAME.spice. The column,
-cells/column.spice, is written by hand. The reasons for each device's size stand beside it in its
-schematic.
+order is the subcircuit's port order). `make netlists` writes build/cells/NAME.spice. The pixel site
+(cells/pixel_site.spice: the pixel and its follower under one plate), the tile (cells/tile.spice, 2 x 2
+sites) and the column (cells/column.spice) are written by hand. The reasons for each device's size
+stand beside it in its schematic.
+
+The pixel site and the tile are drawn by layout/tile.py (`make layout`, KLayout with the kit's PCells,
+into build/gds/; doc/tile.png, from layout/tile_png.py). signoff/tile.toml judges them drawn (DRC, LVS,
+extraction, and tile_read on the extracted tile); signoff/column.toml keys pixel_site's layout, so every
+deck that instantiates it (column, mismatch, hold, follower_ac) simulates its extraction, while the
+other blocks stay schematic. The pixel's schematic carries no wire-load estimate: its plate, buses and
+wiring come from the extraction. Cs (cap_cmim 3.32 x 3.32 um) was sized against the site's extracted
+Cp for k = Cs/(Cs+Cp) = 0.49 at typ; tile_read prints the k, Cs and Cp that the read sees.
 
 | block | ports |
 |---|---|
@@ -19,6 +28,8 @@ schematic.
 | sardac | vin top vcm samp sampb tsamp tsampb b5..b0 bb5..bb0 VDDA VSS |
 | comparator | inp inn clk out VDDA VDDL VSS |
 | lshift | in out outb VDDL VDDA VSS |
+| pixel_site | sns col fb vbp rst cplb selb VDDA VSS |
+| tile | sns00 sns01 sns10 sns11 col0 col1 fb0 fb1 vbp0 vbp1 rst0 rst1 cplb0 cplb1 selb0 selb1 VDDA VSS |
 | column | rst_l cplb_l tsamp_l samp_l b5_l..b0_l cclk_l col_en_l sel0_l..sel7_l cmp plate0..plate31 ibias vcm VDDA VDDL VSS |
 
 ## Departures from the architecture, and why
@@ -30,16 +41,16 @@ schematic.
   row). The estimates of the shared rst and cplb lines (not drawn) and of adc_in stay.
 - **follower has a port fb, its inverting input.** The architecture gives `in out vbp selb`. With the
   feedback wire inside the cell, no bench can open the loop of the real cell to show its phase margin.
-  The column ties fb to out at every follower (`xfoK plateK col col vbp ...`), so the circuit is the
-  same; follower_ac opens the loop there for AC only.
+  fb is a port of the pixel site too; the column ties it to col at every site (`xsK plateK col col
+  vbp ...`), so the circuit is the same; follower_ac opens the loop there for AC only.
 - **column's ports are the logic nets, not clk/start/rst_n.** The SAR control is behavioural in the
   benches (d_cosim), so the column subcircuit begins where the logic's outputs reach the kit buffers;
   benches/ctrl.inc holds the clock, reset, start, d_cosim and the bridges, shared by the column and
   mismatch decks. The hold and follower_ac decks drive the blocks directly.
-- **24 load rows without row drivers.** Their pixels are held in reset and their followers powered
+- **24 load rows without row drivers.** Their pixel sites are held in reset and their followers powered
   down by tying rst, cplb and selb to VDDA, as their row drivers would with sel low. The inputs of
   those 24 row drivers on the shared rst and cplb lines are kit-free capacitor estimates (3 fF each),
-  beside the 1.6 mm line estimates.
+  beside the 1.6 mm line estimates of those two lines.
 - **rowdrv's sel port is unused inside the cell** (the NOR form needs only selb). It stays in the port
   list of the architecture.
 - **sardac's b5..b0 ports are unused inside the cell** (each tri-state driver needs only bb_i).
