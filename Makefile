@@ -87,7 +87,7 @@ crosstalk: layout
 	@test $$(grep -c 'xt_sns_lsb=' build/crosstalk.log) -eq 2 || { echo "crosstalk: a corner printed no figure"; exit 1; }
 
 CROSSINGS_JOBS ?= 3
-crossings: pydeps netlists
+crossings: pydeps netlists layout
 	status=0; signoff run benches/crossings.toml -j $(CROSSINGS_JOBS) || status=$$?; \
 	  python3 doc/crossings.py benches/crossings.toml build/signoff/crossings doc/crossings.md || exit 1; \
 	  exit $$status

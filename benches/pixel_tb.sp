@@ -1,4 +1,4 @@
-pixel bench: charge-redistribution read at Cf = 0 and 60 fF, each pixel loaded by its follower; droop and switch leakage
+pixel bench: charge-redistribution read at Cf = 0 and 60 fF on drawn pixel sites, each read through its follower; droop and switch leakage
 * supplies
 vdda VDDA 0 {vdd}
 * bias: colbias fed by a bench 10 uA sink (1 GOhm in parallel as its output resistance)
@@ -14,12 +14,10 @@ rcplb s_cplb cplb 1k
 vselb s_selb 0 0
 rselb s_selb selb 1k
 * pixel A: no finger
-xpa snsa rst cplb VDDA 0 pixel
-xfa snsa cola cola vbp selb VDDA 0 follower
+xpa snsa cola cola vbp rst cplb selb VDDA 0 pixel_site
 * pixel B: finger Cf = 60 fF (bench capacitor, not part of the pixel)
-xpb snsb rst cplb VDDA 0 pixel
+xpb snsb colb colb vbp rst cplb selb VDDA 0 pixel_site
 cfb snsb 0 60f
-xfb snsb colb colb vbp selb VDDA 0 follower
 * follower load estimate, 1.0 pF each: column line ~300 fF, mux ~50 fF, 24 unselected followers'
 * outputs ~0.3 pF, DAC bottom plates ~320 fF (kit-free estimate)
 cla cola 0 1p
@@ -32,7 +30,9 @@ vrstc s_rstc 0 0
 rrstc s_rstc rstc 1k
 vcplc s_cplc 0 0
 rcplc s_cplc cplc 1k
-xpc snsc rstc cplc VDDA 0 pixel
+* its follower powered down (selb at VDDA), its output on a column load of its own
+xpc snsc colc colc vbp rstc cplc VDDA VDDA 0 pixel_site
+clc colc 0 1p
 .tran 1n 2500n
 * sense-node levels 125 ns after cplb's fall (t = 450 ns), injection just before cplb's fall
 .meas tran vsa find v(snsa) at=450n
