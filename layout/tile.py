@@ -10,10 +10,14 @@
 #   x 0..40, y 10..50: the sense plate (TopMetal2, net sns) over everything below it, which keeps to
 #   its right half, next to the column buses:
 #     G1  NMOS, substrate-tap ring: the pixel's MN2 (cpl to VSS), MN1 (reset), the follower's MN3.
-#     G2  PMOS in one well, well-tap ring: the pixel's MP1, the power gate MPG, the follower's input
-#         pair with dummies (D A B A D, B with a shared drain) next to the buses; its two tail units
-#         in a row above.
-#     G3  NMOS, substrate-tap ring: the follower's mirror in two cross-coupled rows (D B A over D A B).
+#     G2  PMOS in one well: the pixel's MP1, the power gate MPG, the follower's input pair with
+#         dummies (D A B A D, B with a shared drain) next to the buses, in a well-tap ring; above them,
+#         in a wider ring joined to it, the two tail units lying along x, one 20 um finger each.
+#     G3  NMOS, substrate-tap ring: the follower's mirror in two cross-coupled rows (D B A over D A B),
+#         the two rows' dummies one finger across both.
+#   Magic extracts each gate region as a device of its own (a PCell of two fingers gives two), so every
+#   device is one finger where its matching allows: the site extracts as 18 MOS, which the column's
+#   benches simulate in each of their 32 rows.
 #     Cs  cap_cmim; its Metal5 bottom plate (net cpl) is the coupling plate, the MIM plus its enclosure
 #         and one via tab; its top plate joins the sense plate through a TopVia2.
 #   Devices' terminals go up or down on Metal1 to Metal2 tracks of their group's channel; Metal3 crosses
@@ -53,12 +57,12 @@ def label(cell, name, text, x, y):
     cell.shapes(layer(name + ".text")).insert(pya.Text(text, pya.Trans(um(x), um(y))))
 
 
-def pcell(cell, kind, x, y, **params):
-    """One IHP PCell, its origin at (x, y)."""
+def pcell(cell, kind, x, y, rot=0, **params):
+    """One IHP PCell, its origin at (x, y), turned by rot quarter turns anticlockwise."""
     sub = ly.create_cell(kind, "SG13_dev", {k: str(v) if isinstance(v, str) else v for k, v in params.items()})
     if sub is None:
         raise RuntimeError(f"no PCell {kind}")
-    cell.insert(pya.CellInstArray(sub.cell_index(), pya.Trans(um(x), um(y))))
+    cell.insert(pya.CellInstArray(sub.cell_index(), pya.Trans(rot, False, um(x), um(y))))
     return sub
 
 
@@ -72,6 +76,13 @@ def via2(cell, x, y):
     """Metal2 to Metal3 at (x, y), on a track and a bus or jumper at least 0.3 wide."""
     rect(cell, "Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
     rect(cell, "Metal3", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+
+
+def drop(cell, x, y):
+    """Metal3 down to Metal1 at (x, y): Via2 over Via1 on a Metal2 pad of its least area."""
+    via1(cell, x, y)
+    rect(cell, "Metal2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    via2(cell, x, y)
 
 
 class Mos:
@@ -229,14 +240,13 @@ def pixel_site():
     ch1.reach("VDDA", mp1.strip(0), yd + 1.0)
     ch1.reach("cpl", mp1.strip(1), yd + 1.0)
     stub(mp1.gate(0), mp1.gate_contact(c, 0, "bottom"), "cplb")
-    mpg = Mos(c, hv_p, g2 + 3.1, yd, 4.0, 0.4, ng=2)  # power gate MPG 4/0.4, two fingers of 2 um
-    for k, net in enumerate(("VDDA", "np", "VDDA")):
-        ch1.reach(net, mpg.strip(k), yd + 2.0)
-    pads = [mpg.gate_contact(c, k, "bottom") for k in range(2)]
-    rect(c, "Metal1", mpg.gate(0) - 0.08, pads[0], mpg.gate(1) + 0.08, pads[0] + 0.26)
-    stub(mpg.gate(0), pads[0], "selb")
-    # the pair D A B A D: B is the follower's MP2 as one device of two 3 um fingers round a shared drain
-    # (half the drain area on col), A and D are 3/0.5 pieces, the halves of MP1 and dummies
+    mpg = Mos(c, hv_p, g2 + 3.1, yd, 4.0, 0.4)    # power gate MPG 4/0.4, one finger: one device to simulate
+    for k, net in enumerate(("VDDA", "np")):
+        ch1.reach(net, mpg.strip(k), yd + 4.0)
+    stub(mpg.gate(0), mpg.gate_contact(c, 0, "bottom"), "selb")
+    # the pair D A B A D: B is the follower's MP2, one PCell of two 3 um fingers round a shared drain (half
+    # the drain area on col; two devices in the extraction), A and D are 3/0.5 pieces, the halves of MP1
+    # and dummies
     pair = {}
     for name, x, w, ng in (("D1", 28.92, 3.0, 1), ("A1", 30.6, 3.0, 1), ("B", 32.28, 6.0, 2),
                            ("A2", 34.84, 3.0, 1), ("D2", 36.52, 3.0, 1)):
@@ -265,50 +275,78 @@ def pixel_site():
     ch1.reach("out", b.strip(1), top)
     for k in (0, 1):
         ch1.reach("fb", b.gate(k), b.gate_contact(c, k, "top"))
-    # G2, upper row: the tail units MT1, MT2 20/1, four fingers of 5 um each, terminals up to channel 2
-    ch2 = Channel(c, {"np": 27.3, "tail": 27.9, "vbp": 28.5})
-    for x in (g2 + 1.3, g2 + 7.9):
-        dev = Mos(c, hv_p, x, 21.2, 20.0, 1.0, ng=4)
-        for k, net in enumerate(("np", "tail", "np", "tail", "np")):
-            ch2.reach(net, dev.strip(k), 26.2)
-        for k in range(4):
-            ch2.reach("vbp", dev.gate(k), dev.gate_contact(c, k, "top"))
-    ring(c, g2, 9.4, 39.0, 29.6, "n", [mp1.gate(0), mpg.gate(0)])
-    rect(c, "NWell", g2 - 0.7, 8.7, 39.7, 30.3)
+    ring(c, g2, 9.4, 39.0, 19.2, "n", [mp1.gate(0), mpg.gate(0)])
     ch1.tap("VDDA", g2 + 0.2)
-    # the G2 ring to the VDDA bus, above the out and fb tracks
+    # G2, upper row: the tail units MT1 and MT2 20/1, each one finger of 20 um so that each is one device
+    # to simulate: one PCell of two fingers turned a quarter, lying along x, np on its outer strips and
+    # tail on the strip they share (half the tail's junction). Its well ring is wider than the lower row's
+    # (which keeps clear of G1) and is joined to it at the right.
+    xt, yt = 17.5, 20.9                           # Activ's lower left; the strips run x 17.5..37.5
+    pcell(c, hv_p, xt + 20.0, yt, rot=1, w="40u", l="1u", ng="2")
+    strip_y = [yt + 0.15 + k * 1.38 for k in range(3)]   # np, tail, np
+    gate_y = [yt + 0.84 + k * 1.38 for k in range(2)]
+    for gy in gate_y:   # the gates' contacts beyond the right end, joined by a Metal1 bar to vbp
+        rect(c, "GatPoly", xt + 20.18, gy - 0.5, xt + 20.57, gy + 0.5)
+        rect(c, "Cont", xt + 20.34, gy - 0.08, xt + 20.5, gy + 0.08)
+    rect(c, "Metal1", xt + 20.29, gate_y[0] - 0.08, xt + 20.55, gate_y[1] + 0.08)
+    via1(c, xt + 20.42, strip_y[1])
+    rect(c, "Metal2", xt + 20.22, strip_y[1] - 0.15, bx["vbp"] + 0.2, strip_y[1] + 0.15)
+    via2(c, bx["vbp"], strip_y[1])
+    ring(c, 16.0, 19.6, 39.0, 25.3, "n")
+    rect(c, "Metal1", 38.6, 19.2, 39.0, 19.6)     # the two rings' right sides joined
+    rect(c, "NWell", g2 - 0.7, 8.7, 39.7, 19.9)
+    rect(c, "NWell", 15.3, 18.9, 39.7, 26.0)
+    # the G2 rings to the VDDA bus, above the out and fb tracks
     via1(c, 38.8, 24.0)
     rect(c, "Metal2", 38.6, 23.85, bx["VDDA"] + 0.2, 24.15)
     via2(c, bx["VDDA"], 24.0)
     for net in ("out", "fb"):
         ch1.to_bus(net, bx["col" if net == "out" else net])
-    ch2.to_bus("vbp", bx["vbp"])
 
     # --- band 2: G3, the mirror in two rows of 4/4 pieces, cross-coupled (row b: D B A over row a: D A B),
     # right-aligned so that both out drains are near the column bus; row a's terminals go down to
-    # channel 3, row b's up to channel 4
-    y3a, y3b = 34.5, 40.0
-    ch3 = Channel(c, {"VSS": 32.3, "nd": 32.9, "out": 33.5})
-    ch4 = Channel(c, {"nd": 45.1, "VSS": 45.7, "out": 46.6})
+    # channel 3, row b's up to channel 4. The band sits as low as G2's well allows (its ring 1.2 um from
+    # the NWell), which keeps nd's jumper from under the pair short.
+    y3a, y3b = 30.5, 36.0
+    ch3 = Channel(c, {"VSS": 28.3, "nd": 28.9, "out": 29.5})
+    ch4 = Channel(c, {"nd": 41.1, "VSS": 41.7, "out": 42.6})
+    # The two rows' dummies at the left end are one device: a single 9.5/4 finger across both rows and
+    # the 1.5 um between them, so that each row's end piece has a dummy's poly and Activ beside it over
+    # its whole width, and the extraction one device fewer to simulate.
+    dmy = Mos(c, hv_n, 22.26, y3a, y3b + 4.0 - y3a, 4.0)
+    ch3.reach("VSS", dmy.strip(0), y3a)
+    ch3.reach("VSS", dmy.strip(1), y3a)
+    ch3.reach("VSS", dmy.gate(0), dmy.gate_contact(c, 0, "bottom"))
+    for x in (dmy.strip(0), dmy.strip(1)):
+        ch4.reach("VSS", x, y3b + 4.0)
+    ch4.reach("VSS", dmy.gate(0), dmy.gate_contact(c, 0, "top"))
     for y3, ch, order, side in ((y3a, ch3, "DAB", "bottom"), (y3b, ch4, "DBA", "top")):
         for k, kind in enumerate(order):
-            dev = Mos(c, hv_n, 22.26 + 5.38 * k, y3, 4.0, 4.0)   # halves of the follower's MN1/MN2 8/4, dummies
+            if kind == "D":
+                continue
+            dev = Mos(c, hv_n, 22.26 + 5.38 * k, y3, 4.0, 4.0)   # halves of the follower's MN1/MN2 8/4
             gate_net, drain = {"D": ("VSS", "VSS"), "A": ("nd", "nd"), "B": ("nd", "out")}[kind]
             edge = y3 if side == "bottom" else y3 + 4.0
             ch.reach("VSS", dev.strip(0), edge)
             ch.reach(drain, dev.strip(1), edge)
             ch.reach(gate_net, dev.gate(0), dev.gate_contact(c, 0, side))
-    ring(c, 20.96, 31.2, 39.0, 47.7, "p")
+    ring(c, 20.96, 27.2, 39.0, 43.7, "p")
     for ch in (ch3, ch4):
         ch.tap("VSS", 21.16)
         ch.to_bus("out", bx["col"])
-    # Metal3 jumpers: VSS (G1 to G3), np and tail (G2's rows), nd (under the pair, G3's rows a and b)
-    for net, x, lower, uppers in (("VSS", 20.6, ch1, [ch3]), ("np", 24.86, ch1, [ch2]),
-                                  ("tail", 29.63, ch1, [ch2]), ("nd", 28.4, chb, [ch3, ch4])):
+    # Metal3 jumpers: VSS (G1 to G3), nd (under the pair, G3's rows a and b)
+    for net, x, lower, uppers in (("VSS", 20.6, ch1, [ch3]), ("nd", 28.4, chb, [ch3, ch4])):
         lower.to_metal3(net, x)
         for upper in uppers:
             upper.to_metal3(net, x)
-        rect(c, "Metal3", x - 0.15, lower.y[net], x + 0.15, uppers[-1].y[net])
+        hw = 0.1 if net == "nd" else 0.15   # nd at Metal3's least width: 35 um under the plate
+        rect(c, "Metal3", x - hw, lower.y[net], x + hw, uppers[-1].y[net])
+    # and np and tail, from channel 1 up onto the tail units' strips
+    for net, x, ys in (("np", 24.86, [strip_y[0], strip_y[2]]), ("tail", 29.63, [strip_y[1]])):
+        ch1.to_metal3(net, x)
+        for y in ys:
+            drop(c, x, y)
+        rect(c, "Metal3", x - 0.15, ch1.y[net], x + 0.15, max(ys))
     rect(c, "ThickGateOx", g1 - 0.4, 8.2, 40.2, 48.1)
 
     # --- Cs and the plates -----------------------------------------------------------------------------
@@ -324,7 +362,7 @@ def pixel_site():
     # TopMetal2 wider than 30 um needs a slit (Slt.c); one of the least size (2.8 um) at the centre, clear
     # of the MIM and of every TopVia2
     rect(c, "TopMetal2.slit", 18.6, 28.6, 21.4, 31.4)
-    for ch in (ch1, chb, ch2, ch3, ch4):
+    for ch in (ch1, chb, ch3, ch4):
         ch.draw()
     label(c, "TopMetal2", "sns", 10, 40)
     return c
