@@ -138,8 +138,28 @@ On the extracted site (every one of the column's 32 rows) the column line's own 
 of that lift comes after the reference point: the selected follower slews the line with its 20 uA tail,
 and the lift lasts as long as the slew. Each site puts its col and fb wiring (9.8 fF, layout/tile.py
 keeps the follower beside the column buses), its MP2 and MN2 drains and, for the 31 unselected rows,
-MP2's gate on the line. With that, droop_lsb is 0.052 at typ, 0.045 at slow_cold and 0.054 at fast_hot,
-and settle_ns 121 ns at typ (doc/failures.md, Layout, has the drawing that gave 0.268).
+MP2's gate on the line. With that, droop_lsb is 0.018 at typ, 0.017 at slow_cold and 0.017 at fast_hot,
+and settle_ns 99 ns at typ (doc/failures.md, Layout, has the drawing that gave 0.268).
+
+## The drawn site's devices
+Magic extracts each gate region as a device of its own, and the column's benches simulate the
+extracted site in all 32 rows, so each finger drawn is a PSP model evaluated 32 times at every step.
+layout/tile.py draws a device as one finger wherever its matching allows, and the site extracts as 18
+MOS (the schematic has 11):
+
+| devices | drawn as | extracted |
+|---|---|---|
+| MN1, MP1, MN2 (pixel), MN3, MPG | one finger each | 5 |
+| tail units MT1, MT2 20/1 | one PCell of two 20 um fingers round a shared tail strip, lying along x | 2 |
+| input pair MP1, MP2 (6/0.5 each) | D A B A D in one row: A two 3 um pieces, B one PCell of two fingers round a shared drain, a dummy at each end | 6 |
+| mirror MN1, MN2 (8/4 each) | two cross-coupled rows of 4/4 pieces (D B A over D A B); the rows' two dummies one 9.5 um finger across both rows | 5 |
+
+The tail units are now the same single 20/1 finger as colbias's diode MD, which they mirror. The two
+mirror rows share their dummy: one finger spans both rows and the 1.5 um between them, so each row's end
+piece has the dummy's poly and Activ beside it over its whole width, as with two. Before this drawing
+the site extracted as 26 MOS (tail units in four 5 um fingers, MPG in two, a dummy a mirror row); the
+mismatch read at typ took 121 s of CPU with it against 97 s now, the two run side by side (the column
+holds 1062 MOS now, of them 576 in its sites, against 1318).
 
 ## Crossings
 benches/crossings.toml, outside signoff/ (CI runs every configuration there), holds the leaf cells'

@@ -112,3 +112,10 @@ Each entry names the run where it was seen. Newest last.
   the next device's source, where its Metal1 pad met the Metal1 bar that ties the dummy D2 to the well
   ring. Fix: each stack sits midway between its own source strip and the next device's (0.41 um of
   Metal1 space on both sides).
+- **The sense node's coupling to nd rose from 0.99 to 1.02 fF when the tail units became one finger each**
+  (two 20 um fingers lying along x, in a well ring of their own above the pair). Seen in
+  `signoff extract signoff/tile.toml pixel_site`. Cause: nd's Metal3 jumper from under the pair to the
+  mirror rows runs 35 um under the plate, and the drawing that took the tail units' vertical fingers and
+  channel from under it left more of its fringe to the plate. Fix: the mirror's band moved 4 um down, as
+  close to the tail units' well as the rules allow, and the jumper drawn at Metal3's least width (0.2 um):
+  sns-nd 0.97 fF, sns-tail 0.55 fF, sense wiring 15.7 fF.
