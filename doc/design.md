@@ -184,3 +184,18 @@ colbias's ratio are held within 10 % of 20 uA and 2; rowdrv's delays are held to
 edges; the comparator's static current to the shifter's 10 nA; offsets are sigmas of 20 seeded samples
 at every corner. colmux_tran_tb has no budget and is not run. `make crossings` runs it and
 writes doc/crossings.md (doc/crossings.py, whatever the verdict; the target exits with signoff's status).
+
+## Crosstalk from the same-row neighbour
+`make crosstalk` reads pixel 00 of the extracted tile at 0 fF twice, its same-row neighbour 01 at 0 fF
+and then at 60 fF (benches/crosstalk.sp). The two plates face each other over 40 um, 10 um apart,
+beyond the extractor's 8 um reach, so the bench adds their coupling as an estimate from the geometry:
+0.76 fF, the upper end of 0.44 to 0.76 fF for two facing 40 um TopMetal2 edges 3 um thick (sidewall
+about 0.41 fF, the rest fringe from the plates' faces). Result on the drawn site of commit 70b0ca5
+(`make crosstalk`, 2026-12-22, extracted tile plus the estimate): the 0 fF pixel's sense node moves by
+-0.410 LSB at typ and -0.416 LSB at fast_hot when its neighbour goes from 0 to 60 fF (its column line
+-0.407 and -0.413 LSB), under the 0.5 LSB that would call for a remedy. Almost all of it is the
+estimate: 0.76 fF of a 35 fF node, times the neighbour's 0.3 VDDA smaller step. What would cut it: a
+grounded TopMetal2 guard strip in the 10 um gap between plates of a row (it would take most of the
+0.76 fF, and add roughly 1 to 1.5 fF of sidewall and fringe to each plate's Cp, 4 um away over
+40 um), or a wider gap with
+a smaller plate (less signal).
