@@ -194,8 +194,8 @@ about 0.41 fF, the rest fringe from the plates' faces). Result on the drawn site
 (`make crosstalk`, 2026-12-22, extracted tile plus the estimate): the 0 fF pixel's sense node moves by
 -0.410 LSB at typ and -0.416 LSB at fast_hot when its neighbour goes from 0 to 60 fF (its column line
 -0.407 and -0.413 LSB), under the 0.5 LSB that would call for a remedy. Almost all of it is the
-estimate: 0.76 fF of a 35 fF node, times the neighbour's 0.3 VDDA smaller step. What would cut it: a
+estimate: with ccx set to 1 aF the same bench read -0.001 LSB at typ (a trial run of the deck, not
+kept); 0.76 fF of a 35 fF node, times the neighbour's 0.3 VDDA smaller step, gives the rest. What would cut it: a
 grounded TopMetal2 guard strip in the 10 um gap between plates of a row (it would take most of the
 0.76 fF, and add roughly 1 to 1.5 fF of sidewall and fringe to each plate's Cp, 4 um away over
-40 um), or a wider gap with
-a smaller plate (less signal).
+40 um), or a wider gap with a smaller plate (less signal).
