@@ -128,7 +128,7 @@ def run_line(report_path):
                                capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         commit, dirty = "unknown (no git)", ""
-    return (f"Run: `signoff run benches/crossings.toml --only spec`, {when:%Y-%m-%d %H:%M} UTC, "
+    return (f"Run: `make crossings` (signoff run benches/crossings.toml), {when:%Y-%m-%d %H:%M} UTC, "
             f"commit {commit}{' with uncommitted changes' if dirty else ''}.")
 
 

@@ -1,25 +1,14 @@
-# Runs: bench times and where each figure comes from
+# Runs: CPU seconds and where each figure comes from
 
-Every figure here is from a schematic netlist (no layout is extracted yet). Times are wall-clock, read
-from the run folders' file times; signoff runs up to eight simulations at once on this machine's eight
-cores, one ngspice thread each, so a time here is that of one run under full load.
+@CI@
 
-## Bench times per corner (R9)
+## The column bench's step control
 
-Run: `.ci/run` on a clean clone of commit 430bb61 (2026-12-22), which took 16 min 52 s here, of which
-signoff's spec check of the column 1006 s.
-
-| bench | what is simulated | typ | slow_cold | fast_hot | runs in CI |
-|---|---|---|---|---|---|
-| column | 8 reads, 16.9 us, whole column with the logic in d_cosim | 619 s | 613 s | 608 s | 3 |
-| mismatch | one read, 2.95 us, whole column (mean / longest of 20 samples) | 97 / 109 s | 100 / 115 s | 99 / 106 s | 60 |
-| hold | held pixel, unselected pixel, follower and column load, 2.4 us | 26 s | 31 s | 30 s | 3 |
-| follower_ac | loop gain, AC | 1 s | 1 s | 2 s | 3 |
-| lshift_tb (signoff/lshift.toml) | one shifter, 240 ns, at typ, sf_cold_hi and ss_cold_hi | about 1 s each | | | 3 |
-
-The mismatch row costs most: 60 runs of about 100 s, some 6000 s of the 7900 s of simulation in all.
-CI's run of the first cut on its own machine took 2126 s (over the 30-minute aim), of which signoff's
-spec check of the column took 2115 s, against 1006 s for the same work here.
+benches/column.sp takes the mismatch read's step control (below): at most 10 ns a step, xtrtol 2, KLU
+and only the table's vectors saved. `signoff sim signoff/column.toml column --corner typ --samples 0`
+on the same extracted site (the site of commit a750730), before (commit abe5cbe) and after (commit
+fc0eeaa): 1231 s and 640 s of CPU; the same eight codes (33 40 44 47 49 51 52 47), min_step_lsb
+1.3021 and 1.3034, power 0.12289 and 0.12287 mW, sns_min_v -45 and -43 mV.
 
 ## The mismatch read
 
@@ -65,33 +54,29 @@ The same before deck took 80.8, 83.1 and 85.5 s (typ, slow_cold, fast_hot) an ho
 the machine almost idle: the machine's speed moved by 40 % within the hour, so the ratio is the firmer
 figure. At the idle hour's speed the after deck comes to about 45, 47 and 48 s.
 
-## Leaf cells' shortest benches at typ
+### On the extracted site
 
-Run: `signoff sim signoff/dev_cells.toml BENCH --corner typ --samples 0` on 2026-12-22 (a working
-configuration that declares the cells' benches; it gates nothing). Each took under 90 s.
-
-| bench | figures printed |
-|---|---|
-| pixel_tb | sense node 1.605 V at 0 fF and 0.578 V at 60 fF; reset injection -10.6 mV; leak 0.03 pA; estimated span 19.9 codes |
-| follower_tb | gbw 12.0 MHz, phase margin 82.7 deg, DC gain 39.8 dB (cell alone, 1 pF) |
-| follower_tran_tb | tail 19.8 uA, off current 2.7 pA, offset -0.82 mV, settle 93.8 ns |
-| colbias_tb | tail 19.89 uA from ibias 10.00 uA (ratio 1.988), vbp kick 13.2 mV |
-| rowdrv_tb | rst_k and cplb_k delays 0.56 and 0.58 ns, edges 0.42 ns |
-| colmux_tb, colmux_tran_tb | on-resistance at most 2.45 kOhm; charge injection 3.3 mV |
-| sardac_tb | LSB 46.6 mV (gain -9.5 % from the top plate's parasitic), DNL at most 0.0008 LSB at codes 6 to 12, break-before-make 4.4 ns |
-| comparator_tb | decision 1.90 ns, static current 0.46 nA, kickback 2.1 mV (0.036 LSB) |
-| lshift_tb | see signoff/lshift.toml and doc/design_review.rst |
+With every row a drawn pixel site, the mismatch read cost about 100 s of CPU at typ on the site of
+commit c97676e (26 MOS a site against the schematic's 11; the column holds 1318 MOS in all). The site
+redrawn with 18 MOS (commit 33bd8c1; 1062 MOS in the column) took 97.5 s where the 26-MOS site took
+121.3 s, the two run side by side under the same load (ratio 0.80). The 55 s a run of the architecture's
+budget is not reached on the extracted site: about three quarters of the run is the PSP models' load,
+and more than half the column's MOS are in its 32 sites; the CI run's figures are in the table above.
 
 ## Crossings
 
-`make crossings` on commit 58d2b08 (2026-12-22) took 12 min 55 s here with three simulations at a time
-(38 min of CPU), most of it the 280 mismatch samples of the two offset rows (comparator_offset about 12 s
-a run); a trial without those rows, at reltol 1e-3, ran the other 63 runs in 40 s. Its figures are
-doc/crossings.md.
+`make crossings` on commit 0ceae33 (2026-12-22; the only uncommitted change was this file's draft) took
+17 min 55 s here with three simulations at a time, beside other work (42.5 min of CPU), most of it the
+280 mismatch samples of the two offset rows. All 24 budgets were met at every crossing; pixel_tb reads
+the drawn pixel site's extraction, the other benches the schematics. Its figures are doc/crossings.md.
+An earlier run on the schematic pixel that still carried its wire-load estimates (commit 58d2b08) met
+every budget too; with the estimates gone from the schematic, the first run of the same configuration
+read the pixel's 0 fF level at 0.77 VDDA (no Cp), and pixel_tb was moved onto the drawn site.
 
-## The main job at typical
+## Crosstalk
 
-`make` on a clean clone of commit 9b31669 (2026-12-22) ran `signoff sim signoff/column.toml column
---corner typ --samples 0` alone in 10 min 7 s and printed the codes 33 40 44 47 49 51 52 47 for Cf = 0,
-10, 20, 30, 40, 50, 60, 30 fF (schematic): span 19 codes, least step 1 code, 8 cycles, conversion error
-0 LSB, law error 0.22 codes, 0.121 mW; the same figures as the CI run.
+`make crosstalk` on commit 70b0ca5 (extracted tile, with the plate-to-plate estimate of 0.76 fF): the
+0 fF pixel moves by -0.410 LSB at typ and -0.416 LSB at fast_hot when its same-row neighbour goes from
+0 to 60 fF (doc/design.md, "Crosstalk from the same-row neighbour").
+
+@MAIN@
