@@ -5,8 +5,9 @@ Every finding of the design reviews (R1 to R10 on the plan, R11 to R18 on the fi
 the plan of the tile, crossings and budget) and the level shifter's pairing case, each with the failing
 case, its severity, the fix or the reason for none, the test or run that shows it, and its result now.
 Severity: *high* would give wrong codes or miss a row; *medium* would hide a miss or make a figure
-untrustworthy; *low* is a record or a tidy-up. "CI run" is named in doc/runs.md; figures marked
-extracted come from the drawn pixel site's extraction in every row of the column.
+untrustworthy; *low* is a record or a tidy-up. "CI run" is `.ci/run` on a clean clone of commit
+0ceae33, named in doc/runs.md; its column figures come from the drawn pixel site's extraction in every
+row of the column, with the other blocks schematic.
 
 .. list-table::
    :header-rows: 1
@@ -25,19 +26,19 @@ extracted come from the drawn pixel site's extraction in every row of the column
      - cclk from sg13g2_lgcp_1 clocked by the inverted clk, its enable from rising-edge flops.
      - column bench conv_error_lsb <= 1 at every corner (row main_conversion); the logic bench's
        check of cclk's edges.
-     - @R1@
+     - Met: conv_error_lsb 1, 1 and 0 LSB at typ, slow_cold and fast_hot (CI run). The logic bench is not built yet (signoff/pending: logic_bench).
    * - R2
      - Row select rising at c0 while sns floats moves sns by up to 1.3 LSB, depending on Cf.
      - high
      - `next` high in c6; the outside register moves sel at c7's rise while rst_k holds sns.
      - column bench drives sel from `next` (benches/column_ctrl.sv); law_error_codes, min_step_codes.
-     - @R2@
+     - Met: law_error_codes 0.44 at typ (row), 0.44 at slow_cold and 0.22 at fast_hot (printed); min_step_codes 1 at every corner (CI run).
    * - R3
      - settle_ns referred to adc_in at the sampling instant could never exceed 250 ns.
      - medium
      - Reference is adc_in 4T after cplb's fall, in a held read.
      - hold bench settle_ns; tests/test_hold.py::test_a_late_settle_prints_more_than_one_cycle.
-     - @R3@
+     - Met: settle_ns 96.9 to 98.7 ns over the three corners (CI run, stretch row); the pytest case passes.
    * - R4
      - Shared rst/cplb reset and couple every pixel each read: ~17 nA per unselected pixel, and
        data-dependent crosstalk from swinging neighbours.
@@ -45,33 +46,33 @@ extracted come from the drawn pixel site's extraction in every row of the column
      - A row driver per row (rst_k = rst OR !sel_k, cplb_k = cplb OR !sel_k); unselected rows stay in
        reset as a grounded guard.
      - hold bench pixel_leak_na (row leak_unselected); the crosstalk target.
-     - @R4@
+     - Met: pixel_leak_na 0.15 to 0.47 nA, worst at fast_hot, against 5 nA (CI run). Crosstalk: see R22.
    * - R5
      - The last 10 fF step had ~3 % margin at fast_hot.
      - high
      - C0 ~ 31 fF (Cs ~ 15 to 17 fF, k 0.49); DAC DNL plus kickback <= 0.15 LSB near codes 6 to 12.
      - column bench min_step_codes and min_step_lsb at every corner.
-     - @R5@
+     - Met: min_step_codes 1 at every corner; min_step_lsb 1.31 at typ, 1.39 at slow_cold, 1.24 at fast_hot (CI run, extracted sites); DNL at most 0.0012 LSB at every crossing (doc/crossings.md).
    * - R6
      - Cp <= 12 fF was below the plate alone.
      - high
      - Cp estimated at ~16 fF on the schematic; Cs resized against the extracted Cp.
      - tile_read prints Cs and Cp of the extracted tile; the column on the extracted sites.
-     - @R6@
+     - Done: tile_read on the extracted tile gives Cs 17.45 fF and Cp 17.89 fF at typ (k 0.494); Cs was resized once on the extracted site (cmim 3.32 um); the column runs on the extracted sites (CI run).
    * - R7
      - The droop budget failed its row (0.33 LSB against 0.25), and "over one read" matched no
        interval.
      - high
      - Droop over one read is sns held 8T after coupling at Cf = 0; leak <= 0.15 nA.
      - hold bench droop_lsb at every corner (row droop).
-     - @R7@
+     - Met: droop_lsb 0.018, 0.017 and 0.017 LSB at typ, slow_cold and fast_hot against 0.25 (CI run, extracted sites).
    * - R8
      - The shifter was sized at a pairing that is not its worst (ss cold against sf cold, VDDA 3.6 V,
        VDDL 1.08 V).
      - high
      - Size at that pairing; no hv cascode over an lv pull-down.
      - signoff/lshift.toml (typ, sf_cold_hi, ss_cold_hi), run by `make test`; the crossings.
-     - @R8@
+     - Met: worst flip 2.90 ns (ss_cold_hi, falling input) against 20 ns; the crossings give at most 3.11 ns (doc/crossings.md).
    * - R9
      - CI time was unbudgeted.
      - medium
@@ -83,7 +84,7 @@ extracted come from the drawn pixel site's extraction in every row of the column
      - medium
      - The tail is two unit devices of colbias's diode: 20 uA from ibias 10 uA.
      - hold bench tail_ua; column bench power_mw.
-     - @R10@
+     - Met: tail 19.7 to 20.0 uA over the corners (hold tail_ua); power_mw 0.121 at typ against 0.4 (CI run).
    * - R11
      - `make` passed without its result: the post script failed, `| tee` hid the status, no codes.
      - medium
@@ -98,20 +99,20 @@ extracted come from the drawn pixel site's extraction in every row of the column
      - benches/crossings.toml (outside signoff/) declares the leaf cells' shortest benches at the
        crossings; `make crossings` runs it and writes doc/crossings.md.
      - `make crossings`.
-     - @R12@
+     - Done: `make crossings` on commit 0ceae33 met all 24 budgets at all six crossings and typ (doc/crossings.md, doc/runs.md); no block needed mending.
    * - R13
      - droop_lsb = abs(start - end) let opposing moves cancel: fast_hot read least.
      - medium
      - droop_lsb is the largest excursion over the 8T window; what moves sns at fast_hot is in
        doc/design.md (the follower's settling lifts it, MN1's leak pulls it down).
      - hold bench at every corner; tests/test_hold.py::test_a_node_that_leaves_and_returns_reads_its_excursion.
-     - @R13@
+     - Met: droop_lsb is the excursion (0.017 to 0.018 LSB, CI run); doc/design.md says what moves sns: the follower's settling lifts it, MN1's leak pulls it down; the pytest case passes.
    * - R14
      - rst and cplb returned together at c2's rise: sns dipped to -0.22 V at slow_cold.
      - medium
      - cplb returns at c2's rise while sns floats, rst at c2's fall (see R23).
      - column bench sns_min_v at every corner.
-     - @R14@
+     - Met: sns_min_v -43, -41 and -49 mV at typ, slow_cold and fast_hot (CI run; column bench on the extracted sites), against -0.22 V before.
    * - R15
      - power_mw omits the logic (sar_ctrl in d_cosim draws nothing).
      - low
@@ -123,7 +124,7 @@ extracted come from the drawn pixel site's extraction in every row of the column
      - medium
      - The whole of `make test` within 9,000 s of simulation CPU; the mismatch read lighter.
      - doc/runs.md: CPU seconds per bench and corner from the named CI run, and the total.
-     - @R16@
+     - Not met: 9010 s of simulation CPU in the CI run (doc/runs.md) before the model, logic and flow exist; the mismatch read is 90 to 131 s a run against 55 s after three recorded attempts; on signoff/pending as cpu-budget.
    * - R17
      - Two review tables.
      - low
@@ -144,19 +145,19 @@ extracted come from the drawn pixel site's extraction in every row of the column
      - One drawn pixel_site a pitch (plate, Cs, switches, follower, bus segments); the tile is 2 x 2
        sites; every row of cells/column.spice is a pixel_site, and column.toml keys its layout.
      - tile_read on the extracted tile; column, mismatch, hold and follower_ac on the extracted site.
-     - @R19@
+     - Done: tile_read on the extracted tile (sense_frac_0ff 0.466 to 0.513 against 0.53) and the column, mismatch, hold and follower_ac rows on the extracted site, all met at every corner (CI run).
    * - R20
      - A row line under the plate that falls as cpl rises subtracts from Cs.
      - high
      - rst_k, cplb_k and selb_k run in the gap between plate rows, never under a plate.
      - tile_read prints each row line's coupling into sns; column min_step_lsb at fast_hot.
-     - @R20@
+     - Met: no row line under a plate; tile_read prints the coupling into sns: rst0 101 aF, cplb0 90 aF, selb0 9 to 20 aF, the other row's lines 21 to 27 aF; min_step_lsb 1.24 at fast_hot (CI run).
    * - R21
      - The CPU budget did not close once faults rerun their rows at every corner.
      - medium
      - Faults counted; faults aimed at short benches; seconds from the named CI run.
      - doc/runs.md.
-     - @R21@
+     - Counted: both faults rerun their row at every corner and are in doc/runs.md (171 s for the hold fault, 10 s for the layout fault). The total is over: see R16.
    * - R22
      - The crosstalk target could not show anything: the same-row neighbour's plate coupling is beyond
        the extractor's 8 um reach.
@@ -164,19 +165,19 @@ extracted come from the drawn pixel site's extraction in every row of the column
      - Read both pixels of a row; move the neighbour's Cf from 0 to 60 fF; add the plate-to-plate
        coupling as a stated estimate.
      - `make crosstalk` at typ and fast_hot.
-     - @R22@
+     - Done: -0.410 LSB at typ and -0.416 LSB at fast_hot with an estimate of 0.76 fF between the facing plates (`make crosstalk`, commit 70b0ca5); -0.001 LSB without it. Under 0.5 LSB; doc/design.md says what would cut it.
    * - R23
      - R14's first remedy (rst first) would force Cs*VDDA through MN1: sns near -0.45 V.
      - high
      - cplb at c2's rise, rst at c2's fall (rtl/sar_ctrl.sv).
      - sns_min_v at every corner.
-     - @R14@
+     - Met: sns_min_v -43, -41 and -49 mV at typ, slow_cold and fast_hot (CI run; column bench on the extracted sites), against -0.22 V before.
    * - R24
      - follower_ac could not open the loop on the drawn follower.
      - low
      - fb stays a port of pixel_site, tied to col in cells/column.spice.
      - follower_ac on the extracted site.
-     - @R24@
+     - Met: follower_ac on the extracted site: pm_deg 87.1, 89.1 and 85.3 deg at typ, slow_cold and fast_hot (CI run).
    * - LS
      - The level shifter flips only if its NMOS (VDDL on its gate) overpowers a cross-coupled PMOS
        with VDDA of drive; slow NMOS against fast PMOS (mos_sf), cold, VDDA 3.6 V, VDDL 1.08 V is in
@@ -185,4 +186,4 @@ extracted come from the drawn pixel site's extraction in every row of the column
      - Sized at both sf and ss, -40 C, 3.6 V / 1.08 V (reasons beside the devices in
        cells/lshift.sch); kept as rows in signoff/lshift.toml.
      - signoff/lshift.toml: flip time of both edges < 20 ns, static current < 10 nA.
-     - @LS@
+     - Met: rise flip 1.87 to 2.12 ns, fall flip 2.37 to 2.90 ns, static current at most 0.002 nA over typ, sf_cold_hi and ss_cold_hi (CI run).

@@ -26,26 +26,31 @@ finger Cf                                                                       
 
 ## Results
 
-Copied from signoff's spec/table.md of `.ci/run` on a clean clone of commit 430bb61 (2026-12-22,
-16 min 52 s on eight cores): build/signoff/column/spec/table.md and build/signoff/lshift/spec/table.md.
-Every figure is from the schematic (no layout is extracted yet); "Where" is the corner that gave the
-worst value. Rows not measured are not built yet and stand on signoff/pending.
+Copied from signoff's spec/table.md of `.ci/run` on a clean clone of commit 0ceae33 (2026-12-22,
+20 min 55 s on eight cores; doc/runs.md): build/signoff/column/spec/table.md, tile/spec/table.md and
+lshift/spec/table.md. "Where" is the corner that gave the worst value. Rows not measured are not built
+yet and stand on signoff/pending.
+
+The column (signoff/column.toml). Every row of the column is the drawn pixel site, simulated from its
+extraction (layout/tile.py; Magic, capacitance only); the row drivers, mux, DAC, comparator, shifters
+and bias stay schematic, which signoff's status words call "on the schematic". The figures are
+therefore extracted for the pixel and its follower and schematic for the rest.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Code span between 0 and 60 fF, whole column | at least 16 | 18 | codes | fast_hot | 18 | 20 | met on the schematic |
+| Code span between 0 and 60 fF, whole column | at least 16 | 19 | codes | typ | 19 | 20 | met on the schematic |
 | Least code rise over each 10 fF step from 0 to 60 fF | at least 1 | 1 | codes | typ | 1 | 1 | met on the schematic |
 | Clock cycles from the start of a pixel read to its valid code | at most 8 | 8 | cycles | typ | 8 | 8 | met on the schematic |
-| Code sigma at 30 fF over pixel, buffer and comparator mismatch | at most 1 | 0.51299 | LSB | fast_hot, sigma of 20 samples | 0.22361 | 0.51299 | met on the schematic |
-| Leakage of an unselected pixel, from its supply and the column line (worst at fast, 3.6 V, 85 C) | at most 5 | 0.38777 | nA | fast_hot | 0.092435 | 0.38777 | met on the schematic |
-| Sense-node droop over one read, 8 cycles held after coupling (worst at fast, 3.6 V, 85 C) | at most 0.25 | 0.012399 | LSB | typ | 0.0034473 | 0.012399 | met on the schematic |
-| Active power from both supplies at 500 kpixel/s | at most 0.4 | 0.12137 | mW | typ | 0.12137 | 0.12137 | met on the schematic |
+| Code sigma at 30 fF over pixel, buffer and comparator mismatch | at most 1 | 0.51042 | LSB | typ, sigma of 20 samples | 0.30779 | 0.51042 | met on the schematic |
+| Leakage of an unselected pixel, from its supply and the column line (worst at fast, 3.6 V, 85 C) | at most 5 | 0.47183 | nA | fast_hot | 0.14696 | 0.47183 | met on the schematic |
+| Sense-node droop over one read, 8 cycles held after coupling (worst at fast, 3.6 V, 85 C) | at most 0.25 | 0.018476 | LSB | typ | 0.017152 | 0.018476 | met on the schematic |
+| Active power from both supplies at 500 kpixel/s | at most 0.4 | 0.12147 | mW | typ | 0.12147 | 0.12147 | met on the schematic |
 | Code decreases in a 1 fF sweep from 0 to 60 fF (model) | at most 0 |  | steps |  |  |  | not measured |
-| Stretch: code span of 20 codes | at least 20 | 18 | codes | fast_hot | 18 | 20 | missed on the schematic (stretch) |
-| Stretch: follower settles to 0.5 LSB within one clock cycle | at most 250 | 100.7 | ns | slow_cold | 98.884 | 100.7 | met on the schematic (stretch) |
-| Each read's code against the voltage that the DAC sampled | at most 1 | 1 | LSB | slow_cold | 0 | 1 | met on the schematic |
-| Codes at 0 to 60 fF against a fit of the charge-redistribution law | at most 1 | 0.2226 | codes | typ | 0.2226 | 0.2226 | met on the schematic |
-| Follower phase margin with its column and DAC load | at least 60 | 86.453 | deg | fast_hot | 86.453 | 89.958 | met on the schematic |
+| Stretch: code span of 20 codes | at least 20 | 19 | codes | typ | 19 | 20 | missed on the schematic (stretch) |
+| Stretch: follower settles to 0.5 LSB within one clock cycle | at most 250 | 98.728 | ns | slow_cold | 96.873 | 98.728 | met on the schematic (stretch) |
+| Each read's code against the voltage that the DAC sampled | at most 1 | 1 | LSB | typ | 0 | 1 | met on the schematic |
+| Codes at 0 to 60 fF against a fit of the charge-redistribution law | at most 1 | 0.44458 | codes | typ | 0.44458 | 0.44458 | met on the schematic |
+| Follower phase margin with its column and DAC load | at least 60 | 85.289 | deg | fast_hot | 85.289 | 89.061 | met on the schematic |
 | Model against transistors at 0, 30 and 60 fF | at most 1 |  | codes |  |  |  | not measured |
 | Self-checking bench of the SAR control around the model | at most 0 |  | failures |  |  |  | not measured |
 | Outputs unknown after reset, in Icarus | at most 0 |  | outputs |  |  |  | not measured |
@@ -53,7 +58,15 @@ worst value. Rows not measured are not built yet and stand on signoff/pending.
 | Worst setup and hold slack at the fast corner | at least 0 |  | ns |  |  |  | not measured |
 | Routing violations of the SAR control | at most 0 |  | violations |  |  |  | not measured |
 
-The level shifter at its supply pairings (signoff/lshift.toml; corners typ, sf_cold_hi and ss_cold_hi):
+The drawn 2x2 tile (signoff/tile.toml; extracted; DRC zero errors and LVS match for pixel_site and tile;
+the planted layout fault caught):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Sense node at 0 fF after coupling, as a share of VDDA: the pixels of one row of the extracted tile read through their followers, the other row held in reset | at most 0.53 | 0.51314 | VDDA | slow_cold | 0.46607 | 0.51314 | met |
+
+The level shifter at its supply pairings (signoff/lshift.toml; schematic; corners typ, sf_cold_hi and
+ss_cold_hi):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -61,7 +74,11 @@ The level shifter at its supply pairings (signoff/lshift.toml; corners typ, sf_c
 | Both outputs past VDDA/2 after the input falls past VDDL/2, 0.3 pF on each | at most 20 | 2.8994 | ns | ss_cold_hi | 2.365 | 2.8994 | met on the schematic |
 | Static current from VDDA and VDDL in either state (a shifter that never fully flips draws current) | at most 10 | 0.0021579 | nA | typ | 6.5147e-05 | 0.0021579 | met on the schematic |
 
-Codes at typical, Cf = 0, 10, 20, 30, 40, 50, 60, 30 fF (the same run's column bench): 33 40 44 47 49 51 52 47.
+Codes at typical, Cf = 0, 10, 20, 30, 40, 50, 60, 30 fF (the same run's column bench): 33 39 44 47 49 51
+52 47. At slow_cold 31 38 42 46 48 50 51 45, at fast_hot 34 41 45 48 50 52 53 48. The extracted site at
+typ: Cs 17.45 fF, Cp 17.89 fF, k 0.494 as the read sees them (tile_read). sns_min_v -43, -41 and
+-49 mV at typ, slow_cold and fast_hot. A 0 fF pixel moves -0.41 LSB when its same-row neighbour goes
+from 0 to 60 fF, with an estimate of the plates' coupling (`make crosstalk`, doc/design.md).
 
 ## Use
 
