@@ -134,7 +134,7 @@ row of the column, with the other blocks schematic.
    * - R18
      - Summarising headers; definitions repeated across files.
      - low
-     - rtl/sar_ctrl.sv opens with one sentence; measure/*.py and cells/column.spice lose their
+     - rtl/sar_ctrl.sv opens with one sentence; ``measure/*.py`` and cells/column.spice lose their
        headers; each figure is defined once, in doc/design.md.
      - the files.
      - Done.
