@@ -51,7 +51,9 @@ Total: 9010 s of simulation CPU in 81 runs.
 The total, 9010 s, is the architecture's whole budget (9,000 s for all of `make test` once the model,
 logic and flow land) before those parts exist: the mismatch read costs 90 to 131 s a run under the
 CI's full load (its budget is 55 s), and the column bench 768 to 806 s a corner (budget 600 s). Both
-read the extracted pixel site, which carries more devices and capacitors than the schematic did. This
+read the extracted pixel site, which carries more devices and capacitors than the schematic did. A run under
+the CI's full load takes more CPU than alone: the column bench at typ took 779 s in the CI run and
+550 s alone (the main job, below). This
 stands on signoff/pending (cpu-budget) with the three attempts recorded below.
 
 ## The column bench's step control
