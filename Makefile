@@ -75,17 +75,15 @@ test: pydeps netlists rtl layout
 	python3 -m pytest -q tests
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
-# The leaf cells' shortest benches at the crossings of the specification's ranges (benches/crossings.toml;
-# not in CI). Only its spec check is asked for: the lock check compares the whole project with the locked
-# files, which the runs of signoff/ do.
-# The table is written whatever the verdict; the target then exits with signoff's status.
 # a 0 fF pixel read with its same-row neighbour at 0 and at 60 fF, on the extracted tile with the
-# plate-to-plate coupling added as an estimate (benches/crosstalk.sp); outside CI, recorded in doc/runs.md
+# plate-to-plate coupling added as an estimate (benches/crosstalk.sp); outside CI, recorded in doc/
 crosstalk: layout
 	@mkdir -p build
 	for corner in typ fast_hot; do signoff sim signoff/tile.toml crosstalk --corner $$corner; done | tee build/crosstalk.log
 	@test $$(grep -c 'xt_sns_lsb=' build/crosstalk.log) -eq 2 || { echo "crosstalk: a corner printed no figure"; exit 1; }
 
+# The leaf cells' shortest benches at the crossings of the specification's ranges (benches/crossings.toml;
+# not in CI). The table is written whatever the verdict; the target then exits with signoff's status.
 CROSSINGS_JOBS ?= 3
 crossings: pydeps netlists layout
 	status=0; signoff run benches/crossings.toml -j $(CROSSINGS_JOBS) || status=$$?; \
