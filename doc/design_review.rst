@@ -6,7 +6,7 @@ the plan of the tile, crossings and budget) and the level shifter's pairing case
 case, its severity, the fix or the reason for none, the test or run that shows it, and its result now.
 Severity: *high* would give wrong codes or miss a row; *medium* would hide a miss or make a figure
 untrustworthy; *low* is a record or a tidy-up. "CI run" is `.ci/run` on a clean clone of commit
-0ceae33, named in doc/runs.md; its column figures come from the drawn pixel site's extraction in every
+0daa685, named in doc/runs.md; its column figures come from the drawn pixel site's extraction in every
 row of the column, with the other blocks schematic.
 
 .. list-table::
@@ -124,7 +124,7 @@ row of the column, with the other blocks schematic.
      - medium
      - The whole of `make test` within 9,000 s of simulation CPU; the mismatch read lighter.
      - doc/runs.md: CPU seconds per bench and corner from the named CI run, and the total.
-     - Not met: 9010 s of simulation CPU in the CI run (doc/runs.md) before the model, logic and flow exist; the mismatch read is 90 to 131 s a run against 55 s after three recorded attempts; on signoff/pending as cpu-budget.
+     - Not met: 6798 s of simulation CPU in the CI run (doc/runs.md) before the model, logic and flow exist, which leaves too little for them; the mismatch read is 72 to 90 s a run against 55 s after three recorded attempts; on signoff/pending as cpu-budget.
    * - R17
      - Two review tables.
      - low
@@ -157,7 +157,7 @@ row of the column, with the other blocks schematic.
      - medium
      - Faults counted; faults aimed at short benches; seconds from the named CI run.
      - doc/runs.md.
-     - Counted: both faults rerun their row at every corner and are in doc/runs.md (171 s for the hold fault, 10 s for the layout fault). The total is over: see R16.
+     - Counted: both faults rerun their row at every corner and are in doc/runs.md (133 s for the hold fault, 9 s for the layout fault, in the CI run). The total is over: see R16.
    * - R22
      - The crosstalk target could not show anything: the same-row neighbour's plate coupling is beyond
        the extractor's 8 um reach.

@@ -26,8 +26,8 @@ finger Cf                                                                       
 
 ## Results
 
-Copied from signoff's spec/table.md of `.ci/run` on a clean clone of commit 0ceae33 (2026-12-22,
-20 min 55 s on eight cores; doc/runs.md): build/signoff/column/spec/table.md, tile/spec/table.md and
+Copied from signoff's spec/table.md of `.ci/run` on a clean clone of commit 0daa685 (2026-12-22,
+16 min 1 s on eight cores; doc/runs.md): build/signoff/column/spec/table.md, tile/spec/table.md and
 lshift/spec/table.md. "Where" is the corner that gave the worst value. Rows not measured are not built
 yet and stand on signoff/pending.
 

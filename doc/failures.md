@@ -36,8 +36,8 @@ Each entry names the run where it was seen. Newest last.
 
 - **The whole column on the extracted site missed its CPU budget.** Seen in
   `signoff sim signoff/column.toml mismatch --corner typ --samples 0` on the first drawn site (100 s
-  against 55 s) and in the CI run of commit 0ceae33 (9010 s of simulation CPU for `make test`, against
-  9,000 s with the model, logic and flow to come). Cause: the extracted site held 26 MOS (split fingers
+  against 55 s) and in the CI run of commit 0daa685 (6798 s of simulation CPU for `make test`, the mismatch
+  read 72 to 90 s a run, with the model, logic and flow still to come within 9,000 s). Cause: the extracted site held 26 MOS (split fingers
   and dummies, each extracted as a device) against the schematic's 11, and ngspice spends most of a run
   in the PSP models' load. Fix so far: the column bench took the mismatch read's step control (1231 s to
   640 s at typ, same codes), and the site was redrawn with 18 MOS (mismatch 0.80 of the time). Still
