@@ -1,6 +1,6 @@
 crosstalk: a 0 fF pixel read with its same-row neighbour at 0 fF and then at 60 fF
-* The tile's row 0 is read as in tile_read (rst0 falls at 200 ns, cplb0 at 325 ns; followers selected,
-* 1.0 pF column loads; row 1 held in reset). Pixel 00 has no finger; pixel 01's finger is cfn, 0 fF in the
+* The tile's row 0 is read as in tile_read (tile_row.inc: rst0 falls at 200 ns, cplb0 at 325 ns; row 1
+* held in reset). Pixel 00 has no finger; pixel 01's finger is cfn, 0 fF in the
 * first transient and 60 fF in the second. The two plates face each other over 40 um, 10 um apart, beyond
 * the extractor's 8 um sidewall reach, so their coupling is not in the extracted tile: ccx adds it as an
 * estimate from the geometry, the upper end of 0.44 to 0.76 fF for two facing 40 um TopMetal2 edges 3 um
@@ -9,26 +9,7 @@ crosstalk: a 0 fF pixel read with its same-row neighbour at 0 fF and then at 60 
 * cplb's fall), in LSB = VDDA/64, when the neighbour goes from 0 to 60 fF.
 .param t_rst=200n t_cpl=325n cfn=0
 
-vdda VDDA 0 {vdd}
-vrst0  rst0_s  0 pwl(0 {vdd} {t_rst} {vdd} {t_rst+2n} 0)
-vcplb0 cplb0_s 0 pwl(0 {vdd} {t_cpl} {vdd} {t_cpl+2n} 0)
-vselb0 selb0_s 0 0
-rrst0  rst0_s  rst0  1k
-rcplb0 cplb0_s cplb0 1k
-rselb0 selb0_s selb0 1k
-vrow1 row1_s 0 {vdd}
-rrst1  row1_s rst1  1k
-rcplb1 row1_s cplb1 1k
-rselb1 row1_s selb1 1k
-
-xtile sns00 sns01 sns10 sns11 col0 col1 col0 col1 vbp0 vbp1 rst0 rst1 cplb0 cplb1 selb0 selb1 VDDA 0 tile
-
-ccol0 col0 0 1p
-ccol1 col1 0 1p
-xmb0 vbp0 vbp0 VDDA VDDA sg13_hv_pmos w=20u l=1u ng=1 m=1
-xmb1 vbp1 vbp1 VDDA VDDA sg13_hv_pmos w=20u l=1u ng=1 m=1
-ib0 vbp0 0 10u
-ib1 vbp1 0 10u
+.include tile_row.inc
 
 * the neighbour's finger, and the plate-to-plate estimate
 cfn01 sns01 0 {cfn}
