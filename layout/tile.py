@@ -26,7 +26,7 @@
 import os
 import pya
 
-CS_SIDE = float(os.environ.get("CS_SIDE", "3.32"))  # cap_cmim side (um), sized for k = Cs/(Cs+Cp) = 0.49
+CS_SIDE = 3.32  # cap_cmim side (um), sized for k = Cs/(Cs+Cp) = 0.49; the same as cells/pixel.sch's cmim
 OUT = globals().get("out", "build/gds")
 
 L_ = {name: (num, dt) for name, num, dt in [
