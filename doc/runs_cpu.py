@@ -3,7 +3,9 @@ ngspice run, per configuration, bench and corner, faults apart, and the total.
 
 Usage: python3 doc/runs_cpu.py BUILD_SIGNOFF RUN_NAME > table.md
 Each run.log of a deck ends with ngspice's 'Total analysis time (seconds) = X' (the decks call
-`rusage time`); a run.log without it fails the table.
+`rusage time`); a command bench's command.log holds one line 'cpu_s = X', the CPU seconds of every
+process that the command ran (its own ngspice, Icarus or flow runs). A run folder with neither, or a
+log without its line, fails the table.
 """
 import re
 import sys
@@ -12,6 +14,7 @@ from collections import defaultdict
 from pathlib import Path
 
 SECONDS = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$", re.M)
+COMMAND_SECONDS = re.compile(r"^cpu_s = ([0-9.eE+-]+)\s*$", re.M)
 
 
 class TableError(Exception):
@@ -19,11 +22,25 @@ class TableError(Exception):
 
 
 def cpu_seconds(log):
-    """The analysis CPU seconds that one ngspice run printed."""
-    found = SECONDS.findall(log.read_text(errors="replace"))
+    """The CPU seconds that one run printed: ngspice's analysis time in a deck's run.log, or the
+    command's cpu_s line in a command bench's command.log."""
+    pattern, what = ((COMMAND_SECONDS, "cpu_s = ...") if log.name == "command.log"
+                     else (SECONDS, "Total analysis time (seconds) = ..."))
+    found = pattern.findall(log.read_text(errors="replace"))
     if len(found) != 1:
-        raise TableError(f"{log}: {len(found)} lines 'Total analysis time (seconds) = ...', not one")
+        raise TableError(f"{log}: {len(found)} lines '{what}', not one")
     return float(found[0])
+
+
+def run_logs(root):
+    """The log of every run folder (spec/BENCH/POINT) under root: run.log of a deck, else command.log."""
+    for folder in sorted(path for path in root.glob("**/spec/*/*") if path.is_dir()):
+        for name in ("run.log", "command.log"):
+            if (folder / name).is_file():
+                yield folder / name
+                break
+        else:
+            raise TableError(f"{folder}: a run folder with neither run.log nor command.log")
 
 
 def corner_of(point, corners):
@@ -38,14 +55,14 @@ def collect(root, corners):
     """{(configuration, part, bench, corner): [seconds, ...]}; part is 'main' or 'fault NAME'."""
     root = Path(root)
     runs = defaultdict(list)
-    for log in sorted(root.glob("**/spec/*/*/run.log")):
+    for log in run_logs(root):
         parts = log.relative_to(root).parts
         config = parts[0]
         part = f"fault {parts[parts.index('faults') + 1]}" if "faults" in parts else "main"
         bench, point = parts[-3], parts[-2]
         runs[(config, part, bench, corner_of(point, corners))].append(cpu_seconds(log))
     if not runs:
-        raise TableError(f"no run.log of a bench under {root}")
+        raise TableError(f"no run.log or command.log of a bench under {root}")
     return runs
 
 

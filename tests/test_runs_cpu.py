@@ -18,6 +18,36 @@ def log(root, path, seconds):
     file.write_text(text)
 
 
+def command_log(root, path, text):
+    file = root / path / "command.log"
+    file.parent.mkdir(parents=True)
+    file.write_text(text)
+
+
+def test_a_command_bench_counts_its_cpu_line(tmp_path):
+    log(tmp_path, "column/spec/hold/typ", 10)
+    command_log(tmp_path, "column/spec/model/typ", "code_decreases = 0\ncpu_s = 250.5\nagree_codes = 1\n")
+    command_log(tmp_path, "column/faults/slip/run/spec/model/slow_cold", "cpu_s = 240\n")
+    runs = runs_cpu.collect(tmp_path, CORNERS)
+    assert runs[("column", "main", "model", "typ")] == [250.5]
+    assert runs[("column", "fault slip", "model", "slow_cold")] == [240.0]
+    assert runs_cpu.table(runs, "a run")[1] == pytest.approx(500.5)
+
+
+@pytest.mark.parametrize("text", ["code_decreases = 0\n", "cpu_s = 1\ncpu_s = 2\n", "cpu_s = fast\n"])
+def test_a_command_log_without_one_cpu_line_fails(tmp_path, text):
+    command_log(tmp_path, "column/spec/model/typ", text)
+    with pytest.raises(runs_cpu.TableError):
+        runs_cpu.collect(tmp_path, CORNERS)
+
+
+def test_a_run_folder_with_no_log_fails(tmp_path):
+    log(tmp_path, "column/spec/hold/typ", 10)
+    (tmp_path / "column/spec/hold/slow_cold").mkdir(parents=True)
+    with pytest.raises(runs_cpu.TableError):
+        runs_cpu.collect(tmp_path, CORNERS)
+
+
 def test_sums_per_bench_and_corner_with_faults_apart(tmp_path):
     log(tmp_path, "column/spec/hold/typ", 10.5)
     log(tmp_path, "column/spec/hold/slow_cold", 30)
