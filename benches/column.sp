@@ -21,11 +21,12 @@ cf7 plate7 0 30f
 set xtrtol=2
 save v(clk) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(samp_o) v(xcol.tsamp_h)
 + v(xcol.adc_in) i(vdda) i(vddl) v(plate0) v(plate1) v(plate2) v(plate3) v(plate4) v(plate5) v(plate6) v(plate7)
++ v(xcol.col) v(xcol.top)
 run
 set wr_singlescale
 set wr_vecnames
 wrdata column.dat v(clk) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(samp_o) v(xcol.tsamp_h) v(xcol.adc_in) i(vdda) i(vddl)
-+ v(plate0) v(plate1) v(plate2) v(plate3) v(plate4) v(plate5) v(plate6) v(plate7)
++ v(plate0) v(plate1) v(plate2) v(plate3) v(plate4) v(plate5) v(plate6) v(plate7) v(xcol.col) v(xcol.top)
 * the simulation's CPU seconds, for the record of bench times
 rusage time
 quit

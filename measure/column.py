@@ -31,14 +31,22 @@ def law_fit(cf, codes):
     return c0, float(a), float(b), float(np.max(np.abs(residual)))
 
 
-def power_mw(data, vdd, vddl, t0, t1):
-    """Mean power drawn from both supplies over [t0, t1], in mW (a source's current is negative when it supplies)."""
+def supply_mw(data, volts, current, t0, t1):
+    """Mean power drawn from one supply (its source's current vector, negative when it supplies) over
+    [t0, t1], in mW."""
     time = data["time"]
     inside = (time >= t0) & (time <= t1)
     if np.count_nonzero(inside) < 3:
         raise WaveError("the power window holds no samples")
-    power = -(vdd * data["i(vdda)"] + vddl * data["i(vddl)"])
+    power = -volts * data[current]
     return float(np.trapezoid(power[inside], time[inside]) / (time[inside][-1] - time[inside][0]) * 1e3)
+
+
+def power_mw(data, vdd, vddl, t0, t1):
+    """Mean power drawn from both supplies over [t0, t1], in mW: (VDDA's, VDDL's, their sum)."""
+    vdda = supply_mw(data, vdd, "i(vdda)", t0, t1)
+    vddl_mw = supply_mw(data, vddl, "i(vddl)", t0, t1)
+    return vdda, vddl_mw, vdda + vddl_mw
 
 
 def sense_min(data, t0, t1):
@@ -61,11 +69,11 @@ def figures(data, vdd, vddl):
         "min_step_codes": int(np.min(steps)),
         "min_step_lsb": float(np.min(-np.diff(volts[:7]) / lsb)),
         "read_cycles": max(one.cycles for one in found),
-        "power_mw": power_mw(data, vdd, vddl, found[0].c0, found[-1].t_done),
         "conv_error_lsb": max(abs(one.code - ideal_code(one.vsample, vdd)) for one in found),
         "law_error_codes": law_fit(CF_FF[:7], sweep)[3],
         "sns_min_v": sense_min(data, found[0].c0, found[-1].t_done),
     }
+    out["power_vdda_mw"], out["power_vddl_mw"], out["power_mw"] = power_mw(data, vdd, vddl, found[0].c0, found[-1].t_done)
     out.update({f"code{k}": code for k, code in enumerate(codes)})
     out.update({f"vsample{k}": volt for k, volt in enumerate(volts)})
     return out

@@ -54,8 +54,17 @@ def test_a_table_without_the_sense_nodes_fails(tmp_path, monkeypatch):
 def test_power_scales_and_has_the_right_sign(tmp_path):
     out = figures(tmp_path, CODES, volts_for(CODES), power_w=(2e-4, 0.0))
     assert out["power_mw"] == pytest.approx(0.2, rel=1e-3)
+    assert out["power_vdda_mw"] == pytest.approx(0.2, rel=1e-3)
+    assert out["power_vddl_mw"] == pytest.approx(0.0, abs=1e-9)
     out = figures(tmp_path, CODES, volts_for(CODES), power_w=(0.0, 5e-5))
     assert out["power_mw"] == pytest.approx(0.05, rel=1e-3)
+    assert out["power_vddl_mw"] == pytest.approx(0.05, rel=1e-3)
+    assert out["power_vdda_mw"] == pytest.approx(0.0, abs=1e-9)
+    # unequal supplies in both orders land on their own supply
+    out = figures(tmp_path, CODES, volts_for(CODES), power_w=(1e-4, 3e-5))
+    assert (out["power_vdda_mw"], out["power_vddl_mw"]) == pytest.approx((0.1, 0.03), rel=1e-3)
+    out = figures(tmp_path, CODES, volts_for(CODES), power_w=(3e-5, 1e-4))
+    assert (out["power_vdda_mw"], out["power_vddl_mw"]) == pytest.approx((0.03, 0.1), rel=1e-3)
 
 
 def test_a_code_that_comes_at_dones_fall_is_a_conversion_error(tmp_path):
