@@ -21,14 +21,14 @@ KITV        := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 KIT_CELLS   := sg13g2_inv_1 sg13g2_lgcp_1
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all pydeps netlists rtl column layout crosstalk test crossings clean
+.PHONY: all pydeps netlists rtl column layout crosstalk test crossings datasheet clean
 all: column
 
 # the Python packages that the measurements import: checked, and installed when missing
 pydeps:
-	@python3 -c 'import numpy, scipy, pytest' 2>/dev/null || \
+	@python3 -c 'import numpy, scipy, pytest, matplotlib' 2>/dev/null || \
 	  python3 -m pip install -q --disable-pip-version-check -r requirements.txt
-	@python3 -c 'import numpy, scipy, pytest'
+	@python3 -c 'import numpy, scipy, pytest, matplotlib'
 
 netlists: $(NETLISTS)
 
@@ -89,6 +89,14 @@ crossings: pydeps netlists layout
 	status=0; signoff run benches/crossings.toml -j $(CROSSINGS_JOBS) || status=$$?; \
 	  python3 doc/crossings.py benches/crossings.toml build/signoff/crossings doc/crossings.md || exit 1; \
 	  exit $$status
+
+# the datasheet's generated tables and plots from the signoff folders of a finished `make test`
+# (RUN: that run's build/signoff folder; RUN_NAME: the run's name as the datasheet gives it)
+RUN      ?= build/signoff
+RUN_NAME ?= the last make test in this tree
+datasheet: pydeps doc/tile.png
+	python3 doc/datasheet_tables.py $(RUN) "$(RUN_NAME)"
+	python3 doc/datasheet_plots.py $(RUN)/column "$(RUN_NAME)"
 
 clean:
 	rm -rf build
