@@ -22,6 +22,7 @@ module sar_ctrl (
     logic       tsamp_off;  // falling-edge flop: high from c1's fall
     logic       cpl_on;     // falling-edge flop: high from c0's fall to c2's fall
     logic       clk_n;
+    logic       gclk;       // the gating cell's output
 
     wire last  = active && (cnt == 3'd7);
     wire begin_read = start && (!active || last);
@@ -81,7 +82,11 @@ module sar_ctrl (
     assign rst   = ~(samp | cpl_on);
     assign cplb  = ~(samp & cpl_on);
 
-    // comparator clock: the kit gating cell, clocked by the inverted clk (GCLK = CLK AND latched GATE)
+    // comparator clock: the kit gating cell, clocked by the inverted clk (GCLK = CLK AND latched GATE).
+    // rst_n gates its output: the cell's latch has no reset and holds cen while clk is low, so rst_n
+    // falling while cclk is high would leave cclk high until clk's next rise; with the AND it is low at
+    // once. rst_n is held low for at least one high half of clk, which clears the latch before release.
     sg13g2_inv_1  u_clkinv (.Y(clk_n), .A(clk));
-    sg13g2_lgcp_1 u_cgate  (.GCLK(cclk), .CLK(clk_n), .GATE(cen));
+    sg13g2_lgcp_1 u_cgate  (.GCLK(gclk), .CLK(clk_n), .GATE(cen));
+    sg13g2_and2_1 u_cclk   (.X(cclk), .A(gclk), .B(rst_n));
 endmodule
