@@ -1,0 +1,22 @@
+# Constraints of sar_ctrl (ns, pF): clk at 4 MHz, the pins' budgets within one cycle, a 5 % derate.
+current_design sar_ctrl
+
+set period 250.0
+create_clock -name clk -period $period [get_ports clk]
+
+# start and rst_n come from the reader's register on clk's rise: half of the first 100 ns of the cycle
+set_input_delay 50.0 -clock clk [get_ports {start rst_n}]
+# cmp: cclk rises at clk's fall; the comparator decides within 50 ns (its budget at slow_cold),
+# and 25 ns more is kept for the wire and the logic's input buffer
+set_input_delay 75.0 -clock clk -clock_fall [get_ports cmp]
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {start rst_n cmp}]
+
+# the outputs feed kit buffers ahead of the level shifters (flip at most 20 ns): they are
+# due 50 ns before the edge that follows the one that launches them
+set data_out [get_ports {rst cplb tsamp samp b[*] code[*] done next}]
+set_output_delay 50.0 -clock clk $data_out
+set_load 0.01 [all_outputs]
+
+# 5 % on every delay: late paths 5 % slower, early paths 5 % faster
+set_timing_derate -late 1.05
+set_timing_derate -early 0.95
