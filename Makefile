@@ -2,6 +2,7 @@
 # `make` builds the netlists and the logic, runs the whole column at typical and prints its eight codes.
 # `make test` runs pytest, then signoff on each configuration in signoff/ (after `make layout` draws the tile).
 # `make crossings` runs the leaf cells' shortest benches at the crossings (outside CI) into doc/crossings.md.
+# `make logic` and `make flow` run the SAR control's bench and reset test, and its pass through the stock flow.
 
 SHELL       := /bin/bash
 # a recipe fails at its first failing command, and a pipe fails when any of its commands does
@@ -21,7 +22,7 @@ KITV        := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 KIT_CELLS   := sg13g2_inv_1 sg13g2_lgcp_1 sg13g2_and2_1
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all pydeps netlists rtl column layout crosstalk test crossings clean
+.PHONY: all pydeps netlists rtl logic flow column layout crosstalk test crossings clean
 all: column
 
 # the Python packages that the measurements import: checked, and installed when missing
@@ -65,6 +66,16 @@ $(KITCELLS): $(KITV)/sg13g2_stdcell.v Makefile
 
 build/rtl/column_ctrl.vvp: rtl/sar_ctrl.sv benches/column_ctrl.sv $(KITCELLS)
 	iverilog -g2012 -o $@ benches/column_ctrl.sv rtl/sar_ctrl.sv $(KITCELLS) $(KITV)/sg13g2_udp.v
+
+# the SAR control's bench around the column model and its reset test, in Icarus (benches/logic.sh; the
+# logic bench of signoff/column.toml); prints failures and unknown_outputs
+logic:
+	bash benches/logic.sh build/logic
+
+# sar_ctrl through the kit's stock OpenROAD flow, timed at its slow and fast corners (flow/flow.sh; the
+# flow bench of signoff/column.toml), in build/flow; prints the slacks, violations and power
+flow:
+	bash flow/flow.sh build/flow
 
 # the main job: the whole column read at typical; prints the eight codes, and fails without them
 column: pydeps netlists rtl layout
