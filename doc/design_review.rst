@@ -26,7 +26,7 @@ row of the column, with the other blocks schematic.
      - cclk from sg13g2_lgcp_1 clocked by the inverted clk, its enable from rising-edge flops.
      - column bench conv_error_lsb <= 1 at every corner (row main_conversion); the logic bench's
        check of cclk's edges.
-     - Met: conv_error_lsb 1, 1 and 0 LSB at typ, slow_cold and fast_hot (CI run). The logic bench is not built yet (signoff/pending: logic_bench).
+     - Met: conv_error_lsb 1, 1 and 0 LSB at typ, slow_cold and fast_hot (CI run). The logic bench checks that cclk rises only at falls of clk, six times a read: met on the branch with model/column_model.sv and a stand-in of its typical parameters (failures 0); on signoff/pending until doc/model/typ.params is committed.
    * - R2
      - Row select rising at c0 while sns floats moves sns by up to 1.3 LSB, depending on Cf.
      - high
@@ -118,7 +118,7 @@ row of the column, with the other blocks schematic.
      - low
      - The datasheet adds the routed sar_ctrl's power at typ beside the transistor figure.
      - the flow script's power at typ; the datasheet.
-     - Not built yet: the flow and the datasheet (signoff/pending).
+     - The flow is built: power_uw 13.2 uW at typ on the routed block (flow/flow.sh, doc/design.md). The datasheet is not built yet.
    * - R16
      - CI did not fit a 2-core machine (~7,900 s of simulation CPU before the tile, model and flow).
      - medium

@@ -90,7 +90,8 @@ Two commands do all the set-up on a machine with the tools below:
     make crosstalk  # a 0 fF pixel read beside a 0 and a 60 fF neighbour, typ and fast_hot (not in CI)
 
 The project needs these tools on PATH: ngspice (with d_cosim and Icarus's ivlng), xschem, KLayout
-(with the kit's PCells), Icarus Verilog, GNU make, Python 3 with numpy, scipy and pytest (requirements.txt), the IHP SG13G2 kit under
+(with the kit's PCells), Icarus Verilog, yosys and OpenROAD with OpenROAD-flow-scripts at FLOW_HOME
+(platform ihp-sg13g2), GNU make, Python 3 with numpy, scipy and pytest (requirements.txt), the IHP SG13G2 kit under
 PDK_ROOT (default /opt/pdk), and **signoff**, the sign-off command. Only signoff's last line
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item stands on signoff/pending.
 .ci/run installs what a registry serves and runs `make test`.
@@ -101,4 +102,5 @@ benches/ (ngspice decks; crossings.toml, the leaf benches at the crossings), mea
 tests/ (pytest; cases/ self-made inputs, faults/ planted bugs), rtl/ (sar_ctrl.sv), layout/ (tile.py,
 the script that draws the pixel site and the 2x2 tile; tile_png.py), signoff/ (column.toml, tile.toml,
 lshift.toml, the limits copies, pending), doc/ (design.md, design_review.rst, failures.md, runs.md,
-crossings.md, tile.png), model/ and flow/ (not built yet: see signoff/pending).
+crossings.md, tile.png), flow/ (flow.sh, sar_ctrl through the stock OpenROAD flow, with its config.mk and
+SDC), model/ (not built yet: see signoff/pending).

@@ -77,13 +77,88 @@ cpl falls by VDDA and Cs*VDDA would flow through the switch, pulling sns below V
 MN1 is still turning on as cpl falls. With cplb first, sns floats while cpl falls and charge
 conservation takes it back to about its level before coupling (-Qinj/(C0+Cf)); the column bench prints
 the lowest level of the sense nodes as sns_min_v.
-After rst_n low every output is at its idle level: rst = cplb = 1, samp = tsamp = 0, b = 0.
+After rst_n low every output is at its idle level at once: rst = cplb = 1, samp = tsamp = 0, b = 0,
+cclk = 0, code = 0, done = next = 0. Between reads b holds the last result N until the next c0.
 Code = 63 - N, `next` high in c6, cclk
 from the kit gating cell sg13g2_lgcp_1 clocked by the inverted clk (sg13g2_inv_1), its enable from a
-rising-edge flop. In the benches it runs in ngspice's d_cosim with Icarus (build/rtl/column_ctrl.vvp,
+rising-edge flop, and ANDed with rst_n (sg13g2_and2_1): the cell's latch has no reset and holds its
+enable while clk is low, so without the AND a reset during a decision left cclk high until clk's next
+rise (doc/failures.md, Logic). rst_n is held low for at least one high half of clk, which clears the
+latch before release; a shorter pulse inside one low half would let cclk finish that half. In the benches it runs in ngspice's d_cosim with Icarus (build/rtl/column_ctrl.vvp,
 made by `make rtl`), wrapped with the outside world's row-select register (benches/column_ctrl.sv, bench
 code). Its outputs leave through dac_bridges with 0.3 ns edges and 1 kOhm (a small flop's output
 resistance) into kit buffers (sg13g2_buf_1, transistors) that drive the level shifters.
+
+### The logic bench and the reset test
+`signoff sim signoff/column.toml logic` (benches/logic.sh; `make logic`) compiles both from source with
+Icarus into the run folder and prints `failures`, `unknown_outputs` and `cpu_s`.
+
+The logic bench (benches/sar_ctrl_tb.sv) puts rtl/sar_ctrl.sv, with the kit's cells, inside the analog
+part as model/column_model.sv gives it, at the typical corner's parameters (doc/model/typ.params): the
+DAC samples adc_in(Cf), or a voltage driven directly, at tsamp's fall; at each rise of cclk the
+comparator sets cmp = decide(vin, b) 40 ns later (its budget is 50 ns, inside the half cycle) and holds
+it. A reference written from the edge table above runs beside it, and 60 ns after every edge of clk each
+output is compared with it (samp, tsamp, rst, cplb, cclk, next, done, b with each trial and kept bit from
+the model's search, code). It also checks that each output moves only at an edge of clk or rst_n, that
+cclk rises only at falls of clk and six times a read, that rst rises half a cycle after cplb, that a read
+takes 8 rises of clk from c0 to done, that done is high for one cycle, that the code at done is the
+model's (`code(Cf)`, or 63 - `n_search(vin)` for a driven input), and that rst_n low sets every output
+idle at once. Its cases, 19 reads:
+- start pulsed for one cycle: single reads at 0, 30 and 60 fF;
+- start held high: eight reads back to back at 0, 10, ..., 60 and 30 fF;
+- the code's ends with vin driven: 0 V (N = 0, code 63), VDDA (N = 63, code 0) and 1.5 and 62.5 LSB
+  (codes 62 and 1); the bench fails if the model does not put 0 V and VDDA at the ends;
+- start pulsed in c3 of a read, which must not start one;
+- rst_n dropped in c4's low half while cclk is high, then a read at 40 fF; rst_n dropped in c1's high
+  half (sns coupled, not yet sampled), then two reads back to back.
+
+The reset test (benches/sar_ctrl_reset_tb.sv) holds rst_n low from time 0 (no falling edge) with clk
+running from 0, and counts the output ports that are ever x or z at its sampling points (60 ns after
+every edge of clk, 1 ns after every edge of rst_n) once reset is applied: once clk has risen and fallen
+with rst_n low, since before that the flops wait for their first edge and the gating latch for clk's
+first high half. cmp is x until the comparator's first decision (its latch has no reset), then a fixed-seed
+sequence. After release it runs a read, reads back to back, start pulsed mid-read, rst_n dropped
+mid-read with cclk high and released, rst_n dropped at a rise of clk, and a last read.
+
+Result on this commit (2026-12-23): failures = 0 and unknown_outputs = 0, 0.12 s of CPU, with
+model/column_model.sv and, doc/model/typ.params not being generated yet, a parameter file of plausible
+values in build/ (vdda_v 3.3, cs_ff 17.45, cp_ff 17.89, qinj_fc 1, fol_gain 0.98, fol_off_v 0.05, dac
+weights 32/64 to 1/64, dac_att 0.9, cmp_off_v 0, cmp_sign 1): codes 32 at 0 fF to 51 at 60 fF, each
+the model's. The planted fault tests/faults/logic_code_lsb.patch (code = 63 - b at c8, b0 still on
+trial) gives failures = 159 there.
+
+### The flow
+flow/flow.sh (`signoff sim signoff/column.toml flow`; `make flow`) takes sar_ctrl through the kit's
+stock OpenROAD flow (OpenROAD-flow-scripts at $FLOW_HOME, platform ihp-sg13g2, flow/config.mk and
+flow/constraint.sdc) in a work folder under build/ (WORK_HOME; the run folder under signoff), on 2
+threads, up to the routed, filled and extracted block (no GDS). Then it times each corner with only its
+own Liberty loaded, the routed netlist and its extracted parasitics (OpenRCX), and the SDC with its
+derate, and prints slack_slow_ns and slack_fast_ns (the worse of setup and hold there), violations
+(detailed routing's last count plus check_antennas' nets), power_uw and cpu_s.
+Settings and why:
+- clk 250 ns (4 MHz). start and rst_n arrive 50 ns after clk's rise (the reader's register); cmp 75 ns
+  after clk's fall (the comparator's 50 ns decision and 25 ns for the wire and input buffer); every
+  output but cclk is due 50 ns before the next rise (kit buffers and level shifters of at most 20 ns
+  follow). cclk has no output delay: it is the gated clock.
+- A 5 % derate (set_timing_derate -late 1.05, -early 0.95) in the SDC, so that the flow repairs
+  against it and the corner timing reads it.
+- CORNERS = slow fast with SLOW_LIB_FILES (1.08 V, 125 C) and FAST_LIB_FILES (1.32 V, -40 C), and
+  HOLD_SLACK_MARGIN 0.1 ns: the stock flow otherwise repairs only its one typical corner.
+- CTS_CLUSTER_SIZE 8 and CTS_BUF_DISTANCE 100 um: the Liberty's fanout limit of 8 binds the clock tree.
+- Tracks on the cells' grid (flow/tracks.tcl: 0.48 um in x, 0.42 um in y on Metal1 to Metal5) and a
+  global-routing adjustment of 0.3 (flow/fastroute.tcl).
+- FILL_CELLS sg13g2_fill_1 and fill_2 without the decaps, placed before detailed routing (flow/fill.tcl).
+- CORE_UTILIZATION 30 %, PLACE_DENSITY 0.6: about a hundred cells, placed loosely.
+- power_uw is report_power at the typical Liberty (1.2 V, 25 C) on the routed, extracted block, with
+  OpenSTA's default activity for the inputs and the clock at 4 MHz: the logic's share beside power_mw,
+  which has no logic in it (R15).
+The kit gating cell sg13g2_lgcp_1 is on the platform's don't-use list; that list only keeps synthesis
+and the resizer from choosing it, and the instance of rtl/sar_ctrl.sv stays. The flow's `make lvs`
+is not run (it fails as installed).
+
+Result (flow/flow.sh on this commit, 2026-12-23): slack_slow_ns 0.423 and slack_fast_ns 0.176 (both
+hold; setup 49.3 and 49.7 ns), violations 0 (routing 0, antenna 0), power_uw 13.2, 2110 um2 of core
+at 35 %; 76 to 103 s of CPU a run.
 
 ## Power figure
 power_mw is the mean power from the VDDA and VDDL sources over the eight reads. It holds every

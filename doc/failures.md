@@ -128,3 +128,11 @@ Each entry names the run where it was seen. Newest last.
   channel from under it left more of its fringe to the plate. Fix: the mirror's band moved 4 um down, as
   close to the tail units' well as the rules allow, and the jumper drawn at Metal3's least width (0.2 um):
   sns-nd 0.97 fF, sns-tail 0.55 fF, sense wiring 15.7 fF.
+
+## Logic
+- **cclk stayed high after rst_n fell during a decision.** Seen in the first run of the logic bench
+  (benches/sar_ctrl_tb.sv): rst_n dropped in c4's low half left cclk = 1 while every other output was
+  idle. Cause: the kit gating cell's latch has no reset and holds its enable while clk is low, so the
+  flop's asynchronous reset of cen reached cclk only at clk's next rise. Fix: cclk is the gating cell's
+  output ANDed with rst_n (sg13g2_and2_1 in rtl/sar_ctrl.sv); the edge table is unchanged, and the
+  column at typ gives the same eight codes (33 39 44 47 49 51 52 47, conv_error_lsb 1).
