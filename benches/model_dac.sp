@@ -12,6 +12,8 @@ vdda vdda 0 {vdd}
 vddl vddl 0 {vddl}
 vvin vins 0 pwl(0 '0.4*vdd' 1100n '0.4*vdd' 1102n '0.2*vdd')
 rvin vins vin 1k
+* adc_in's wire estimate, as in cells/column.spice
+cvin vin 0 15f
 vvcm vcm_src 0 'vdd/2'
 rvcm vcm_src vcm 500
 cvcm vcm 0 5p
@@ -52,7 +54,7 @@ xdac vin top vcm samp sampb tsamp tsampb b5 b4 b3 b2 b1 b0 bb5 bb4 bb3 bb2 bb1 b
 * the comparator as in the column (inp = vcm, inn = top), held in reset; its output into a 2 fF load
 xcmp vcm top 0 cmpo vdda vddl 0 comparator
 ccmpo cmpo 0 2f
-.tran 0.5n 1600n 0 5n
+.tran 0.2n 1600n 0 2n
 .meas tran top_none find par('v(top)-v(vcm)') at=495n
 .meas tran top_b5 find par('v(top)-v(vcm)') at=595n
 .meas tran top_b4 find par('v(top)-v(vcm)') at=695n
