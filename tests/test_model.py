@@ -202,9 +202,13 @@ def test_model_codes_match_the_equations(tmp_path):
     assert sweep[60] - sweep[0] > 10
 
 
-def test_model_with_a_reversed_comparator_falls(tmp_path):
+def test_model_with_a_reversed_comparator_keeps_every_bit(tmp_path):
+    # reversed, the decision keeps each trial's bit while the input lies below the trial level; every
+    # input of the sweep lies below VDDA/2, so N = 63 and the code is 0 at every finger
     sweep = model.model_sweep(str(tmp_path), str(CASES / "model_reversed.params"))
-    assert model.code_decreases(sweep.values()) > 5
+    p = read_params(CASES / "model_reversed.params")
+    assert sweep == {cf: expected_code(cf, p) for cf in range(61)}
+    assert set(sweep.values()) == {0}
 
 
 @pytest.mark.parametrize("name", ["model_garbled.params", "model_missing.params", "no_such.params"])

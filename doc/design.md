@@ -199,3 +199,58 @@ kept); 0.76 fF of a 35 fF node, times the neighbour's 0.3 VDDA smaller step, giv
 grounded TopMetal2 guard strip in the 10 um gap between plates of a row (it would take most of the
 0.76 fF, and add roughly 1 to 1.5 fF of sidewall and fringe to each plate's Cp, 4 um away over
 40 um), or a wider gap with a smaller plate (less signal).
+
+## The real-number model (model/column_model.sv)
+A SystemVerilog package, column_model_pkg, whose functions are the read's equations at one corner:
+
+    V(Cf)            = (VDDA*Cs - Qinj) / (Cf + Cs + Cp)          sense node at the sampling instant
+    adc_in           = fol_gain*V + fol_off                         what the DAC samples (follower, mux)
+    vtop - vcm       = dac_att*(VDDA*sum(b_i*w_i) - adc_in)         top plate during trial b
+    cmp              = [cmp_sign*((vcm - vtop) - cmp_off) >= 0]     comparator: inp = vcm, inn = top
+    N                = SAR search, MSB first, bit kept when cmp = 1 (as rtl/sar_ctrl.sv)
+    code             = 63 - N
+
+The DAC's sign and dummy follow cells/sardac.sch and cells/column.spice: all 64 units, the dummy too,
+sample adc_in on their bottom plates with the top plate at vcm, and on a trial bit i's units go to
+VDDA*b_i and the dummy to VSS; so w_i is bit i's share of all 64 units (1/2 ... 1/64 when matched) and
+dac_att is the units' share of the top plate's whole capacitance. cmp = 1 means the input is at or
+above the trial level. load(path) reads `name value` lines and stops the run on a missing, unknown,
+repeated or garbled line; every function stops the run if no file was loaded. There are no defaults.
+
+The model bench (`signoff sim signoff/column.toml model --corner C`, measure/model.py) fits the
+parameters at the corner from the blocks' own decks, each simulated through signoff's header and
+netlist (the pixel site extracted, the rest schematic), and writes them to model.params:
+- cs_ff: benches/model_plate.sp, two pixel sites with their followers powered down (no settling lift),
+  rst then cplb falling 0.5T apart; the sense node's coupling step is VDDA*Cs/(Cf + C0') at Cf = 0 and
+  60 fF, which gives Cs and C0' (printed as c0_off_ff).
+- cp_ff, qinj_fc, fol_gain, fol_off_v: benches/model_front.sp, row 0's site read as in c0 and c1 of a read
+  (the controls from VDDL through the column's shifters, the shared line estimates and the row driver;
+  the 31 other sites on the line, the bias, the mux and the DAC sampling, the comparator in reset) at
+  Cf = 0, 30 and 60 fF. The sense node and adc_in are read at tsamp's fall at the DAC, the sampling
+  instant, so the follower's lift of the floating sense node (section "The sense node while held") is
+  in them. 1/V against Cf, least squares, gives C0 = Cs + Cp (c0_ff) and VDDA*Cs - Qinj; Cp = C0 - Cs.
+  adc_in against V, least squares, gives the follower's gain and offset. Qinj is thus all the charge
+  that the read leaves on the node besides VDDA*Cs: the reset switch's injection less the lift.
+- dac_w5..dac_w0, dac_att: benches/model_dac.sp, the DAC with the comparator on its top plate (in
+  reset), vin from a source: b = 0 after sampling 0.4 VDDA and 0.2 VDDA gives dac_att; each bit alone
+  after the first gives dac_att*VDDA*w_i; the top plate at b = 0 less -dac_att*vin is the shift left by
+  the sampling switch (dac_shift_mv).
+- cmp_off_v, cmp_sign: benches/model_cmp.sp, inp ramped past inn (a floating 320 fF top-plate stand-in)
+  by 1 mV a decision. cmp_sign is +1 when out is high at the ramp's top; the decision dithers over a
+  few mV near its flip (the input switches' hold capacitors remember the last decision; cmp_band_mv),
+  and the offset is the middle of that band. cmp_off_v is that offset plus the DAC's shift, since both
+  move the decision's threshold on vcm - vtop.
+
+It then compiles the model with model/model_sweep_tb.sv into the run folder, sweeps 0 to 60 fF in
+1 fF steps (model_sweep.dat), and reads the whole column on transistors at 0, 30 and 60 fF
+(benches/model_read.sp: the read of benches/read_one.inc, from the reset state, as the mismatch deck
+reads it; tables read_cf0.dat, read_cf30.dat, read_cf60.dat). code_decreases counts the sweep's steps
+where the code falls; agree_codes is the largest |model code - transistor code| of the three. The
+simulations run three at a time. doc/model/CORNER.params and doc/model/params.md hold each corner's
+parameters, copied from a named run by doc/model_params.py.
+
+Beside the two judged figures the bench prints code_model_CF and code_tran_CF (CF = 0, 30, 60), every
+fitted parameter under its name in the file, vsns_CF and vadc_CF (the front deck's sense node and
+adc_in at the sampling instant, V), front_fit_res_mv and fol_fit_res_mv (the largest residuals of the
+two least-squares fits), c0_ff, c0_off_ff, cmp_own_off_mv, cmp_band_mv, dac_shift_mv and cpu_s (the
+CPU seconds of every ngspice, iverilog and vvp it ran).

@@ -128,3 +128,33 @@ Each entry names the run where it was seen. Newest last.
   channel from under it left more of its fringe to the plate. Fix: the mirror's band moved 4 um down, as
   close to the tail units' well as the rules allow, and the jumper drawn at Metal3's least width (0.2 um):
   sns-nd 0.97 fF, sns-tail 0.55 fF, sense wiring 15.7 fF.
+
+## Model
+- **Icarus 13 did not compile the model's first parameter reader** (`Method getc is not a string
+  method`; a ternary of "" and a substring 'Data types bool and string do not match'; a `case` on a
+  string matched the wrong names at run time, `%cmp/u operand width mismatch`). Seen compiling
+  model/column_model.sv with `iverilog -g2012`. Fix: the reader indexes strings as `line[i]`, takes
+  `substr` in an `if`, and finds a name by comparing it with each of the fifteen names in a loop.
+- **benches/model_cmp.sp stopped with 'timestep too small' (trouble with node inp, 1.18 us, typ)** in the
+  model bench's first run at typ, with steps of at most 2 ns. Cause not isolated (the same trap as
+  comparator_offset's at reltol 1e-3). Fix: no step limit (`.tran 0.5n 1720n`); the deck then completes
+  at typ, slow_cold and fast_hot.
+- **benches/model_dac.sp stopped with 'timestep too small' (trouble with node vin) at fast_hot**, at
+  1.5006 us, 6 ns after the second sampling ended, with steps of at most 5 ns; at typ it stopped at
+  405.8 ns with steps of at most 2 ns. Cause: vin had only the sampling switches' junctions on it
+  behind 1 kOhm. Fix: adc_in's 15 fF wire estimate on vin (as in cells/column.spice) and steps of at most
+  2 ns: the deck completes at the three corners, with the same weights to 0.1 mV at typ.
+- **The comparator's decision dithered near its flip** in benches/model_cmp.sp: over a 1 mV a decision
+  ramp its output changed five times between -2.1 and +0.9 mV at typ, so a fit that wanted one flip
+  failed. Cause: the isolation switches' hold capacitors keep part of the previous decision's input.
+  Fix: the offset is the middle of the band from the last decision of the low end's state to the first of
+  the high end's after it (cmp_band_mv: 4.9 mV at typ, under 0.1 LSB), and the ends of the ramp must each
+  decide one way.
+- **The comparator's inputs swapped would not be caught by the model's rows.** A reversed decision keeps
+  the bit on trial while the input lies below the trial level; every input of the column (0.59 to
+  1.59 V at typ, the model bench's vadc figures) lies below the MSB's level, VDDA/2, so the search keeps
+  every bit: N = 63 and code 0 at every finger. The model does so (tests/test_model.py, a reversed
+  cmp_sign); the transistor column was not run with the swap, but the same search on the same reversed
+  decisions gives the same code, so the sweep never falls and the two would agree. Fix: the planted
+  model fault is a DAC slip that breaks the bits' superposition instead
+  (tests/faults/dac_bit3_driver_on_bit4.patch), which the agreement row judges.
