@@ -141,9 +141,11 @@ Each entry names the run where it was seen. Newest last.
   at typ, slow_cold and fast_hot.
 - **benches/model_dac.sp stopped with 'timestep too small' (trouble with node vin) at fast_hot**, at
   1.5006 us, 6 ns after the second sampling ended, with steps of at most 5 ns; at typ it stopped at
-  405.8 ns with steps of at most 2 ns. Cause: vin had only the sampling switches' junctions on it
-  behind 1 kOhm. Fix: adc_in's 15 fF wire estimate on vin (as in cells/column.spice) and steps of at most
-  2 ns: the deck completes at the three corners, with the same weights to 0.1 mV at typ.
+  405.8 ns with steps of at most 2 ns, and so did the planted DAC fault's copy at typ with 15 fF on vin.
+  Cause: vin had only the sampling switches' junctions (and then 15 fF) on it behind 1 kOhm, where the
+  switches open. Fix: vin straight from its source (it only sets the sampled charge) and steps of at
+  most 1 ns: the deck completes at the three corners and on the faulted DAC, with the same weights to
+  1e-4 at typ.
 - **The comparator's decision dithered near its flip** in benches/model_cmp.sp: over a 1 mV a decision
   ramp its output changed five times between -2.1 and +0.9 mV at typ, so a fit that wanted one flip
   failed. Cause: the isolation switches' hold capacitors keep part of the previous decision's input.
