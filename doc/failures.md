@@ -136,3 +136,35 @@ Each entry names the run where it was seen. Newest last.
   flop's asynchronous reset of cen reached cclk only at clk's next rise. Fix: cclk is the gating cell's
   output ANDed with rst_n (sg13g2_and2_1 in rtl/sar_ctrl.sv); the edge table is unchanged, and the
   column at typ gives the same eight codes (33 39 44 47 49 51 52 47, conv_error_lsb 1).
+
+## Model
+- **Icarus 13 did not compile the model's first parameter reader** (`Method getc is not a string
+  method`; a ternary of "" and a substring 'Data types bool and string do not match'; a `case` on a
+  string matched the wrong names at run time, `%cmp/u operand width mismatch`). Seen compiling
+  model/column_model.sv with `iverilog -g2012`. Fix: the reader indexes strings as `line[i]`, takes
+  `substr` in an `if`, and finds a name by comparing it with each of the fifteen names in a loop.
+- **benches/model_cmp.sp stopped with 'timestep too small' (trouble with node inp, 1.18 us, typ)** in the
+  model bench's first run at typ, with steps of at most 2 ns. Cause not isolated (the same trap as
+  comparator_offset's at reltol 1e-3). Fix: no step limit (`.tran 0.5n 1720n`); the deck then completes
+  at typ, slow_cold and fast_hot.
+- **benches/model_dac.sp stopped with 'timestep too small' (trouble with node vin) at fast_hot**, at
+  1.5006 us, 6 ns after the second sampling ended, with steps of at most 5 ns; at typ it stopped at
+  405.8 ns with steps of at most 2 ns, and so did the planted DAC fault's copy at typ with 15 fF on vin.
+  Cause: vin had only the sampling switches' junctions (and then 15 fF) on it behind 1 kOhm, where the
+  switches open. Fix: vin straight from its source (it only sets the sampled charge) and steps of at
+  most 1 ns: the deck completes at the three corners and on the faulted DAC, with the same weights to
+  1e-4 at typ.
+- **The comparator's decision dithered near its flip** in benches/model_cmp.sp: over a 1 mV a decision
+  ramp its output changed five times between -2.1 and +0.9 mV at typ, so a fit that wanted one flip
+  failed. Cause: the isolation switches' hold capacitors keep part of the previous decision's input.
+  Fix: the offset is the middle of the band from the last decision of the low end's state to the first of
+  the high end's after it (cmp_band_mv: 4.9 mV at typ, under 0.1 LSB), and the ends of the ramp must each
+  decide one way.
+- **The comparator's inputs swapped would not be caught by the model's rows.** A reversed decision keeps
+  the bit on trial while the input lies below the trial level; every input of the column (0.59 to
+  1.59 V at typ, the model bench's vadc figures) lies below the MSB's level, VDDA/2, so the search keeps
+  every bit: N = 63 and code 0 at every finger. The model does so (tests/test_model.py, a reversed
+  cmp_sign); the transistor column was not run with the swap, but the same search on the same reversed
+  decisions gives the same code, so the sweep never falls and the two would agree. Fix: the planted
+  model fault is a DAC slip that breaks the bits' superposition instead
+  (tests/faults/dac_bit3_driver_on_bit4.patch), which the agreement row judges.
