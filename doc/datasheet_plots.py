@@ -50,7 +50,8 @@ def need(found, names, where):
 
 
 def sweep(path):
-    """(cf_ff, code) arrays of the model bench's sweep table: lines 'cf_ff code', '#' comments."""
+    """(cf_ff, code) arrays of the model bench's sweep table: a header line 'cf_ff code' (optional), then
+    lines 'CF CODE'; '#' comments."""
     if not Path(path).is_file():
         raise PlotError(f"no sweep table {path}")
     rows = []
@@ -59,6 +60,8 @@ def sweep(path):
         if not line:
             continue
         parts = line.split()
+        if parts == ["cf_ff", "code"] and not rows:
+            continue
         try:
             rows.append((float(parts[0]), float(parts[1])))
         except (ValueError, IndexError):

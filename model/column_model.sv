@@ -37,7 +37,6 @@ package column_model_pkg;
     bit loaded = 0;
 
     // the index of a parameter's name, -1 when unknown
-    // the index of a parameter's name, -1 when unknown
     function automatic int par_index(input string name);
         int i;
         for (i = 0; i < NPAR; i++) if (name == par_name(i)) return i;

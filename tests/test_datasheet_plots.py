@@ -42,11 +42,17 @@ def test_the_sweep_table_reads_61_steps_and_refuses_garbled_or_short_ones(tmp_pa
     good.write_text("# cf_ff code\n" + "".join(f"{c} {30 + c // 4}\n" for c in range(61)))
     cf, code = plots.sweep(good)
     assert cf[0] == 0 and cf[-1] == 60 and code[40] == 40
+    headed = tmp_path / "headed.dat"
+    headed.write_text("cf_ff code\n" + "".join(f"{c} {60 - c}\n" for c in range(61)))
+    cf, code = plots.sweep(headed)
+    assert cf[10] == 10 and code[10] == 50
     short = tmp_path / "short.dat"
     short.write_text("".join(f"{c} 30\n" for c in range(60)))
     garbled = tmp_path / "garbled.dat"
     garbled.write_text(good.read_text().replace("30 37", "30 x"))
-    for path in (short, garbled, tmp_path / "missing.dat"):
+    late_header = tmp_path / "late_header.dat"
+    late_header.write_text("0 30\ncf_ff code\n" + "".join(f"{c} 30\n" for c in range(1, 61)))
+    for path in (short, garbled, late_header, tmp_path / "missing.dat"):
         with pytest.raises(plots.PlotError):
             plots.sweep(path)
 

@@ -120,12 +120,11 @@ first high half. cmp is x until the comparator's first decision (its latch has n
 sequence. After release it runs a read, reads back to back, start pulsed mid-read, rst_n dropped
 mid-read with cclk high and released, rst_n dropped at a rise of clk, and a last read.
 
-Result on this commit (2026-12-23): failures = 0 and unknown_outputs = 0, 0.12 s of CPU, with
-model/column_model.sv and, doc/model/typ.params not being generated yet, a parameter file of plausible
-values in build/ (vdda_v 3.3, cs_ff 17.45, cp_ff 17.89, qinj_fc 1, fol_gain 0.98, fol_off_v 0.05, dac
-weights 32/64 to 1/64, dac_att 0.9, cmp_off_v 0, cmp_sign 1): codes 32 at 0 fF to 51 at 60 fF, each
-the model's. The planted fault tests/faults/logic_code_lsb.patch (code = 63 - b at c8, b0 still on
-trial) gives failures = 159 there.
+Results (`signoff sim signoff/column.toml logic`, 2026-12-23): with doc/model/typ.params from the model
+bench's runs, failures = 0 and unknown_outputs = 0 (0.1 s of CPU); the planted fault
+tests/faults/logic_code_lsb.patch (code = 63 - b at c8, b0 still on trial) gives failures = 250 on a
+patched copy. Before those parameters existed, a stand-in file of plausible values in build/ gave 0 and
+159.
 
 ### The flow
 flow/flow.sh (`signoff sim signoff/column.toml flow`; `make flow`) takes sar_ctrl through the kit's
@@ -329,3 +328,13 @@ fitted parameter under its name in the file, vsns_CF and vadc_CF (the front deck
 adc_in at the sampling instant, V), front_fit_res_mv and fol_fit_res_mv (the largest residuals of the
 two least-squares fits), c0_ff, c0_off_ff, cmp_own_off_mv, cmp_band_mv, dac_shift_mv and cpu_s (the
 CPU seconds of every ngspice, iverilog and vvp it ran).
+
+The model's planted fault, tests/faults/dac_bit3_driver_on_bit4.patch (the [[fault]]
+dac_bit3_driver_on_bit4 of signoff/column.toml), wires bit 3's bottom-plate driver to bit 4's plates.
+A DAC slip can't make a SAR code fall as its input rises (the search gives a code that never falls for
+any positive weights), so it is aimed at model_agreement: with two drivers fighting on bit 4's plates
+and bit 3's left floating, the bits no longer add, and weights taken one bit at a time mispredict the
+conversion. In a `signoff sim` of the model bench at typ on a patched copy (2026-12-23, schematic DAC,
+extracted pixel site) the fit gave dac_w4 0.084 and dac_w3 0.018 (0.250 and 0.125 clean), the model
+read codes 32, 32 and 35 at 0, 30 and 60 fF against the transistors' 32, 40 and 42: agree_codes 8,
+where the row allows 1. The comparator's inputs swapped would not be caught (doc/failures.md, Model).

@@ -167,4 +167,5 @@ Each entry names the run where it was seen. Newest last.
   cmp_sign); the transistor column was not run with the swap, but the same search on the same reversed
   decisions gives the same code, so the sweep never falls and the two would agree. Fix: the planted
   model fault is a DAC slip that breaks the bits' superposition instead
-  (tests/faults/dac_bit3_driver_on_bit4.patch), which the agreement row judges.
+  (tests/faults/dac_bit3_driver_on_bit4.patch), which the agreement row judges: on a patched copy at typ
+  the model read 32, 32 and 35 and the transistors 32, 40 and 42 at 0, 30 and 60 fF (agree_codes 8).
