@@ -6,7 +6,7 @@ the plan of the tile, crossings and budget) and the level shifter's pairing case
 case, its severity, the fix or the reason for none, the test or run that shows it, and its result now.
 Severity: *high* would give wrong codes or miss a row; *medium* would hide a miss or make a figure
 untrustworthy; *low* is a record or a tidy-up. "CI run" is `.ci/run` on a clean clone of commit
-0daa685, named in doc/runs.md; its column figures come from the drawn pixel site's extraction in every
+9bae9ee, named in doc/runs.md; its column figures come from the drawn pixel site's extraction in every
 row of the column, with the other blocks schematic.
 
 .. list-table::
@@ -26,7 +26,7 @@ row of the column, with the other blocks schematic.
      - cclk from sg13g2_lgcp_1 clocked by the inverted clk, its enable from rising-edge flops.
      - column bench conv_error_lsb <= 1 at every corner (row main_conversion); the logic bench's
        check of cclk's edges.
-     - Met: conv_error_lsb 1, 1 and 0 LSB at typ, slow_cold and fast_hot (CI run). The logic bench checks that cclk rises only at falls of clk, six times a read: met on the branch with model/column_model.sv and a stand-in of its typical parameters (failures 0); on signoff/pending until doc/model/typ.params is committed.
+     - Met: conv_error_lsb 1, 1 and 0 LSB at typ, slow_cold and fast_hot (CI run). The logic bench checks that cclk rises only at falls of clk, six times a read: met, failures 0 around the model at doc/model/typ.params (CI run).
    * - R2
      - Row select rising at c0 while sns floats moves sns by up to 1.3 LSB, depending on Cf.
      - high
@@ -118,13 +118,13 @@ row of the column, with the other blocks schematic.
      - low
      - The datasheet adds the routed sar_ctrl's power at typ beside the transistor figure.
      - the flow script's power at typ; the datasheet.
-     - The flow is built: power_uw 13.2 uW at typ on the routed block (flow/flow.sh, doc/design.md). The datasheet is not built yet.
+     - Done: the datasheet's power table gives 121.0 uW from VDDA and 0.5 uW from VDDL at typ on transistors, and beside them sar_ctrl's 13.2 uW at typ, the routed block's report_power in the flow (an estimate, not in the column's figure) (CI run).
    * - R16
      - CI did not fit a 2-core machine (~7,900 s of simulation CPU before the tile, model and flow).
      - medium
      - The whole of `make test` within 9,000 s of simulation CPU; the mismatch read lighter.
      - doc/runs.md: CPU seconds per bench and corner from the named CI run, and the total.
-     - Not met: 6798 s of simulation CPU in the CI run (doc/runs.md) before the model, logic and flow exist, which leaves too little for them; the mismatch read is 72 to 90 s a run against 55 s after three recorded attempts; on signoff/pending as cpu-budget.
+     - Met for the total: 7346 s of simulation CPU in the CI run, model, logic, flow and all four faults included (doc/runs.md), against 9,000 s; the run took 17 min on eight cores. Two shares of the budget are over: the mismatch read, 63 to 83 s a run against 55 s after four recorded attempts, and the hold, follower_ac and lshift benches, 170 s against 150 s; both on signoff/pending as cpu-budget.
    * - R17
      - Two review tables.
      - low
@@ -157,7 +157,7 @@ row of the column, with the other blocks schematic.
      - medium
      - Faults counted; faults aimed at short benches; seconds from the named CI run.
      - doc/runs.md.
-     - Counted: both faults rerun their row at every corner and are in doc/runs.md (133 s for the hold fault, 9 s for the layout fault, in the CI run). The total is over: see R16.
+     - Met: the four faults rerun their row at every corner where it has one and are in doc/runs.md: 117 s for the hold fault, 640 s for the model fault (the model bench), under 1 s for the logic fault and 10 s for the layout fault, 767 s against 1,500 s (CI run). The model's fault is aimed at model_agreement, not model_monotonic: the one slip tried for that row, the comparator's inputs swapped, leaves every code at 0 in the model (doc/design.md, Departures), and the model bench costs the same whichever row it is aimed at.
    * - R22
      - The crosstalk target could not show anything: the same-row neighbour's plate coupling is beyond
        the extractor's 8 um reach.

@@ -26,15 +26,24 @@ finger Cf                                                                       
 
 ## Results
 
-Copied from signoff's spec/table.md of `.ci/run` on a clean clone of commit 0daa685 (2026-12-22,
-16 min 1 s on eight cores; doc/runs.md): build/signoff/column/spec/table.md, tile/spec/table.md and
-lshift/spec/table.md. "Where" is the corner that gave the worst value. Rows not measured are not built
-yet and stand on signoff/pending.
+Copied from signoff's spec/table.md of `.ci/run` on a clean clone of commit 9bae9ee (2026-12-23,
+16 min 59 s on eight cores, 7,346 s of simulation CPU; doc/runs.md): build/signoff/column/spec/table.md,
+tile/spec/table.md and lshift/spec/table.md. All three configurations ended SIGNOFF PASS, and the four
+planted faults were caught. "Where" is the corner that gave the worst value. doc/datasheet.md gives
+every row at each corner, from the same run.
 
-The column (signoff/column.toml). Every row of the column is the drawn pixel site, simulated from its
-extraction (layout/tile.py; Magic, capacitance only); the row drivers, mux, DAC, comparator, shifters
-and bias stay schematic, which signoff's status words call "on the schematic". The figures are
-therefore extracted for the pixel and its follower and schematic for the rest.
+The column (signoff/column.toml). What each row simulated:
+- transistor rows (span, steps, cycles, sigma, leakage, droop, power, conversion, sensing law, phase
+  margin, the stretch rows): extracted for the pixel site and its follower in every row (layout/tile.py;
+  Magic, capacitance only), schematic for the row drivers, mux, DAC, comparator, shifters and bias,
+  which signoff's status words call "on the schematic";
+- model rows (code decreases, model against transistors): the real-number model (model/column_model.sv)
+  with parameters fitted at each corner from block decks on the same netlists, against three whole-column
+  transistor reads on them;
+- logic rows (the SAR control's bench, unknown outputs after reset): rtl/sar_ctrl.sv with the kit's cells
+  in Icarus, around the model at typical;
+- flow rows (slacks, routing violations): sar_ctrl routed by the kit's stock OpenROAD flow, timed at its
+  slow and fast Liberty corners with a 5 % derate ("typ" in Where is signoff's name for a run at no corner).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -45,18 +54,18 @@ therefore extracted for the pixel and its follower and schematic for the rest.
 | Leakage of an unselected pixel, from its supply and the column line (worst at fast, 3.6 V, 85 C) | at most 5 | 0.47183 | nA | fast_hot | 0.14696 | 0.47183 | met on the schematic |
 | Sense-node droop over one read, 8 cycles held after coupling (worst at fast, 3.6 V, 85 C) | at most 0.25 | 0.018476 | LSB | typ | 0.017152 | 0.018476 | met on the schematic |
 | Active power from both supplies at 500 kpixel/s | at most 0.4 | 0.12147 | mW | typ | 0.12147 | 0.12147 | met on the schematic |
-| Code decreases in a 1 fF sweep from 0 to 60 fF (model) | at most 0 |  | steps |  |  |  | not measured |
+| Code decreases in a 1 fF sweep from 0 to 60 fF (model) | at most 0 | 0 | steps | typ | 0 | 0 | met on the schematic |
 | Stretch: code span of 20 codes | at least 20 | 19 | codes | typ | 19 | 20 | missed on the schematic (stretch) |
 | Stretch: follower settles to 0.5 LSB within one clock cycle | at most 250 | 98.728 | ns | slow_cold | 96.873 | 98.728 | met on the schematic (stretch) |
 | Each read's code against the voltage that the DAC sampled | at most 1 | 1 | LSB | typ | 0 | 1 | met on the schematic |
 | Codes at 0 to 60 fF against a fit of the charge-redistribution law | at most 1 | 0.44458 | codes | typ | 0.44458 | 0.44458 | met on the schematic |
 | Follower phase margin with its column and DAC load | at least 60 | 85.289 | deg | fast_hot | 85.289 | 89.061 | met on the schematic |
-| Model against transistors at 0, 30 and 60 fF | at most 1 |  | codes |  |  |  | not measured |
-| Self-checking bench of the SAR control around the model | at most 0 |  | failures |  |  |  | not measured |
-| Outputs unknown after reset, in Icarus | at most 0 |  | outputs |  |  |  | not measured |
-| Worst setup and hold slack at the slow corner | at least 0 |  | ns |  |  |  | not measured |
-| Worst setup and hold slack at the fast corner | at least 0 |  | ns |  |  |  | not measured |
-| Routing violations of the SAR control | at most 0 |  | violations |  |  |  | not measured |
+| Model against transistors at 0, 30 and 60 fF | at most 1 | 1 | codes | slow_cold | 0 | 1 | met on the schematic |
+| Self-checking bench of the SAR control around the model | at most 0 | 0 | failures | typ | 0 | 0 | met |
+| Outputs unknown after reset, in Icarus | at most 0 | 0 | outputs | typ | 0 | 0 | met |
+| Worst setup and hold slack at the slow corner | at least 0 | 0.4228 | ns | typ | 0.4228 | 0.4228 | met |
+| Worst setup and hold slack at the fast corner | at least 0 | 0.1762 | ns | typ | 0.1762 | 0.1762 | met |
+| Routing violations of the SAR control | at most 0 | 0 | violations | typ | 0 | 0 | met |
 
 The drawn 2x2 tile (signoff/tile.toml; extracted; DRC zero errors and LVS match for pixel_site and tile;
 the planted layout fault caught):
@@ -75,10 +84,14 @@ ss_cold_hi):
 | Static current from VDDA and VDDL in either state (a shifter that never fully flips draws current) | at most 10 | 0.0021579 | nA | typ | 6.5147e-05 | 0.0021579 | met on the schematic |
 
 Codes at typical, Cf = 0, 10, 20, 30, 40, 50, 60, 30 fF (the same run's column bench): 33 39 44 47 49 51
-52 47. At slow_cold 31 38 42 46 48 50 51 45, at fast_hot 34 41 45 48 50 52 53 48. The extracted site at
-typ: Cs 17.45 fF, Cp 17.89 fF, k 0.494 as the read sees them (tile_read). sns_min_v -43, -41 and
--49 mV at typ, slow_cold and fast_hot. A 0 fF pixel moves -0.41 LSB when its same-row neighbour goes
-from 0 to 60 fF, with an estimate of the plates' coupling (`make crosstalk`, doc/design.md).
+52 47. At slow_cold 31 38 42 46 48 50 51 45, at fast_hot 34 41 45 48 50 52 53 48. The model bench's
+transistor reads at 0, 30 and 60 fF gave 33 47 52 at typ, 31 45 51 at slow_cold and 34 48 53 at
+fast_hot, and the model 33 47 52, 31 46 51 and 34 48 53. Power at typ: 121.0 uW from VDDA and 0.5 uW
+from VDDL on transistors, with sar_ctrl's 13.2 uW from the flow's estimate beside it (not in the
+column's figure). The extracted site at typ: Cs 17.45 fF, Cp 17.89 fF, k 0.494 as the read sees them
+(tile_read). sns_min_v -43, -41 and -49 mV at typ, slow_cold and fast_hot. A 0 fF pixel moves -0.41 LSB
+when its same-row neighbour goes from 0 to 60 fF, with an estimate of the plates' coupling (`make
+crosstalk`, doc/design.md).
 
 ## Use
 
@@ -88,10 +101,13 @@ Two commands do all the set-up on a machine with the tools below:
     make test   # pytest on the measurements, then signoff run on each configuration in signoff/
     make crossings  # the leaf cells' shortest benches at the crossings (not in CI), into doc/crossings.md
     make crosstalk  # a 0 fF pixel read beside a 0 and a 60 fF neighbour, typ and fast_hot (not in CI)
+    make logic      # the SAR control's bench around the model and its reset test (also a bench of make test)
+    make flow       # sar_ctrl through the stock OpenROAD flow at its slow and fast corners (also in make test)
+    make datasheet RUN=build/signoff RUN_NAME="..."   # doc/datasheet.md's tables and plots from a run of make test
 
 The project needs these tools on PATH: ngspice (with d_cosim and Icarus's ivlng), xschem, KLayout
 (with the kit's PCells), Icarus Verilog, yosys and OpenROAD with OpenROAD-flow-scripts at FLOW_HOME
-(platform ihp-sg13g2), GNU make, Python 3 with numpy, scipy and pytest (requirements.txt), the IHP SG13G2 kit under
+(platform ihp-sg13g2), GNU make, Python 3 with numpy, scipy, pytest and matplotlib (requirements.txt), the IHP SG13G2 kit under
 PDK_ROOT (default /opt/pdk), and **signoff**, the sign-off command. Only signoff's last line
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item stands on signoff/pending.
 .ci/run installs what a registry serves and runs `make test`.
@@ -99,8 +115,10 @@ PDK_ROOT (default /opt/pdk), and **signoff**, the sign-off command. Only signoff
 ## Layout of the project
 cells/ (xschem leaves, one block a file; column.spice, pixel_site.spice and tile.spice by hand),
 benches/ (ngspice decks; crossings.toml, the leaf benches at the crossings), measure/ (Python figures),
-tests/ (pytest; cases/ self-made inputs, faults/ planted bugs), rtl/ (sar_ctrl.sv), layout/ (tile.py,
+tests/ (pytest; cases/ self-made inputs, faults/ planted bugs), rtl/ (sar_ctrl.sv), model/
+(column_model.sv, the column's real-number model, and its sweep bench), layout/ (tile.py,
 the script that draws the pixel site and the 2x2 tile; tile_png.py), signoff/ (column.toml, tile.toml,
-lshift.toml, the limits copies, pending), doc/ (design.md, design_review.rst, failures.md, runs.md,
-crossings.md, tile.png), flow/ (flow.sh, sar_ctrl through the stock OpenROAD flow, with its config.mk and
-SDC), model/ (not built yet: see signoff/pending).
+lshift.toml, the limits copies, pending), doc/ (datasheet.md with its plots and the scripts that make
+them, design.md, design_review.rst, failures.md, runs.md, crossings.md, tile.png, model/ the model's
+parameters at each corner), flow/ (flow.sh, sar_ctrl through the stock OpenROAD flow, with its
+config.mk and SDC).

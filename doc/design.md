@@ -57,6 +57,13 @@ Cp for k = Cs/(Cs+Cp) = 0.49 at typ; tile_read prints the k, Cs and Cp that the 
 - **rshunt = 1 TOhm on every node** ([spice] options). Without it ngspice found no operating point of
   the whole column (powered-down followers' tail nodes and the DAC's top plate have no DC path). It
   adds 3.6 pA at most to any node, against 150 pA of the sense node's leakage budget.
+- **The model's planted fault is aimed at model_agreement, not model_monotonic.** A slip that makes
+  the model's code fall as Cf rises has to make adc_in rise with Cf or reverse the comparator where the
+  input crosses a trial level. The comparator's inputs swapped give code 0 at every finger here, since
+  every adc_in (0.59 to 1.59 V at typ) lies below the MSB's level (doc/failures.md, Model), and a DAC
+  slip can't make a SAR code fall. The DAC slip that breaks the bits' superposition is a designer's
+  slip that the agreement row catches; it costs the same model bench at each corner (640 s of the
+  faults' 1,500 s in the CI run), which was what aiming it at the sweep was meant to keep small.
 
 ## Logic
 rtl/sar_ctrl.sv runs the read, 8 cycles of clk (T = 250 ns), c0 to c7, the next read's c0 being c8:
@@ -328,6 +335,12 @@ fitted parameter under its name in the file, vsns_CF and vadc_CF (the front deck
 adc_in at the sampling instant, V), front_fit_res_mv and fol_fit_res_mv (the largest residuals of the
 two least-squares fits), c0_ff, c0_off_ff, cmp_own_off_mv, cmp_band_mv, dac_shift_mv and cpu_s (the
 CPU seconds of every ngspice, iverilog and vvp it ran).
+
+Results in the CI run of 9bae9ee (doc/runs.md; model against transistors, the pixel site extracted):
+code_decreases 0 at every corner; the model read 33, 47, 52 at 0, 30, 60 fF at typ, 31, 46, 51 at
+slow_cold and 34, 48, 53 at fast_hot, the transistors the same but 45 at 30 fF at slow_cold
+(agree_codes 0, 1 and 0, against 1). The bench took 220 to 231 s of CPU a corner. The fitted
+parameters are doc/model/params.md.
 
 The model's planted fault, tests/faults/dac_bit3_driver_on_bit4.patch (the [[fault]]
 dac_bit3_driver_on_bit4 of signoff/column.toml), wires bit 3's bottom-plate driver to bit 4's plates.

@@ -40,8 +40,10 @@ Each entry names the run where it was seen. Newest last.
   read 72 to 90 s a run, with the model, logic and flow still to come within 9,000 s). Cause: the extracted site held 26 MOS (split fingers
   and dummies, each extracted as a device) against the schematic's 11, and ngspice spends most of a run
   in the PSP models' load. Fix so far: the column bench took the mismatch read's step control (1231 s to
-  640 s at typ, same codes), and the site was redrawn with 18 MOS (mismatch 0.80 of the time). Still
-  over: listed on signoff/pending as cpu-budget, with its figures.
+  640 s at typ, same codes), and the site was redrawn with 18 MOS (mismatch 0.80 of the time); looser
+  tolerances (abstol, vntol, chgtol) were tried and gave nothing or more CPU (doc/runs.md). With the model,
+  logic, flow and all four faults in, the CI run of 9bae9ee took 7346 s, within the 9,000 s; the mismatch
+  read, 63 to 83 s a run, is still over its own 55 s share, listed on signoff/pending as cpu-budget.
 
 ## Cells
 - **The comparator's kickback moved the DAC's floating top plate while it decided.** Seen on
