@@ -10,7 +10,6 @@ Usage: python3 doc/datasheet_plots.py RUN_FOLDER "RUN NAME"
 Every input is read from the run's folders; a missing file, figure or vector fails the script.
 """
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -19,34 +18,16 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import waves  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+# the logs' figures are read as the tables read them
+from datasheet_tables import DatasheetError, figures, need  # noqa: E402
+
 CORNERS = ("typ", "slow_cold", "fast_hot")
 COLUMN_CF = (0, 10, 20, 30, 40, 50, 60)  # fF on rows 0..6 of the column bench (row 7 repeats 30 fF)
 READ_CF = (0, 30, 60)                    # fF of the model bench's transistor reads
-FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 
-
-class PlotError(Exception):
-    """The run's folders can't give the plot."""
-
-
-def figures(log):
-    """{name: value} of the 'name = number' lines of a post.log or command.log."""
-    if not Path(log).is_file():
-        raise PlotError(f"no log {log}")
-    found = {}
-    for name, text in FIGURE.findall(Path(log).read_text(errors="replace")):
-        try:
-            found[name] = float(text)
-        except ValueError:
-            continue
-    return found
-
-
-def need(found, names, where):
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise PlotError(f"{where}: no figure {', '.join(missing)}")
-    return [found[name] for name in names]
+# the run's folders can't give the plot (the tables' error, so that both scripts fail alike)
+PlotError = DatasheetError
 
 
 def sweep(path):

@@ -55,6 +55,7 @@ def values(path):
 
 
 def figures(log):
+    """{name: value} of the 'name = number' lines of a post.log or command.log."""
     if not Path(log).is_file():
         raise DatasheetError(f"no log {log}")
     found = {}
@@ -66,11 +67,12 @@ def figures(log):
     return found
 
 
-def figure(log, name):
-    found = figures(log)
-    if name not in found:
-        raise DatasheetError(f"{log}: no figure {name}")
-    return found[name]
+def need(found, names, where):
+    """The values of names in found (from figures(where)), in order; a missing one fails."""
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise DatasheetError(f"{where}: no figure {', '.join(missing)}")
+    return [found[name] for name in names]
 
 
 def number(value):
@@ -122,22 +124,23 @@ def generated(build, run_name):
     out += ["", "### The drawn tile", ""]
     out += row_table(rows_of("signoff/tile.limits.toml"), tile)
     logs = {corner: column / "column" / corner / "post.log" for corner in CORNERS}
+    posts = {corner: figures(log) for corner, log in logs.items()}
     out += ["", "### Power at 500 kpixel/s (column bench, mean over the eight reads)", "",
             "| supply | slow_cold | typ | fast_hot | unit | from |", "|---|---|---|---|---|---|"]
     for name, label in (("power_vdda_mw", "VDDA"), ("power_vddl_mw", "VDDL (kit buffers at the logic's outputs)"),
                         ("power_mw", "both")):
-        out.append(f"| {label} | " + " | ".join(number(figure(logs[c], name) * 1e3) for c in CORNERS)
+        out.append(f"| {label} | " + " | ".join(number(need(posts[c], [name], logs[c])[0] * 1e3) for c in CORNERS)
                    + " | uW | extracted sites, schematic blocks |")
     flow = sorted((column / "flow").glob("*/command.log"))
     if len(flow) != 1:
         raise DatasheetError(f"{column / 'flow'}: {len(flow)} runs of the flow bench, not one")
-    out.append(f"| VDDL, sar_ctrl (not in the column's figure) |  | {number(figure(flow[0], 'power_uw'))} |  | uW "
+    out.append(f"| VDDL, sar_ctrl (not in the column's figure) |  | {number(need(figures(flow[0]), ['power_uw'], flow[0])[0])} |  | uW "
                "| the routed block's report_power at typ (flow estimate) |")
     out += ["", "### Codes of the column bench (Cf = 0, 10, 20, 30, 40, 50, 60, 30 fF on rows 0 to 7)", "",
             "| corner | codes | sense node's lowest level |", "|---|---|---|"]
     for corner in CORNERS:
-        codes = " ".join(str(int(figure(logs[corner], f"code{k}"))) for k in range(8))
-        out.append(f"| {corner} | {codes} | {number(figure(logs[corner], 'sns_min_v') * 1e3)} mV |")
+        *codes, sns_min = need(posts[corner], [f"code{k}" for k in range(8)] + ["sns_min_v"], logs[corner])
+        out.append(f"| {corner} | {' '.join(str(int(code)) for code in codes)} | {number(sns_min * 1e3)} mV |")
     out += ["", END]
     return "\n".join(out)
 
