@@ -9,7 +9,9 @@ vrst rst_src 0 pwl(0 {vdd} 200n {vdd} 202n 0)
 rrst rst_src rst 1k
 vcpl cpl_src 0 pwl(0 {vdd} 325n {vdd} 327n 0)
 rcpl cpl_src cplb 1k
-* power-gated followers: selb at VDDA; each output on a column-line stand-in of its own
+* power-gated followers: selb at VDDA; each output on a column-line stand-in of its own, 1 pF, which
+* holds the powered-down follower's output still as the long line would (its 32 sites' bus segments
+* alone are about 0.3 pF)
 xsa snsa cola cola vbpa rst cplb VDDA VDDA 0 pixel_site
 xsb snsb colb colb vbpb rst cplb VDDA VDDA 0 pixel_site
 cfb snsb 0 60f
