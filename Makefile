@@ -46,7 +46,7 @@ rtl: build/rtl/column_ctrl.vvp
 KLAYOUT_HOME := $(CURDIR)/build/klayout_home
 layout: build/gds/pixel_site.gds build/gds/tile.gds
 
-build/gds/pixel_site.gds build/gds/tile.gds &: layout/tile.py
+build/gds/pixel_site.gds build/gds/tile.gds &: layout/tile.py layout/draw.py
 	@mkdir -p build/gds $(KLAYOUT_HOME)
 	HOME=$(KLAYOUT_HOME) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/tile.py -rd out=build/gds
 
@@ -86,7 +86,9 @@ column: pydeps netlists rtl layout
 
 test: pydeps netlists rtl layout
 	python3 -m pytest -q tests
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@failed=""; for config in $(CONFIGS); do echo "== signoff run $$config"; \
+	  signoff run $$config || failed="$$failed $$config"; done; \
+	  if [ -n "$$failed" ]; then echo "make test: signoff failed on$$failed"; exit 1; fi
 
 # a 0 fF pixel read with its same-row neighbour at 0 and at 60 fF, on the extracted tile with the
 # plate-to-plate coupling added as an estimate (benches/crosstalk.sp); outside CI, recorded in doc/

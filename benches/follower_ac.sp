@@ -6,6 +6,7 @@ follower_ac: loop gain of the selected follower with its column, mux and DAC loa
 * powered-down followers, the mux and the DAC's bottom plates in the sampling state.
 
 vdda VDDA 0 {vdd}
+vddl VDDL 0 {vddl}
 vin in_src 0 {0.49*vdd}
 rin in_src in_a 1k
 * the selected site: reset switch off (rst low), coupling plate at VDDA (cplb low), follower on (selb low)
@@ -51,16 +52,14 @@ xcb vbp ibias VDDA 0 colbias
 iib ibias 0 10u
 rib ibias 0 100meg
 
-* mux on, DAC in its sampling state (samp, tsamp high; b = 0), as between c0 and the sampling instant
-xmux col adc_in VDDA 0 VDDA 0 colmux
-xdac adc_in top vcm VDDA 0 VDDA 0 0 0 0 0 0 0 VDDA VDDA VDDA VDDA VDDA VDDA VDDA 0 sardac
+* the ADC core: mux on, DAC in its sampling state (samp, tsamp high; b = 0), as between c0 and the
+* sampling instant; the comparator held in reset (cclk low) with a kit buffer's input (2 fF) on its output
+xadc col adc_in top vcm VDDA 0 VDDA 0 VDDA 0 0 0 0 0 0 0 VDDA VDDA VDDA VDDA VDDA VDDA
++ 0 cmpo VDDA VDDL 0 adc_core
+ccmpo cmpo 0 2f
 vvcm vcm_src 0 {vdd/2}
 rvcm vcm_src vcm 500
 cvcm vcm 0 5p
-
-* wire-load estimate as in cells/column.spice (the column line and vbp are the 32 sites' own bus
-* segments, in their extraction)
-cadc adc_in 0 15f
 
 .ac dec 40 1k 10g
 .control

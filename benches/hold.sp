@@ -7,6 +7,7 @@ hold: a pixel coupled and held for 8T with its follower, the column, the mux and
 .param t_rst=200n t_cpl=325n
 
 vdda VDDA 0 {vdd}
+vddl VDDL 0 {vddl}
 * site A's own feed from VDDA, to read its follower's tail current (the pixel draws only leakage)
 vfa VDDA vdda_fa 0
 * pixel B and its follower on their own supply
@@ -65,24 +66,22 @@ xcb vbp ibias VDDA 0 colbias
 iib ibias 0 10u
 rib ibias 0 100meg
 
-* mux on (en from a shifter's output at VDDA), DAC in its sampling state (samp, tsamp high; b = 0)
+* the ADC core: mux on (en from a shifter's output at VDDA), DAC in its sampling state (samp, tsamp
+* high; b = 0), the comparator held in reset (cclk low) with a kit buffer's input (2 fF) on its output
 ven en_src 0 {vdd}
 ren en_src en 1k
 venb enb_src 0 0
 renb enb_src enb 1k
-xmux col adc_in en enb VDDA 0 colmux
 vsa sa_src 0 {vdd}
 rsa sa_src samp 1k
 vsab sab_src 0 0
 rsab sab_src sampb 1k
-xdac adc_in top vcm samp sampb samp sampb 0 0 0 0 0 0 VDDA VDDA VDDA VDDA VDDA VDDA VDDA 0 sardac
+xadc col adc_in top vcm en enb samp sampb samp sampb 0 0 0 0 0 0 VDDA VDDA VDDA VDDA VDDA VDDA
++ 0 cmpo VDDA VDDL 0 adc_core
+ccmpo cmpo 0 2f
 vvcm vcm_src 0 {vdd/2}
 rvcm vcm_src vcm 500
 cvcm vcm 0 5p
-
-* wire-load estimate as in cells/column.spice: adc_in 15 fF (the column line and vbp are the 32 sites'
-* own bus segments, in their extraction)
-cadc adc_in 0 15f
 
 .tran 0.5n 2.8u
 * the unselected pixel B: current from its own supply and from the column line, in a window with no edges

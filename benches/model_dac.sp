@@ -1,8 +1,8 @@
 model_dac: the DAC's top plate against vcm for each bit alone, after sampling two inputs (weights and attenuation for the model)
-* sardac with the real comparator on its top plate (held in reset: clk low), vcm = VDDA/2 through 500 ohm
-* and 5 pF as in the column. vin straight from a source (the input only sets the sampled charge, and a
-* source holds the node when the sampling switches open): 0.4 VDDA for the first conversion, 0.2 VDDA
-* for the second. Controls at VDDA levels through 1 kOhm, 2 ns edges; samp = tsamp = 1 from the start.
+* The ADC core: the DAC with the real comparator on its top plate (held in reset: clk low), vcm = VDDA/2
+* through 500 ohm and 5 pF as in the column. col straight from a source through the mux, on (the input
+* only sets the sampled charge, and a source holds the node when the sampling switches open): 0.4 VDDA
+* for the first conversion, 0.2 VDDA for the second; vin is adc_in, the DAC's side of the mux. Controls at VDDA levels through 1 kOhm, 2 ns edges; samp = tsamp = 1 from the start.
 *   conversion 1: tsamp falls at 300 ns (sampling), samp at 400 ns with b = 0; then b = 100000, 010000,
 *                 ..., 000001 one every 100 ns from 500 ns; the top plate read 5 ns before each change
 *                 (top_none at 495 ns, top_b5 at 595 ns, ..., top_b0 at 1095 ns).
@@ -11,7 +11,7 @@ model_dac: the DAC's top plate against vcm for each bit alone, after sampling tw
 * top - vcm = att*(VDDA*w_i*b_i - vin) + the shift of the sampling switch: measure/model.py solves them.
 vdda vdda 0 {vdd}
 vddl vddl 0 {vddl}
-vvin vin 0 pwl(0 '0.4*vdd' 1100n '0.4*vdd' 1102n '0.2*vdd')
+vvin col 0 pwl(0 '0.4*vdd' 1100n '0.4*vdd' 1102n '0.2*vdd')
 vvcm vcm_src 0 'vdd/2'
 rvcm vcm_src vcm 500
 cvcm vcm 0 5p
@@ -48,9 +48,9 @@ rbb3 bb3s bb3 1k
 rbb2 bb2s bb2 1k
 rbb1 bb1s bb1 1k
 rbb0 bb0s bb0 1k
-xdac vin top vcm samp sampb tsamp tsampb b5 b4 b3 b2 b1 b0 bb5 bb4 bb3 bb2 bb1 bb0 vdda 0 sardac
 * the comparator as in the column (inp = vcm, inn = top), held in reset; its output into a 2 fF load
-xcmp vcm top 0 cmpo vdda vddl 0 comparator
+xadc col vin top vcm vdda 0 samp sampb tsamp tsampb b5 b4 b3 b2 b1 b0 bb5 bb4 bb3 bb2 bb1 bb0
++ 0 cmpo vdda vddl 0 adc_core
 ccmpo cmpo 0 2f
 .tran 0.2n 1600n 0 1n
 .meas tran top_none find par('v(top)-v(vcm)') at=495n

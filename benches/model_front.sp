@@ -71,17 +71,14 @@ xs31 s31 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
 xcb vbp ibias VDDA 0 colbias
 iib ibias 0 10u
 rib ibias 0 100meg
-xmux col adc_in en_h enb_h VDDA 0 colmux
-* DAC: b = 0 (every bb at VDDA: bottom plates to VSS outside sampling)
-xdac adc_in top vcm samp_h sampb_h tsamp_h tsampb_h 0 0 0 0 0 0 VDDA VDDA VDDA VDDA VDDA VDDA VDDA 0 sardac
+* the ADC core: the mux, the DAC with b = 0 (every bb at VDDA: bottom plates to VSS outside sampling),
+* the comparator on the top plate held in reset (its clock low), as in the column
+xadc col adc_in top vcm en_h enb_h samp_h sampb_h tsamp_h tsampb_h 0 0 0 0 0 0
++ VDDA VDDA VDDA VDDA VDDA VDDA 0 cmpo VDDA VDDL 0 adc_core
+ccmpo cmpo 0 2f
 vvcm vcm_src 0 {vdd/2}
 rvcm vcm_src vcm 500
 cvcm vcm 0 5p
-* the comparator on the top plate, held in reset (its clock low), as in the column
-xcmp vcm top 0 cmpo VDDA VDDL 0 comparator
-ccmpo cmpo 0 2f
-* wire-load estimate as in cells/column.spice: adc_in 15 fF
-cadc adc_in 0 15f
 .tran 1n 595n 0 5n
 .control
 save v(sns) v(adc_in) v(tsamp_h) v(cplb_k)

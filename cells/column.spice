@@ -96,20 +96,16 @@ xs29 plate29 col col vbp VDDA VDDA VDDA VDDA VSS pixel_site
 xs30 plate30 col col vbp VDDA VDDA VDDA VDDA VSS pixel_site
 xs31 plate31 col col vbp VDDA VDDA VDDA VDDA VSS pixel_site
 
-* --- column bias, mux, ADC
+* --- column bias; the ADC core (the mux onto adc_in, the DAC, the comparator on its top plate)
 xcb   vbp ibias VDDA VSS colbias
-xmux  col adc_in en_h enb_h VDDA VSS colmux
-xdac  adc_in top vcm samp_h sampb_h tsamp_h tsampb_h b5_h b4_h b3_h b2_h b1_h b0_h
-+     b5b_h b4b_h b3b_h b2b_h b1b_h b0b_h VDDA VSS sardac
-* the comparator's inp is the common mode, inn the top plate: cmp = 1 when vin >= the trial level
-xcmp  vcm top cclk_h cmp VDDA VDDL VSS comparator
+xadc  col adc_in top vcm en_h enb_h samp_h sampb_h tsamp_h tsampb_h b5_h b4_h b3_h b2_h b1_h b0_h
++     b5b_h b4b_h b3b_h b2b_h b1b_h b0b_h cclk_h cmp VDDA VDDL VSS adc_core
 
 * --- wire-load estimates (kit-free). The column line, fb and vbp are the 32 stacked sites' own bus
-* segments (1.6 mm at a 50 um pitch), held by each site's extraction; no estimate is added for them.
+* segments (1.6 mm at a 50 um pitch), held by each site's extraction; adc_in and the DAC's wiring are
+* adc_core's own; no estimate is added for them.
 * shared rst and cplb lines: 1.6 mm (240 fF) plus the inputs of the 24 load rows' row drivers that
 * are not simulated as transistors (~3 fF of gate each: 72 fF)
 crst   rst_h  VSS 312f
 ccplb  cplb_h VSS 312f
-* adc_in from the mux to the DAC's switches: ~100 um
-cadc   adc_in VSS 15f
 .ends column

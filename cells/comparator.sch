@@ -257,7 +257,3 @@ C {lab_pin.sym} 2020 110 0 0 {name=l158 lab=VSS}
 C {lab_pin.sym} 1980 80 0 0 {name=l159 lab=qb}
 C {lab_pin.sym} 2020 80 0 0 {name=l160 lab=VSS}
 T {MNO: output pull-down, full VDDA gate drive} 2060 70 0 0 0.15 0.15 {}
-C {capa.sym} -300 420 0 0 {name=CW1 value=0.5f m=1}
-C {lab_pin.sym} -300 390 0 0 {name=l161 lab=inn}
-C {lab_pin.sym} -300 450 0 0 {name=l162 lab=VSS}
-T {CW1: wire inn to the DAC top plate, ~5 um of Metal2} -270 410 0 0 0.15 0.15 {}

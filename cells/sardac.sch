@@ -228,38 +228,6 @@ C {sg13g2_pr/cap_cmim.sym} 300 660 0 0 {name=Cd_0 model=cap_cmim w=1.8e-6 l=1.8e
 C {lab_pin.sym} 300 630 0 0 {name=l127 lab=top}
 C {lab_pin.sym} 300 690 0 0 {name=l128 lab=bpd}
 T {Cd_0: dummy unit (bottom to VSS after sampling), makes 64 Cu in all} 330 650 0 0 0.15 0.15 {}
-C {capa.sym} -900 900 0 0 {name=CPT value=8f m=1}
-C {lab_pin.sym} -900 870 0 0 {name=l129 lab=top}
-C {lab_pin.sym} -900 930 0 0 {name=l130 lab=VSS}
-T {CPT: top-plate routing over the 8x8 array, ~100 um of Metal at ~0.08 fF/um} -870 890 0 0 0.15 0.15 {}
-C {capa.sym} -500 900 0 0 {name=CPB5 value=10.6f m=1}
-C {lab_pin.sym} -500 870 0 0 {name=l131 lab=bp5}
-C {lab_pin.sym} -500 930 0 0 {name=l132 lab=VSS}
-T {CPB5: bottom plate 5: Metal5 plate to substrate ~0.3 fF a unit + 1 fF of routing} -470 890 0 0 0.15 0.15 {}
-C {capa.sym} -320 900 0 0 {name=CPB4 value=5.8f m=1}
-C {lab_pin.sym} -320 870 0 0 {name=l133 lab=bp4}
-C {lab_pin.sym} -320 930 0 0 {name=l134 lab=VSS}
-T {CPB4: bottom plate 4: Metal5 plate to substrate ~0.3 fF a unit + 1 fF of routing} -290 890 0 0 0.15 0.15 {}
-C {capa.sym} -140 900 0 0 {name=CPB3 value=3.4f m=1}
-C {lab_pin.sym} -140 870 0 0 {name=l135 lab=bp3}
-C {lab_pin.sym} -140 930 0 0 {name=l136 lab=VSS}
-T {CPB3: bottom plate 3: Metal5 plate to substrate ~0.3 fF a unit + 1 fF of routing} -110 890 0 0 0.15 0.15 {}
-C {capa.sym} 40 900 0 0 {name=CPB2 value=2.2f m=1}
-C {lab_pin.sym} 40 870 0 0 {name=l137 lab=bp2}
-C {lab_pin.sym} 40 930 0 0 {name=l138 lab=VSS}
-T {CPB2: bottom plate 2: Metal5 plate to substrate ~0.3 fF a unit + 1 fF of routing} 70 890 0 0 0.15 0.15 {}
-C {capa.sym} 220 900 0 0 {name=CPB1 value=1.6f m=1}
-C {lab_pin.sym} 220 870 0 0 {name=l139 lab=bp1}
-C {lab_pin.sym} 220 930 0 0 {name=l140 lab=VSS}
-T {CPB1: bottom plate 1: Metal5 plate to substrate ~0.3 fF a unit + 1 fF of routing} 250 890 0 0 0.15 0.15 {}
-C {capa.sym} 400 900 0 0 {name=CPB0 value=1.3f m=1}
-C {lab_pin.sym} 400 870 0 0 {name=l141 lab=bp0}
-C {lab_pin.sym} 400 930 0 0 {name=l142 lab=VSS}
-T {CPB0: bottom plate 0: Metal5 plate to substrate ~0.3 fF a unit + 1 fF of routing} 430 890 0 0 0.15 0.15 {}
-C {capa.sym} 580 900 0 0 {name=CPBd value=1.3f m=1}
-C {lab_pin.sym} 580 870 0 0 {name=l143 lab=bpd}
-C {lab_pin.sym} 580 930 0 0 {name=l144 lab=VSS}
-T {CPBd: bottom plate d: Metal5 plate to substrate ~0.3 fF a unit + 1 fF of routing} 610 890 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 -600 0 0 {name=MTN l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -630 0 0 {name=l145 lab=top}
 C {lab_pin.sym} 620 -570 0 0 {name=l146 lab=vcm}

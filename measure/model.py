@@ -133,6 +133,56 @@ def cmp_fit(time, clk, out, inp, inn, vdd, vddl):
     return float((low + high) / 2), sense, float(high - low)
 
 
+def dac_linearity(weights):
+    """The DAC's DNL and INL (LSB) at each of the 64 levels from its weights (bit 5 first): level n is
+    sum(b_i*w_i) of n's bits; the LSB is the end-point one, (level 63 - level 0)/63. Returns the lists
+    dnl[1..63] (the step into n, less one LSB) and inl[0..63] (level n from the end-point line)."""
+    weights = [float(w) for w in weights]
+    if len(weights) != 6 or min(weights) <= 0:
+        raise WaveError(f"the DAC's six weights must be positive: {weights}")
+    levels = np.array([sum(w for bit, w in zip(range(5, -1, -1), weights) if n >> bit & 1)
+                       for n in range(64)])
+    lsb = (levels[63] - levels[0]) / 63.0
+    dnl = np.diff(levels) / lsb - 1.0
+    inl = (levels - levels[0]) / lsb - np.arange(64)
+    return dnl.tolist(), inl.tolist()
+
+
+def trials(n):
+    """The six decisions of a SAR search that ended at n, MSB first: (trial, decision), the trial being
+    the bits kept so far with the bit on trial set, and the decision that bit's value in n."""
+    if not 0 <= n <= 63:
+        raise WaveError(f"the SAR's result {n} is out of 0..63")
+    out = []
+    kept = 0
+    for bit in range(5, -1, -1):
+        trial = kept | (1 << bit)
+        decision = bool(n >> bit & 1)
+        out.append((trial, decision))
+        if decision:
+            kept = trial
+    return out
+
+
+def threshold_fit(conversions, weights, vdda):
+    """The ADC's decision threshold, input-referred (V), from conversions [(vsample, n)] of the drawn
+    core: each decision of each conversion says on which side of vsample - level(trial) the threshold
+    lies (cmp = 1 when vsample - level >= threshold, level = VDDA*sum(b_i*w_i)). The threshold is the
+    middle of the band between the largest margin decided 0 and the least decided 1; returns it and the
+    band's width (negative where the decisions overlap: the least 1 lies below the largest 0)."""
+    if len(conversions) < 2:
+        raise WaveError("the threshold fit needs two conversions or more")
+    ones, zeros = [], []
+    for vsample, n in conversions:
+        for trial, decision in trials(n):
+            level = vdda * sum(w for bit, w in zip(range(5, -1, -1), weights) if trial >> bit & 1)
+            (ones if decision else zeros).append(vsample - level)
+    if not ones or not zeros:
+        raise WaveError("the conversions decided only one way")
+    low, high = max(zeros), min(ones)
+    return (low + high) / 2, high - low
+
+
 def code_decreases(codes):
     """Steps where the code falls from one finger to the next."""
     codes = list(codes)
@@ -226,9 +276,16 @@ def expand(path, depth=0):
     return lines
 
 
+# d_cosim's file in a deck: `sim_args=["$ROOT/PATH"]`
+COSIM = re.compile(r'sim_args\s*=\s*\[\s*"\$ROOT/([^"]+)"\s*\]')
+
+
 def compose(deck, header, netlist, params=(), stdcells=None, rename=None):
-    """A run deck: the deck's title, the corner's header, the netlist of the cells, the kit's standard
-    cells when asked, the .params, then the deck's body ($ROOT is the project's root)."""
+    """A run deck and the files to link beside it: the deck's title, the corner's header, the netlist of
+    the cells, the kit's standard cells when asked, the .params, then the deck's body. ngspice lowers the
+    case of d_cosim's sim_args, and Icarus then finds no file where the path holds a capital letter: each
+    `$ROOT/PATH` there becomes a lower-case name in the run's own folder, ./cosimN.vvp, returned with the
+    file it links to ({name: path}). Any other $ROOT is the project's root."""
     lines = expand(deck)
     title, body = lines[0], lines[1:]
     text = "\n".join(body)
@@ -237,12 +294,20 @@ def compose(deck, header, netlist, params=(), stdcells=None, rename=None):
         if text.count(old) != 1:
             raise WaveError(f"{deck}: '{old}' occurs {text.count(old)} times, not once")
         text = text.replace(old, new)
-    text = text.replace("$ROOT", os.getcwd())
+    links = {}
+
+    def local(hit):
+        name = f"cosim{len(links)}.vvp"
+        links[name] = os.path.join(ROOT, hit.group(1))
+        return f'sim_args=["./{name}"]'
+
+    text = COSIM.sub(local, text)
+    text = text.replace("$ROOT", ROOT)
     head = [title, f".include {header}", f".include {netlist}"]
     if stdcells:
         head.append(f".include {stdcells}")
     head.extend(f".param {name}={value}" for name, value in params)
-    return "\n".join(head) + "\n" + text + "\n"
+    return "\n".join(head) + "\n" + text + "\n", links
 
 
 def spiceinit(folder):
@@ -253,29 +318,42 @@ def spiceinit(folder):
         handle.write("\n".join(lines) + "\n")
 
 
-def ngspice(folder, name, text):
-    """Runs one deck in folder; returns its log. A non-zero exit, an error line or a stopped analysis fails."""
-    with open(os.path.join(folder, f"{name}.sp"), "w", encoding="ascii") as handle:
+def ngspice(folder, name, deck):
+    """Runs one deck (text, links) in its own folder, folder/name, beside a .spiceinit and the links that
+    the deck names; returns its log. A non-zero exit, an error line or a stopped analysis fails."""
+    text, links = deck
+    run = os.path.join(folder, name)
+    os.makedirs(run, exist_ok=True)
+    spiceinit(run)
+    for link, target in links.items():
+        if not os.path.isfile(target):
+            raise WaveError(f"no file {target} for {name}.sp")
+        path = os.path.join(run, link)
+        if os.path.lexists(path):
+            os.remove(path)
+        os.symlink(target, path)
+    with open(os.path.join(run, f"{name}.sp"), "w", encoding="ascii") as handle:
         handle.write(text)
-    with open(os.path.join(folder, f"{name}.log"), "w", encoding="ascii") as log:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+    with open(os.path.join(run, f"{name}.log"), "w", encoding="ascii") as log:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run, stdout=log,
                               stderr=subprocess.STDOUT, check=False)
-    with open(os.path.join(folder, f"{name}.log"), encoding="ascii", errors="replace") as handle:
+    with open(os.path.join(run, f"{name}.log"), encoding="ascii", errors="replace") as handle:
         out = handle.read()
     if done.returncode != 0:
-        raise WaveError(f"ngspice exited {done.returncode} on {name}.sp (see {name}.log)")
+        raise WaveError(f"ngspice exited {done.returncode} on {name}.sp (see {name}/{name}.log)")
     bad = [line for line in out.splitlines()
            if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)
            or "timestep too small" in line.lower() or "simulation(s) aborted" in line.lower()]
     if bad:
-        raise WaveError(f"{name}.sp: {bad[0].strip()} (see {name}.log)")
+        raise WaveError(f"{name}.sp: {bad[0].strip()} (see {name}/{name}.log)")
     return out
 
 
 def run_all(folder, jobs):
-    """Runs {name: text} decks, JOBS at once; {name: log}. The first failure is raised."""
+    """Runs {name: (text, links)} decks, JOBS at once, each in its own folder; {name: log}. The first
+    failure is raised."""
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        futures = {name: pool.submit(ngspice, folder, name, text) for name, text in jobs.items()}
+        futures = {name: pool.submit(ngspice, folder, name, deck) for name, deck in jobs.items()}
         return {name: future.result() for name, future in futures.items()}
 
 
@@ -308,7 +386,6 @@ def main():
     vdd, vddl = env_float("SIGNOFF_VDD"), env_float("SIGNOFF_VDDL")
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     os.makedirs(folder, exist_ok=True)
-    spiceinit(folder)
     header, netlist = os.path.abspath(header), os.path.abspath(netlist)
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     stdcells = f"{pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -317,23 +394,37 @@ def main():
     if not os.path.isfile("build/rtl/column_ctrl.vvp"):
         raise WaveError("no build/rtl/column_ctrl.vvp (make rtl)")
 
-    # every simulation: the three transistor reads first (the longest), then the blocks' decks
-    jobs = {}
-    for cf in FINGERS:
-        jobs[f"read_cf{cf}"] = compose("benches/model_read.sp", header, netlist, [("cf", f"{cf}f")],
-                                       stdcells, ("wrdata model_read.dat", f"wrdata read_cf{cf}.dat"))
-    for cf in FINGERS:
-        jobs[f"front_cf{cf}"] = compose("benches/model_front.sp", header, netlist, [("cf", f"{cf}f")],
-                                        None, ("wrdata model_front.dat", f"wrdata front_cf{cf}.dat"))
-    jobs["plate"] = compose("benches/model_plate.sp", header, netlist)
-    jobs["dac"] = compose("benches/model_dac.sp", header, netlist)
-    jobs["cmp"] = compose("benches/model_cmp.sp", header, netlist)
-    run_all(folder, jobs)
+    run_all(folder, decks(header, netlist, stdcells))
     report(analyse(folder, vdd, vddl, corner))
 
 
+def bench(name):
+    return os.path.join(ROOT, "benches", f"{name}.sp")
+
+
+def decks(header, netlist, stdcells):
+    """{name: (text, links)} of every simulation: the three transistor reads first (the longest), then
+    the blocks' decks."""
+    jobs = {}
+    for cf in FINGERS:
+        jobs[f"read_cf{cf}"] = compose(bench("model_read"), header, netlist, [("cf", f"{cf}f")],
+                                       stdcells, ("wrdata model_read.dat", f"wrdata read_cf{cf}.dat"))
+    for cf in FINGERS:
+        jobs[f"front_cf{cf}"] = compose(bench("model_front"), header, netlist, [("cf", f"{cf}f")],
+                                        None, ("wrdata model_front.dat", f"wrdata front_cf{cf}.dat"))
+    jobs["plate"] = compose(bench("model_plate"), header, netlist)
+    jobs["dac"] = compose(bench("model_dac"), header, netlist)
+    jobs["cmp"] = compose(bench("model_cmp"), header, netlist)
+    return jobs
+
+
+def run_file(folder, name, suffix):
+    """A file that the run `name` wrote in its own folder: folder/name/name.suffix."""
+    return os.path.join(folder, name, f"{name}.{suffix}")
+
+
 def read_log(folder, name):
-    path = os.path.join(folder, f"{name}.log")
+    path = run_file(folder, name, "log")
     if not os.path.isfile(path):
         raise WaveError(f"no log {path}")
     with open(path, encoding="ascii", errors="replace") as handle:
@@ -351,7 +442,7 @@ def analyse(folder, vdd, vddl, corner):
     front_names = ["v(sns)", "v(adc_in)", "v(tsamp_h)", "v(cplb_k)"]
     vsns, vadc = [], []
     for cf in FINGERS:
-        data = load(os.path.join(folder, f"front_cf{cf}.dat"), front_names)
+        data = load(run_file(folder, f"front_cf{cf}", "dat"), front_names)
         falls = crossings(data["time"], data["v(tsamp_h)"], vdd / 2, "fall")
         if len(falls) != 1:
             raise WaveError(f"front_cf{cf}: {len(falls)} falls of tsamp, not one")
@@ -363,7 +454,7 @@ def analyse(folder, vdd, vddl, corner):
     # the DAC and the comparator
     m = measures(read_log(folder, "dac"), DAC_NAMES)
     weights, att, shift = dac_fit(m, vdd)
-    data = load(os.path.join(folder, "model_cmp.dat"), ["v(clk)", "v(out)", "v(inp)", "v(inn)"])
+    data = load(os.path.join(folder, "cmp", "model_cmp.dat"), ["v(clk)", "v(out)", "v(inp)", "v(inn)"])
     cmp_off, sense, band = cmp_fit(data["time"], data["v(clk)"], data["v(out)"], data["v(inp)"], data["v(inn)"],
                              vdd, vddl)
 
@@ -383,7 +474,7 @@ def analyse(folder, vdd, vddl, corner):
     # the transistor reads
     tran = {}
     for cf in FINGERS:
-        data = load(os.path.join(folder, f"read_cf{cf}.dat"), NAMES)
+        data = load(run_file(folder, f"read_cf{cf}", "dat"), NAMES)
         (one,) = reads(data, vdd, vddl, 1)
         tran[cf] = one.code
     model = {cf: sweep[cf] for cf in FINGERS}

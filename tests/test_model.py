@@ -215,3 +215,111 @@ def test_model_with_a_reversed_comparator_keeps_every_bit(tmp_path):
 def test_model_stops_on_a_bad_params_file(tmp_path, name):
     with pytest.raises(WaveError):
         model.model_sweep(str(tmp_path), str(CASES / name))
+
+
+# --- d_cosim's path: each run in its own folder, the logic's file under a lower-case name -------------
+
+def test_decks_under_a_root_with_capitals_name_no_capital_in_sim_args(tmp_path, monkeypatch):
+    import re
+    import shutil
+    root = tmp_path / "CleanCI" / "Main"
+    for part in ("benches", "cells"):
+        shutil.copytree(f"{model.ROOT}/{part}", root / part)
+    monkeypatch.setattr(model, "ROOT", str(root))
+    jobs = model.decks("/h/Header.lib", "/n/Netlist.spice", "/s/Std.spice")
+    cosim = 0
+    for name, (text, links) in jobs.items():
+        args = re.findall(r"sim_args\s*=\s*\[([^\]]*)\]", text)
+        for arg in args:
+            assert arg == arg.lower(), (name, arg)
+            assert arg.strip('"').startswith("./cosim")
+        assert len(args) == len(links)
+        for target in links.values():
+            assert target == str(root / "build" / "rtl" / "column_ctrl.vvp")
+        cosim += len(args)
+    # the three transistor reads run the logic
+    assert cosim == 3
+    assert "$ROOT" not in "".join(text for text, _ in jobs.values())
+
+
+def test_each_run_gets_its_own_folder_with_the_link(tmp_path, monkeypatch):
+    target = tmp_path / "Logic.vvp"
+    target.write_text("")
+    seen = {}
+
+    def fake_run(cmd, cwd, stdout, stderr, check):
+        seen["cwd"] = cwd
+        stdout.write("done\n")
+        return type("Done", (), {"returncode": 0})()
+
+    monkeypatch.setattr(model.subprocess, "run", fake_run)
+    model.ngspice(str(tmp_path), "read_cf0", ("title\n", {"cosim0.vvp": str(target)}))
+    run = tmp_path / "read_cf0"
+    assert seen["cwd"] == str(run)
+    assert (run / "cosim0.vvp").resolve() == target
+    assert (run / ".spiceinit").is_file() and (run / "read_cf0.sp").is_file()
+
+
+def test_a_missing_logic_file_fails(tmp_path):
+    with pytest.raises(WaveError):
+        model.ngspice(str(tmp_path), "read_cf0", ("title\n", {"cosim0.vvp": str(tmp_path / "none.vvp")}))
+
+
+# --- the DAC's linearity and the ADC's threshold ---------------------------------------------------
+
+IDEAL = [1 / 2, 1 / 4, 1 / 8, 1 / 16, 1 / 32, 1 / 64]
+
+
+def test_ideal_weights_have_no_dnl_or_inl():
+    dnl, inl = model.dac_linearity(IDEAL)
+    assert len(dnl) == 63 and len(inl) == 64
+    assert max(map(abs, dnl)) < 1e-12 and max(map(abs, inl)) < 1e-12
+
+
+def test_a_heavy_msb_shows_at_the_mid_step():
+    # bit 5 one LSB of 1/63 heavy: the step into 32 is wider, every other step narrower
+    heavy = [IDEAL[0] + 1 / 64] + IDEAL[1:]
+    dnl, inl = model.dac_linearity(heavy)
+    worst = max(range(63), key=lambda k: abs(dnl[k]))
+    assert worst == 31                 # dnl[31] is the step from 31 into 32
+    assert dnl[31] > 0.9
+    assert inl[0] == pytest.approx(0) and inl[63] == pytest.approx(0)
+    assert inl[31] < 0 < inl[32]
+
+
+def test_linearity_fails_on_a_missing_weight():
+    with pytest.raises(WaveError):
+        model.dac_linearity(IDEAL[:5])
+
+
+def test_trials_of_a_search():
+    assert model.trials(16) == [(32, False), (16, True), (24, False), (20, False), (18, False), (17, False)]
+    assert model.trials(63)[-1] == (63, True)
+    with pytest.raises(WaveError):
+        model.trials(64)
+
+
+def sar(vin, theta, vdda=VDD):
+    """An ideal SAR search whose decision threshold is theta."""
+    kept = 0
+    for bit in range(5, -1, -1):
+        trial = kept | (1 << bit)
+        if vin - vdda * trial / 64 >= theta:
+            kept = trial
+    return kept
+
+
+@pytest.mark.parametrize("theta", [-0.012, 0.004])
+def test_threshold_fit_finds_a_shift_from_conversions_near_edges(theta):
+    lsb = VDD / 64
+    conv = [(n * lsb - d, None) for n, d in ((10, 0.014), (14, 0.010), (18, 0.006), (22, 0.002),
+                                             (26, -0.002), (30, -0.006), (12, -0.010), (16, 0.018))]
+    conv = [(v, sar(v, theta)) for v, _ in conv]
+    got, band = model.threshold_fit(conv, IDEAL, VDD)
+    assert abs(got - theta) <= band / 2 + 1e-12
+    assert 0 < band <= 0.0041
+
+
+def test_threshold_fit_fails_when_every_decision_goes_one_way():
+    with pytest.raises(WaveError):
+        model.threshold_fit([(0.0, 0), (0.001, 0)], IDEAL, VDD)
