@@ -41,19 +41,26 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 
 rtl: build/rtl/column_ctrl.vvp
 
-# the drawn pixel site and 2x2 tile: KLayout with the kit's PCells (its technology and macros on KLAYOUT_PATH);
+# the drawn pixel site and 2x2 tile, and the ADC core: KLayout with the kit's PCells (its technology and macros on KLAYOUT_PATH);
 # HOME is a folder of the build, since KLayout keeps its settings there and CI's HOME is empty
 KLAYOUT_HOME := $(CURDIR)/build/klayout_home
-layout: build/gds/pixel_site.gds build/gds/tile.gds
+layout: build/gds/pixel_site.gds build/gds/tile.gds build/gds/adc_core.gds
 
 build/gds/pixel_site.gds build/gds/tile.gds &: layout/tile.py layout/draw.py
 	@mkdir -p build/gds $(KLAYOUT_HOME)
 	HOME=$(KLAYOUT_HOME) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/tile.py -rd out=build/gds
 
-# the picture of the drawn tile in doc/ (committed)
-doc/tile.png: build/gds/tile.gds layout/tile_png.py
+# the drawn ADC core: the mux, the DAC and the comparator, each drawn by its own module, joined by adc.py
+build/gds/adc_core.gds: layout/adc.py layout/adc_dac.py layout/adc_cmp.py layout/draw.py
+	@mkdir -p build/gds $(KLAYOUT_HOME)
+	HOME=$(KLAYOUT_HOME) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/adc.py -rd out=build/gds
+
+# the pictures of the drawn tile and ADC core in doc/ (committed)
+doc/tile.png: build/gds/tile.gds layout/png.py
+doc/adc.png: build/gds/adc_core.gds layout/png.py
+doc/tile.png doc/adc.png:
 	@mkdir -p $(KLAYOUT_HOME)
-	HOME=$(KLAYOUT_HOME) klayout -zz -r layout/tile_png.py
+	HOME=$(KLAYOUT_HOME) klayout -zz -r layout/png.py -rd gds=$< -rd png=$@
 
 # KITCELLS: where the copy goes (the logic bench writes one into its own run folder)
 KITCELLS    ?= build/rtl/kitcells.v
@@ -109,7 +116,7 @@ crossings: pydeps netlists layout
 # (RUN: that run's build/signoff folder; RUN_NAME: the run's name as the datasheet gives it)
 RUN      ?= build/signoff
 RUN_NAME ?= the last make test in this tree
-datasheet: pydeps doc/tile.png
+datasheet: pydeps doc/tile.png doc/adc.png
 	python3 doc/datasheet_tables.py $(RUN) "$(RUN_NAME)"
 	python3 doc/datasheet_plots.py $(RUN)/column "$(RUN_NAME)"
 
