@@ -2,15 +2,15 @@ model_cmp: the comparator's decision against inp - inn on the DAC's own top plat
 * The ADC core as in the column: inp is vcm (VDDA/2 through 500 ohm and 5 pF), inn the DAC's top plate.
 * The DAC stays in its sampling state (samp high: every bottom plate on adc_in, through the mux from col);
 * the top plate opens at 60 ns (tsamp falls) and then floats, so that it follows adc_in by the DAC's
-* attenuation: col steps from 0.3 VDDA to 0.3 VDDA + 25 mV by 100 ns and ramps down to 0.3 VDDA - 25 mV
-* from 100 ns to 1700 ns, about 1 mV of top plate a decision. clk at VDDA levels (the shifter's swing)
+* attenuation: col, straight from a source (through 1 kOhm the extracted mux's node stopped the run with
+* 'timestep too small'), steps from 0.3 VDDA to 0.3 VDDA + 25 mV by 100 ns and ramps down to 0.3 VDDA -
+* 25 mV from 100 ns to 1700 ns, about 1 mV of top plate a decision. clk at VDDA levels (the shifter's swing)
 * through 1 kOhm, 40 ns period, high for 20 ns from 100 ns: 40 decisions, each kicking the floating
 * top plate as in a conversion. measure/model.py reads inp - inn at each clk rise and out before the
 * next one.
 vdda vdda 0 {vdd}
 vddl vddl 0 {vddl}
-vcol cols 0 pwl(0 '0.3*vdd' 70n '0.3*vdd' 100n '0.3*vdd+0.025' 1700n '0.3*vdd-0.025')
-rcol cols col 1k
+vcol col 0 pwl(0 '0.3*vdd' 70n '0.3*vdd' 100n '0.3*vdd+0.025' 1700n '0.3*vdd-0.025')
 vvcm vcm_src 0 'vdd/2'
 rvcm vcm_src inp 500
 cvcm inp 0 5p

@@ -150,11 +150,16 @@ def comparator_threshold(pairs):
     return (lower + upper) / 2, lower, upper, wrong
 
 
-def figures(data, vdd, vddl):
-    # the reader of the column's reads, on this bench's names
+def conversions(data, vdd, vddl):
+    """The bench's reads (measure/reads.py's Read: c0, sampling instant, vsample, code), found as the
+    column's reads are, on this bench's names."""
     view = dict(data)
     view["v(xcol.tsamp_h)"], view["v(xcol.adc_in)"] = data["v(tsamp)"], data["v(adc_in)"]
-    found = reads(view, vdd, vddl, READS)
+    return reads(view, vdd, vddl, READS)
+
+
+def figures(data, vdd, vddl):
+    found = conversions(data, vdd, vddl)
     lsb = vdd / 64
     per_read = [decisions(data, one.c0, one.t_done, vdd, vddl) for one in found]
     steps = []

@@ -17,6 +17,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
+from measure import adc_read
 from measure.reads import NAMES, reads
 from measure.waves import WaveError, at, crossings, env_float, load, report
 
@@ -28,6 +29,12 @@ PARAMS = ["vdda_v", "cs_ff", "cp_ff", "qinj_fc", "fol_gain", "fol_off_v",
 FINGERS = (0, 30, 60)
 # the finger of the plate deck's second site (benches/model_plate.sp), fF
 PLATE_CF = 60.0
+# the ADC's conversions for its threshold (benches/adc_read.sp, its eight levels set here): (code edge
+# N, the input's distance from N*VDDA/64 in V), over the column's input range, four below an edge and
+# four above one: against the levels of the fitted weights, with adc_in's kick at the sampling instant
+# in vsample, the threshold then has decisions on both sides within a few mV
+LADDER = [(11, -0.007), (14, 0.001), (17, -0.005), (20, 0.003), (23, -0.003), (26, 0.005),
+          (29, -0.001), (32, 0.007)]
 # the readings of benches/model_dac.sp
 DAC_NAMES = ["top_none", "top_b5", "top_b4", "top_b3", "top_b2", "top_b1", "top_b0", "top_none2",
              "vin_1", "vin_2"]
@@ -282,15 +289,15 @@ COSIM = re.compile(r'sim_args\s*=\s*\[\s*"\$ROOT/([^"]+)"\s*\]')
 
 def compose(deck, header, netlist, params=(), stdcells=None, rename=None):
     """A run deck and the files to link beside it: the deck's title, the corner's header, the netlist of
-    the cells, the kit's standard cells when asked, the .params, then the deck's body. ngspice lowers the
+    the cells, the kit's standard cells when asked, the .params, then the deck's body with each
+    (old, new) of rename (one pair or a list) replaced, old standing in it once. ngspice lowers the
     case of d_cosim's sim_args, and Icarus then finds no file where the path holds a capital letter: each
     `$ROOT/PATH` there becomes a lower-case name in the run's own folder, ./cosimN.vvp, returned with the
     file it links to ({name: path}). Any other $ROOT is the project's root."""
     lines = expand(deck)
     title, body = lines[0], lines[1:]
     text = "\n".join(body)
-    if rename:
-        old, new = rename
+    for old, new in ([rename] if rename and isinstance(rename[0], str) else rename or []):
         if text.count(old) != 1:
             raise WaveError(f"{deck}: '{old}' occurs {text.count(old)} times, not once")
         text = text.replace(old, new)
@@ -415,7 +422,21 @@ def decks(header, netlist, stdcells):
     jobs["plate"] = compose(bench("model_plate"), header, netlist)
     jobs["dac"] = compose(bench("model_dac"), header, netlist)
     jobs["cmp"] = compose(bench("model_cmp"), header, netlist)
+    jobs["adc"] = compose(bench("adc_read"), header, netlist, (), stdcells, [
+        (ADC_LEVELS, ladder_levels(LADDER)), ("wrdata adc_read.dat", "wrdata adc.dat")])
     return jobs
+
+
+# the input levels of benches/adc_read.sp, which the model's conversions replace
+ADC_LEVELS = """.param l0={10.5*lsb} l1={13*lsb-dv} l2={16.5*lsb} l3={20*lsb-dv}
+.param l4={23.5*lsb} l5={26*lsb-dv} l6={29.5*lsb} l7={32*lsb-dv}"""
+
+
+def ladder_levels(ladder):
+    """The .param line of adc_read's eight levels for a ladder of (edge, distance)."""
+    if len(ladder) != 8:
+        raise WaveError(f"adc_read takes eight levels, not {len(ladder)}")
+    return ".param " + " ".join(f"l{k}={{{edge}*lsb{offset * 1e3:+g}m}}" for k, (edge, offset) in enumerate(ladder))
 
 
 def run_file(folder, name, suffix):
@@ -457,9 +478,18 @@ def analyse(folder, vdd, vddl, corner):
     data = load(os.path.join(folder, "cmp", "model_cmp.dat"), ["v(clk)", "v(out)", "v(inp)", "v(inn)"])
     cmp_off, sense, band = cmp_fit(data["time"], data["v(clk)"], data["v(out)"], data["v(inp)"], data["v(inn)"],
                              vdd, vddl)
+    # the ADC's threshold, input-referred, from the drawn core's conversions near code edges, against the
+    # levels of the fitted weights; the model's comparator takes it as att times that (with cmp_sign +1;
+    # a reversed comparator decides every conversion the other way, which the fit refuses)
+    data = load(run_file(folder, "adc", "dat"), adc_read.NAMES)
+    conv = [(one.vsample, 63 - one.code) for one in adc_read.conversions(data, vdd, vddl)]
+    if sense != 1:
+        raise WaveError("the comparator decides 1 when inp - inn falls: the model's threshold fit takes +1")
+    threshold, thr_band = threshold_fit(conv, weights, vdd)
+    dnl, inl = dac_linearity(weights)
 
     values = {"vdda_v": vdd, "cs_ff": cs, "cp_ff": cp, "qinj_fc": qinj, "fol_gain": gain,
-              "fol_off_v": offset, "dac_att": att, "cmp_off_v": cmp_off + shift, "cmp_sign": sense}
+              "fol_off_v": offset, "dac_att": att, "cmp_off_v": att * threshold, "cmp_sign": sense}
     values.update({f"dac_w{bit}": w for bit, w in zip(range(5, -1, -1), weights)})
     params_path = os.path.join(folder, "model.params")
     write_params(params_path, values, corner)
@@ -487,7 +517,9 @@ def analyse(folder, vdd, vddl, corner):
     figures.update({"c0_ff": c0, "c0_off_ff": c0_off, "front_fit_res_mv": 1e3 * front_res,
                     "fol_fit_res_mv": 1e3 * fol_res, "cmp_own_off_mv": 1e3 * cmp_off,
                     "cmp_band_mv": 1e3 * band,
-                    "dac_shift_mv": 1e3 * shift})
+                    "dac_shift_mv": 1e3 * shift, "adc_thr_mv": 1e3 * threshold,
+                    "adc_thr_band_mv": 1e3 * thr_band,
+                    "dac_dnl_lsb": max(map(abs, dnl)), "dac_inl_lsb": max(map(abs, inl))})
     figures.update({f"vsns_{cf}": v for cf, v in zip(FINGERS, vsns)})
     figures.update({f"vadc_{cf}": v for cf, v in zip(FINGERS, vadc)})
     return figures

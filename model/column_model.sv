@@ -12,8 +12,9 @@
 //     share of all 64 units, dummy included, and dac_att = C_units/(C_units + C_top_parasitic))
 //   comparator (cells/column.spice: inp = vcm, inn = top):
 //     cmp = 1 when cmp_sign*((vcm - vtop) - cmp_off) >= 0
-//     cmp_sign = +1 when out rises with inp - inn; cmp_off is inp - inn where the decision flips,
-//     with the top plate's shift from its sampling switch added (both measured)
+//     cmp_sign = +1 when out rises with inp - inn; cmp_off = dac_att times the ADC's decision
+//     threshold, input-referred, fitted from conversions of the drawn core near code edges: all that
+//     moves a decision (the top switch's charge, the comparator's offset and kick) in one figure
 //   SAR search (rtl/sar_ctrl.sv): MSB first, the bit on trial kept when cmp = 1; code = 63 - N.
 //
 // Units: volts, fF and fC (fF*V = fC).
@@ -29,7 +30,7 @@ package column_model_pkg;
     real fol_off_v;   // adc_in at a sense node of 0 V, extrapolated, V
     real dac_w[6];    // dac_w5..dac_w0: each bit's share of the DAC's 64 units (dummy included)
     real dac_att;     // top-plate attenuation: units' capacitance over the top plate's whole
-    real cmp_off_v;   // decision offset, inp - inn at the flip, top-plate shift included, V
+    real cmp_off_v;   // decision offset, dac_att times the ADC's input-referred threshold, V
     real cmp_sign;    // +1: out = 1 when inp - inn is above the offset; -1: the reverse
 
     localparam int NPAR = 15;

@@ -237,8 +237,9 @@ def test_decks_under_a_root_with_capitals_name_no_capital_in_sim_args(tmp_path, 
         for target in links.values():
             assert target == str(root / "build" / "rtl" / "column_ctrl.vvp")
         cosim += len(args)
-    # the three transistor reads run the logic
-    assert cosim == 3
+    # the three transistor reads and the ADC's conversions run the logic
+    assert cosim == 4
+    assert "l7={32*lsb+1m}" in jobs["adc"][0] and "wrdata adc.dat" in jobs["adc"][0]
     assert "$ROOT" not in "".join(text for text, _ in jobs.values())
 
 
