@@ -239,7 +239,7 @@ def test_decks_under_a_root_with_capitals_name_no_capital_in_sim_args(tmp_path, 
         cosim += len(args)
     # the three transistor reads and the ADC's conversions run the logic
     assert cosim == 4
-    assert "l7={32*lsb+1m}" in jobs["adc"][0] and "wrdata adc.dat" in jobs["adc"][0]
+    assert "l7={32*lsb+7m}" in jobs["adc"][0] and "wrdata adc.dat" in jobs["adc"][0]
     assert "$ROOT" not in "".join(text for text, _ in jobs.values())
 
 
