@@ -234,12 +234,12 @@ C {lab_pin.sym} 620 -570 0 0 {name=l146 lab=vcm}
 C {lab_pin.sym} 580 -600 0 0 {name=l147 lab=tsamp}
 C {lab_pin.sym} 620 -600 0 0 {name=l148 lab=VSS}
 T {MTN: top switch NMOS: 330 fF x Ron ~3 kOhm << the 1T track; small for charge injection (code-independent)} 660 -610 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -600 0 0 {name=MTP l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -600 0 0 {name=MTP l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -630 0 0 {name=l149 lab=vcm}
 C {lab_pin.sym} 1020 -570 0 0 {name=l150 lab=top}
 C {lab_pin.sym} 980 -600 0 0 {name=l151 lab=tsampb}
 C {lab_pin.sym} 1020 -600 0 0 {name=l152 lab=VDDA}
-T {MTP: top switch PMOS: cancels part of the NMOS's injection and clock feedthrough} 1060 -610 0 0 0.15 0.15 {}
+T {MTP 1/0.4: its channel charge at vcm about MTN's, so that the two cancel when the top plate opens (0.5 um left the plate 1.1 mV low, 1 um 0.05 mV high: schematic, typ, even edges)} 1060 -610 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -1100 0 0 {name=MI1N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -1130 0 0 {name=l153 lab=sbn}
 C {lab_pin.sym} 1520 -1070 0 0 {name=l154 lab=VSS}

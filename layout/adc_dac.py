@@ -45,6 +45,7 @@ import pya
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import Mos, label, pcell, rect, via1  # noqa: E402
 
+WTP = 1.0      # the top switch's PMOS width (um), as MTP in cells/sardac.sch
 P = 3.3        # unit pitch: Metal5 plates (MIM + 0.6 a side, 3.0 um) 0.3 apart, TopMetal1 straps 1.66 apart
 U = 1.8        # cap_cmim side, as in cells/sardac.sch
 N = 10         # units a side, dummies included
@@ -476,7 +477,8 @@ def switch(c, xo, yv, x_r):
     from the bottom straps. Returns the lines' x."""
     xd = xo + 2.0                              # the devices' Activ from xd
     mtn = Mos(c, "nmosHV", xd, yv - 3.6, 0.5, LN)    # MTN 0.5/0.45: top to vcm while tsamp
-    mtp = Mos(c, "pmosHV", xd + 0.025, yv + 1.2, 0.5, LP)   # MTP 0.5/0.4: while tsampb is low
+    mtp = Mos(c, "pmosHV", xd + 0.025, yv + 1.2, WTP, LP)   # MTP WTP/0.4: while tsampb is low
+    ytp = yv + 1.2 + WTP                       # MTP's Activ top
     x_ts, x_tb = xd + 2.3, xd + 3.1            # tsamp, tsampb (Metal2)
     x_vs, x_vd = x_r - 1.5, x_r - 0.5          # VSS, VDDA (Metal4)
     s0, s1 = mtn.strip(0), mtn.strip(1)
@@ -497,12 +499,12 @@ def switch(c, xo, yv, x_r):
     gpad(c, mtn.gate(0), yv - 3.6 - 0.42)
     hline(c, "Metal2", mtn.gate(0) - 0.2, x_ts + 0.15, yv - 3.6 - 0.42)
     mtp.gate_contact(c, 0, "top")
-    gpad(c, mtp.gate(0), yv + 1.7 + 0.42)
-    hline(c, "Metal2", mtp.gate(0) - 0.2, x_tb + 0.15, yv + 1.7 + 0.42)
+    gpad(c, mtp.gate(0), ytp + 0.42)
+    hline(c, "Metal2", mtp.gate(0) - 0.2, x_tb + 0.15, ytp + 0.42)
     vline(c, "Metal2", x_ts, 0, yv - 3.6 - 0.42 + 0.15)
-    vline(c, "Metal2", x_tb, 0, yv + 1.7 + 0.42 + 0.15)
+    vline(c, "Metal2", x_tb, 0, ytp + 0.42 + 0.15)
     # taps: substrate under MTN, well over MTP, to the VSS and VDDA lines
-    yps, ynt = yv - 3.6 - 1.15, yv + 1.7 + 0.9
+    yps, ynt = yv - 3.6 - 1.15, ytp + 0.9
     tap(c, xd - 0.1, xd + 1.23, yps, "p")
     rect(c, "Metal1", xd + 1.23, yps + 0.02, x_vs + 0.2, yps + 0.28)
     stack(c, x_vs, yps + 0.15, 1, 4)
@@ -590,7 +592,7 @@ def dac(ly):
     v3(c, x_vd, 0.9)
     vline(c, "Metal3", x_vd, 0.9, 3.9)
     v3(c, x_vd, 3.9)
-    vline(c, "Metal4", x_vd, 3.7, yv + 1.7 + 0.9 + 0.35, w=0.6)
+    vline(c, "Metal4", x_vd, 3.7, yv + 1.2 + WTP + 0.9 + 0.35, w=0.6)
     # the dummy ring's Metal5 to the VSS strap: Via4 under the bottom row, Metal4 down
     for j in (0, 3, 6, 9):
         xj = arr.ux(j) + 0.9
