@@ -11,10 +11,15 @@ sites) and the column (cells/column.spice) are written by hand. The reasons for 
 stand beside it in its schematic.
 
 The pixel site and the tile are drawn by layout/tile.py (`make layout`, KLayout with the kit's PCells,
-into build/gds/; doc/tile.png, from layout/tile_png.py). signoff/tile.toml judges them drawn (DRC, LVS,
+into build/gds/; doc/tile.png, from layout/png.py). signoff/tile.toml judges them drawn (DRC, LVS,
 extraction, and tile_read on the extracted tile); signoff/column.toml keys pixel_site's layout, so every
-deck that instantiates it (column, mismatch, hold, follower_ac) simulates its extraction, while the
-other blocks stay schematic. The pixel's schematic carries no wire-load estimate: its plate, buses and
+deck that instantiates it (column, mismatch, hold, follower_ac) simulates its extraction. The ADC core,
+adc_core (cells/adc_core.spice: the column mux, the DAC and the comparator), is drawn by layout/adc.py
+from the cells of layout/adc_dac.py and layout/adc_cmp.py (section "The drawn ADC core"); signoff/adc.toml
+judges it drawn, and column.toml keys its layout, so every deck that uses the mux, the DAC or the
+comparator (column, mismatch, hold, follower_ac, noise and the model's decks) simulates its extraction.
+The row drivers, the column bias and the shifters stay schematic. layout/draw.py holds the few drawing
+helpers that both scripts use. The pixel's schematic carries no wire-load estimate: its plate, buses and
 wiring come from the extraction. Cs (cap_cmim 3.32 x 3.32 um) was sized against the site's extracted
 Cp for k = Cs/(Cs+Cp) = 0.49 at typ; tile_read prints the k, Cs and Cp that the read sees.
 
@@ -27,12 +32,18 @@ Cp for k = Cs/(Cs+Cp) = 0.49 at typ; tile_read prints the k, Cs and Cp that the 
 | colmux | a b en enb VDDA VSS |
 | sardac | vin top vcm samp sampb tsamp tsampb b5..b0 bb5..bb0 VDDA VSS |
 | comparator | inp inn clk out VDDA VDDL VSS |
+| adc_core | col adc_in top vcm en enb samp sampb tsamp tsampb b5..b0 bb5..bb0 cclk cmp VDDA VDDL VSS |
 | lshift | in out outb VDDL VDDA VSS |
 | pixel_site | sns col fb vbp rst cplb selb VDDA VSS |
 | tile | sns00 sns01 sns10 sns11 col0 col1 fb0 fb1 vbp0 vbp1 rst0 rst1 cplb0 cplb1 selb0 selb1 VDDA VSS |
 | column | rst_l cplb_l tsamp_l samp_l b5_l..b0_l cclk_l col_en_l sel0_l..sel7_l cmp plate0..plate31 ibias vcm VDDA VDDL VSS |
 
 ## Departures from the architecture, and why
+- **hold and follower_ac hold the comparator too.** The architecture's load for the follower is the
+  column, the mux and the DAC; both decks instantiate adc_core, so the comparator sits on the top plate
+  in its reset (cclk low) with a kit buffer's 2 fF on its output, as in the column. The mux's, DAC's and
+  comparator's wire-load estimates are gone from their schematics and from column.spice: the
+  extraction holds the wiring.
 - **No wire-load estimate for the column line and vbp.** The architecture keeps estimates of the
   column's length on col and vbp in cells/column.spice. Every row of the column is now a drawn pixel
   site whose extraction holds its own 50 um segments of the col, fb and vbp buses, and the 32 sites
@@ -214,6 +225,42 @@ follower_ac (benches/follower_ac.sp): loop gain T = -v(col)/v(fb) with the loop 
 dc_gain_db is |T| at the lowest frequency, gbw_mhz the first frequency where |T| falls through 1, and
 pm_deg 180 deg plus T's phase there, unwrapped from 0 deg at low frequency.
 
+adc_read (benches/adc_read.sp, signoff/adc.toml: the drawn adc_core alone, eight back-to-back
+conversions; measure/adc_read.py): each read is found as the column's are; LSB = VDDA/64.
+- conv_error_lsb: largest |code - (63 - floor(vsample / LSB))| (the locked row adc_conversion).
+- thr_shift_mv: the decision threshold's shift, referred to the input: top_shift_mv + cmp_shift_mv,
+  negative when the core decides 1 below the trial level. For each of the 48 decisions the table gives
+  the top plate against vcm 1 ns before cclk's rise, y = top - vcm, and the trial code from the DAC's
+  drive; att is fitted through the origin from the plate's steps between decisions; e = y - att*(trial*LSB
+  - vsample) is what the plate carries besides the ideal (the top switch's charge, the comparator's kicks,
+  weight errors, vsample's own kick); top_shift_mv is mean(e)/att (with its least and largest). The
+  comparator's switching point t_c is bracketed from the (vcm - top, decision) pairs: the split that
+  leaves the fewest decisions on the wrong side, halfway between its neighbours (cmp_lower_mv,
+  cmp_upper_mv, cmp_wrong_side); cmp_shift_mv is t_c/att.
+- sample_kick_mv: mean of vsample less adc_in 20 ns later: the top switch's opening pulls adc_in through
+  the array and the source's 5 kOhm, and vsample holds part of that kick while the array's charge does
+  not, so top_shift_mv carries it with its sign.
+- code0..code7, vsample0..vsample7, ideal0..ideal7, att.
+
+noise (benches/noise.sp, measure/noise.py; no row): the read's input-referred noise at adc_in, rms, an
+estimate from small-signal runs (ngspice's devices are silent in transient and it has no periodic noise
+analysis): noise_mv is the root sum of squares of five terms, noise_lsb the same in LSB:
+- follower_mv: .noise of the selected follower at its sensing bias (0.49 VDDA) with its load (the 31
+  other sites, colbias, adc_core with the mux on and the DAC sampling), 10 Hz to 10 GHz at adc_in, the
+  shares of the sites and colbias (the sample folds the whole band onto itself);
+- sense_ktc_mv: sqrt(kT/C0) of the sense node's reset opening, C0 from an AC probe at 0 fF, times the
+  follower's gain;
+- dac_ktc_mv: sqrt(kT/C_top) of the top plate's opening over att (C_top and att from AC probes with the
+  top switch open);
+- cmp_pair_mv: .noise of a copy of the comparator's input pair and tail at the start of its evaluation,
+  integrated to 1/(2 t_int) (t_int from a transient of the comparator cell), over att;
+- cmp_hold_mv: sqrt(kT/C_hold) of the comparator's hold capacitors (each side) as its input switches open
+  at each decision, over att.
+The mux's and DAC's switches are passive: their noise at adc_in (switches_adc_in_mv, printed apart) is
+what the sampling network holds as kT/C, in dac_ktc_mv. The comparator's terms come from the comparator's
+schematic cell and a copy of its pair (the extraction keeps no inner node by name for the transient that
+t_int needs); the sizes of the copy follow cells/comparator.sch.
+
 ## The sense node while held (droop_lsb)
 `signoff sim signoff/column.toml hold --corner fast_hot` on the schematic pixel (before the site was
 drawn, commit 0d2de52) shows what moves the held sense node at fast_hot. In the first 125 ns after
@@ -252,6 +299,35 @@ piece has the dummy's poly and Activ beside it over its whole width, as with two
 the site extracted as 26 MOS (tail units in four 5 um fingers, MPG in two, a dummy a mirror row); the
 mismatch read at typ took 121 s of CPU with it against 97 s now, the two run side by side (the column
 holds 1062 MOS now, of them 576 in its sites, against 1318).
+
+## The drawn ADC core (adc_core)
+layout/adc.py places three cells and joins them with straight straps (doc/adc.png; 108 x 53 um):
+- adc_dac (layout/adc_dac.py): the 64 units (cap_cmim 1.8 x 1.8 um at a 3.3 um pitch) in an 8 x 8 core
+  with a ring of 36 dummies (both plates on VSS), each bit point-symmetric about the core's centre (bit 0
+  and the terminating unit beside it); each unit's Metal5 bottom plate drops to Metal4 under itself and
+  a bit's units join there under their own plates, leaving the array at the left under the dummies'
+  Metal5; the top plate is a TopMetal1 grid over the 64 units and leaves on the right only, to the top
+  switch. The driver strip at the left holds one slice a bit in bit order (sampling gate and tri-state
+  driver), the break-before-make logic above it.
+- adc_cmp (layout/adc_cmp.py): drawn about a horizontal axis: the input gates, the hold capacitors, the
+  tail, the input pair D A B | B A D (two 1 um pieces a side, a dummy at each end), the NMOS latch and
+  the PMOS latch and resets mirrored about it; the clock chain, switch control, SR latch and output
+  inverter below. inn and inp enter at its left edge 2 um apart, VSS lines on both sides.
+- adc_mux: the transmission gate where col enters, at the lower left.
+The DAC's top plate and vcm lines meet the comparator's inn and inp on two straight 1.5 um straps, the
+DAC's VSS lines beside them joined to the comparator's shields; every control comes out at the bottom
+edge. The extraction (capacitance only, Magic, typ style) as the cells' drawings were checked: the top
+plate carries 9.6 fF to VSS besides its units (dac_att 0.88 to 0.89 in the model bench against 0.93 with
+the schematic's estimates gone), 0.36 to 0.50 fF to each unit's bottom plate wiring, and 0.08 and 0.02 fF
+to tsampb and tsamp; bit 5 is 0.1 LSB light (doc/failures.md, ADC core); x1 and x2 in the comparator
+within 0.06 fF. The core extracts as 100 MOS (the comparator's pair in four pieces and two dummies,
+which LVS merges and drops), 102 MIM (the 36 dummies among them, shorted) and 462 wiring
+capacitors. signoff/adc.toml: DRC zero errors, LVS match, and adc_read on the extraction (row
+adc_conversion).
+
+Each deck that used the mux, the DAC or the comparator instantiates adc_core, driving col and probing
+adc_in and top through its ports: the column and mismatch reads (cells/column.spice), hold,
+follower_ac, noise, and the model's model_front, model_dac and model_cmp.
 
 ## Crossings
 benches/crossings.toml, outside signoff/ (CI runs every configuration there), holds the leaf cells'
@@ -300,7 +376,9 @@ repeated or garbled line; every function stops the run if no file was loaded. Th
 
 The model bench (`signoff sim signoff/column.toml model --corner C`, measure/model.py) fits the
 parameters at the corner from the blocks' own decks, each simulated through signoff's header and
-netlist (the pixel site extracted, the rest schematic), and writes them to model.params:
+netlist (the pixel site and adc_core extracted, the rest schematic), each in a folder of its own under
+SIGNOFF_DIR with the logic's file linked there under a lower-case name (ngspice lowers the case of
+d_cosim's sim_args), and writes them to model.params:
 - cs_ff: benches/model_plate.sp, two pixel sites with their followers powered down (no settling lift),
   rst then cplb falling 0.5T apart; the sense node's coupling step is VDDA*Cs/(Cf + C0') at Cf = 0 and
   60 fF, which gives Cs and C0' (printed as c0_off_ff).
@@ -313,14 +391,24 @@ netlist (the pixel site extracted, the rest schematic), and writes them to model
   adc_in against V, least squares, gives the follower's gain and offset. Qinj is thus all the charge
   that the read leaves on the node besides VDDA*Cs: the reset switch's injection less the lift.
 - dac_w5..dac_w0, dac_att: benches/model_dac.sp, the DAC with the comparator on its top plate (in
-  reset), vin from a source: b = 0 after sampling 0.4 VDDA and 0.2 VDDA gives dac_att; each bit alone
-  after the first gives dac_att*VDDA*w_i; the top plate at b = 0 less -dac_att*vin is the shift left by
-  the sampling switch (dac_shift_mv).
-- cmp_off_v, cmp_sign: benches/model_cmp.sp, inp ramped past inn (a floating 320 fF top-plate stand-in)
-  by 1 mV a decision. cmp_sign is +1 when out is high at the ramp's top; the decision dithers over a
-  few mV near its flip (the input switches' hold capacitors remember the last decision; cmp_band_mv),
-  and the offset is the middle of that band. cmp_off_v is that offset plus the DAC's shift, since both
-  move the decision's threshold on vcm - vtop.
+  reset), col from a source through the mux, vin being adc_in: b = 0 after sampling 0.4 VDDA and
+  0.2 VDDA gives dac_att; each bit alone after the first gives dac_att*VDDA*w_i; the top plate at b = 0
+  less -dac_att*vin is the shift left by the sampling switch (dac_shift_mv, printed).
+- cmp_sign: benches/model_cmp.sp, adc_core with its DAC left sampling and its top plate floating, so
+  that the plate follows a slow ramp on col by att: inp - inn (vcm - top) passes zero at about 1 mV a
+  decision. cmp_sign is +1 when out is high at the ramp's top; the decision dithers over a few mV near
+  its flip (cmp_band_mv), whose middle is printed as cmp_own_off_mv.
+- cmp_off_v: the ADC's decision threshold, from eight conversions of the drawn core near code edges
+  (benches/adc_read.sp with its levels set to LADDER in measure/model.py: four inputs 1 to 7 mV below an
+  edge and four 1 to 7 mV above, over 11 to 32 LSB). Each decision of each conversion (the trial and
+  the decision follow from the code) says on which side of vsample - level(trial) the threshold lies,
+  level being VDDA*sum(b_i*w_i) of the fitted weights; the threshold is the middle of the band between
+  the largest margin decided 0 and the least decided 1 (adc_thr_mv, and the band adc_thr_band_mv,
+  negative where the decisions overlap). cmp_off_v = dac_att times it, which the model's comparator
+  takes: one figure for all that moves a decision (the top switch's charge, the comparator's offset and
+  kicks, vsample's kick), fitted on the levels that the model itself uses.
+- dac_dnl_lsb, dac_inl_lsb: the DAC's largest |DNL| and |INL| over its 64 levels from the fitted
+  weights (end-point LSB): the full linearity record, which CI can't afford on transistors.
 
 It then compiles the model with model/model_sweep_tb.sv into the run folder, sweeps 0 to 60 fF in
 1 fF steps (model_sweep.dat), and reads the whole column on transistors at 0, 30 and 60 fF
@@ -333,8 +421,9 @@ parameters, copied from a named run by doc/model_params.py.
 Beside the two judged figures the bench prints code_model_CF and code_tran_CF (CF = 0, 30, 60), every
 fitted parameter under its name in the file, vsns_CF and vadc_CF (the front deck's sense node and
 adc_in at the sampling instant, V), front_fit_res_mv and fol_fit_res_mv (the largest residuals of the
-two least-squares fits), c0_ff, c0_off_ff, cmp_own_off_mv, cmp_band_mv, dac_shift_mv and cpu_s (the
-CPU seconds of every ngspice, iverilog and vvp it ran).
+two least-squares fits), c0_ff, c0_off_ff, cmp_own_off_mv, cmp_band_mv, dac_shift_mv, adc_thr_mv,
+adc_thr_band_mv, dac_dnl_lsb, dac_inl_lsb and cpu_s (the CPU seconds of every ngspice, iverilog and vvp it
+ran).
 
 Results in the CI run of 9bae9ee (doc/runs.md; model against transistors, the pixel site extracted):
 code_decreases 0 at every corner; the model read 33, 47, 52 at 0, 30, 60 fF at typ, 31, 46, 51 at
@@ -342,12 +431,14 @@ slow_cold and 34, 48, 53 at fast_hot, the transistors the same but 45 at 30 fF a
 (agree_codes 0, 1 and 0, against 1). The bench took 220 to 231 s of CPU a corner. The fitted
 parameters are doc/model/params.md.
 
-The model's planted fault, tests/faults/dac_bit3_driver_on_bit4.patch (the [[fault]]
-dac_bit3_driver_on_bit4 of signoff/column.toml), wires bit 3's bottom-plate driver to bit 4's plates.
-A DAC slip can't make a SAR code fall as its input rises (the search gives a code that never falls for
-any positive weights), so it is aimed at model_agreement: with two drivers fighting on bit 4's plates
-and bit 3's left floating, the bits no longer add, and weights taken one bit at a time mispredict the
-conversion. In a `signoff sim` of the model bench at typ on a patched copy (2026-12-23, schematic DAC,
-extracted pixel site) the fit gave dac_w4 0.084 and dac_w3 0.018 (0.250 and 0.125 clean), the model
-read codes 32, 32 and 35 at 0, 30 and 60 fF against the transistors' 32, 40 and 42: agree_codes 8,
-where the row allows 1. The comparator's inputs swapped would not be caught (doc/failures.md, Model).
+The model's planted fault, tests/faults/dac_bit3_slice_on_bit4.patch (the [[fault]]
+dac_bit3_slice_on_bit4 of signoff/column.toml), puts bit 3's switch slice (sampling gate and driver) on
+bit 4's plates, in the schematic and in the drawing alike (the slice's track runs on to bit 4's bus
+line), so that LVS still matches and the extraction carries the slip. A DAC slip can't make a SAR code
+fall as its input rises (the search gives a code that never falls for any positive weights), so it is
+aimed at model_agreement: with two slices fighting on bit 4's plates and bit 3's units left with no
+switch, the bits no longer add, and weights taken one bit at a time mispredict the conversion. In a
+`signoff sim` of the model bench at typ on a patched copy (2026-12-23, commit 8083fe7's drawing) the fit
+gave dac_w4 0.085 and dac_w3 0.018 (0.251 and 0.126 clean), the model read codes 32, 37 and 52 at 0, 30
+and 60 fF against the transistors' 32, 40 and 43: agree_codes 9, where the row allows 1. The comparator's
+inputs swapped would not be caught (doc/failures.md, Model).

@@ -45,6 +45,31 @@ Each entry names the run where it was seen. Newest last.
   logic, flow and all four faults in, the CI run of 9bae9ee took 7346 s, within the 9,000 s; the mismatch
   read, 63 to 83 s a run, is still over its own 55 s share, listed on signoff/pending as cpu-budget.
 
+- **The model bench hung, or read no control, where the project's path held a capital letter.** Seen on
+  `.ci/run` in a clean clone under a temporary folder with capitals (the review's R27): the model bench at
+  typ read "0 reads in the table", and at slow_cold and fast_hot one transistor read each waited on a
+  futex in ngspice's Icarus shim until the bench's time-out. Cause: ngspice lowers the case of d_cosim's
+  sim_args, and measure/model.py passed the logic's file by its absolute path ($ROOT); it also ran three
+  ngspice in one folder. Fix: each simulation runs in its own folder (SIGNOFF_DIR/NAME) beside a
+  .spiceinit, with build/rtl/column_ctrl.vvp linked there as ./cosim0.vvp; tests/test_model.py composes
+  every deck of the bench for a root with capitals and finds no capital in sim_args. `make test` now
+  runs every configuration and fails at the end if any failed (it stopped at the first).
+- **The model's comparator deck stopped on the drawn core with 'timestep too small' (trouble with node
+  col, at 422 ns).** Seen in `signoff sim signoff/column.toml model --corner typ` once adc_core's layout
+  was keyed. Cause: col fed through 1 kOhm into the extracted mux's node. Fix: benches/model_cmp.sp
+  drives col straight from its source, as model_dac.sp already drove vin.
+- **A conversion's decision within about 3 mV of a code edge changed with the solver's step control.**
+  Seen on one conversion of the schematic adc_core with the read's schedule in a scratch deck (PWL controls,
+  2 ns edges, col through 5 kOhm) around the N = 17 edge at typ: with the column decks' settings (steps of
+  at most 10 ns, xtrtol 2, KLU, reltol 1e-3) the last decision read 1 at 6 to 3 mV below the edge, 0 at 2
+  to 0 mV below and 1 again at 2 mV above; with steps of at most 0.1 ns, or with reltol 1e-4, it read 0
+  up to 7 mV below and 1 from 6 mV below on, in order. Cause: the comparator regenerates whatever input
+  error the solver leaves, and at reltol 1e-3 that is a few mV near a decision. Not mended in the column
+  decks (their CPU): a whole-column read within about 3 mV of an edge can read a code either way. adc_read
+  at reltol 1e-4 stopped with 'timestep too small' at cclk (typ) and found no operating point (fast_hot),
+  so it keeps the column's 1e-3; the model takes its threshold from conversions run at that tolerance, as
+  its transistor reads are.
+
 ## Cells
 - **The comparator's kickback moved the DAC's floating top plate while it decided.** Seen on
   benches/comparator_tb.sp (kickback figure) in the first cut of the StrongARM. Cause: the input pair's
@@ -131,6 +156,59 @@ Each entry names the run where it was seen. Newest last.
   close to the tail units' well as the rules allow, and the jumper drawn at Metal3's least width (0.2 um):
   sns-nd 0.97 fF, sns-tail 0.55 fF, sense wiring 15.7 fF.
 
+## ADC core
+- **LVS found VDDA joined to VSS in the first adc_core.** Seen in the first `signoff run
+  signoff/adc.toml --only drc,lvs`. Cause: layout/adc.py carried the DAC's VSS strap into the gap by the
+  bounding box of all the Metal4 that the strap joins (up to the array's top), which reached the DAC's
+  VDDA line at its right edge. Fix: the script takes the strap as drawn (the widest box under the
+  strap's label), not its merged net.
+- **The drawn DAC failed DRC in several places on its first drawings** (layout/adc_dac.py, DRC of the cell
+  alone): TopMetal1 of a lone 1.8 um cmim too narrow (TM1.a; every unit now under a 1.64 um strap or
+  pad), adjacent PMOS implants 0.26 um apart (pSD.b; one implant a row), a gate pad with its via pad
+  under Metal1's least area (M1.d), a tap's last contact 0.02 um from Activ's end (Cnt.c), a well tap
+  under thick oxide without 0.62 um of NWell round it (NW.e1), Via2 pads too close on tracks at a
+  0.55 um pitch (M2.b), and LVS: the switch's VDDA line crossing the VSS strap on Metal4, and b5..b0
+  unlabelled. Each mended in the drawing.
+- **The DAC's top plate had 12.0 fF to VSS with a continuous TopMetal1 ring over the dummies.** Seen in
+  the cell's extraction. Cause: the ring's fringe to the dummies' bottom plates. Fix: each dummy has its
+  own TopMetal1 pad, pushed outward: 9.6 fF.
+- **Bit 5 is about 0.1 LSB light as drawn** (extracted weights against the unit's capacitance at typ:
+  -0.098 LSB; bits 4 to 0 within +0.03 LSB). Cause: most of the core's edge units are bit 5's, and their
+  top plate's fringe reaches the dummies (VSS) instead of a neighbour's bottom plate. Tried: the straps
+  run on past the edge units' MIM: -0.074 LSB, with 0.58 fF more from the top plate to VSS; not kept.
+  Left: adc_read's read 7, 3 mV below the mid-scale edge at its source (5 mV in vsample), reads one code
+  high at every corner, conv_error_lsb 1 against the row's 1.
+- **The first extracted comparator decided 1 for every input within 60 mV** (layout/adc_cmp.py, a deck of
+  benches/comparator_offset.sp on the extraction). Cause: x2 and o2 about 1 fF heavier than x1 and o1
+  (track order; o2 running farther to the SR latch). Fix: VSS tracks on both sides of x1/x2 and o1/o2,
+  o1 and o2 over the same x range, the pair's drains facing each other (x1 and x2 now within 0.06 fF);
+  cke's column moved away from gp's, the well carried on under gn's column, swon/swonb's tracks run past
+  both inputs. Its decision threshold on the extraction: +0.8 to +1.8 mV at typ.
+- **The ADC decided below its code edges in whole-column reads, and the model did not know it** (the
+  review's R25: 9 of 20 mismatch samples at typ read one code high, 6 to 20 mV below the edge). Parts found
+  on adc_core (adc_read: eight conversions through 5 kOhm, the SAR control in d_cosim, the shifters' edges):
+  - adc_in's kick at the sampling instant: the top switch's charge, as it opens, pulls adc_in through
+    the array and the source's 5 kOhm, and vsample (adc_in at tsamp's fall through VDDA/2) holds part of
+    it while the array's charge does not: -5.7 mV at typ on the schematic core, -2.2 to -3.0 mV drawn
+    (sample_kick_mv, adc_read on the schematic core and on commit 98a6148's drawing). The figure stays as the architecture defines it (conservative for conv_error_lsb).
+  - the top plate's own charge: the top switch at its opening and each decision's kick: top_shift_mv
+    -3.5, -2.6 and -4.6 mV at typ, slow_cold and fast_hot (`signoff run signoff/adc.toml` on the drawing
+    of commit 98a6148, MTP 0.5 um), its least -8.8 mV
+    at a decision (the mid-scale trial, with bit 5's weight in it).
+  - the comparator's own switching point in the column: bracketed within about +-2 mV.
+  - the solver's decision error near an edge (above, Benches and tools), and the column's old wire-load
+    estimates, which are gone.
+  Attempts: (1) the top switch's PMOS from 0.5 to 1.0 um, so that its channel charge at vcm matches
+  the NMOS's: on the schematic with even edges the plate's step at the opening went from -1.1 to +0.05 mV
+  at typ; on the drawn core (the same run on the drawing of commit ad5546d) top_shift_mv went to -3.2,
+  -2.3 and -4.1 mV (kept; its first drawing left the
+  PMOS's well unconnected and a Metal4 notch, mended by carrying the VDDA line up to the moved tap).
+  (2) adc_read at reltol 1e-4, for the near-edge decisions: it stopped (above). (3) the comparator's
+  input switches' PMOS from 0.5 to 1.0 um (schematic, even edges): the top plate's step at the
+  isolation went from -1.2 to +1.2 mV but the differential error at the isolated inputs from -1.7 to
+  -2.0 mV: not taken. The model now fits the ADC's threshold from eight conversions of the drawn core
+  around code edges (adc_thr_mv) instead of a ramp on a stand-in top plate.
+
 ## Logic
 - **cclk stayed high after rst_n fell during a decision.** Seen in the first run of the logic bench
   (benches/sar_ctrl_tb.sv): rst_n dropped in c4's low half left cclk = 1 while every other output was
@@ -171,3 +249,13 @@ Each entry names the run where it was seen. Newest last.
   model fault is a DAC slip that breaks the bits' superposition instead
   (tests/faults/dac_bit3_driver_on_bit4.patch), which the agreement row judges: on a patched copy at typ
   the model read 32, 32 and 35 and the transistors 32, 40 and 42 at 0, 30 and 60 fF (agree_codes 8).
+- **The model's DAC fault stopped reaching the simulation once the DAC was drawn.** The patch
+  tests/faults/dac_bit3_driver_on_bit4.patch changed only cells/sardac.sch, and every deck now simulates
+  adc_core's extraction. Fix: tests/faults/dac_bit3_slice_on_bit4.patch makes the slip in the schematic
+  and in the drawing alike (bit 3's switch slice on bit 4's plates, its track run on to bit 4's line), so
+  LVS still matches: on a patched copy at typ the model read 32, 37 and 52 and the transistors 32, 40 and
+  43 at 0, 30 and 60 fF (agree_codes 9).
+- **The model's threshold fit left a band of 9.8 mV at typ** when its eight conversions stood 1 to 9 mV
+  below code edges. Cause: against the fitted weights' levels, with the kick in vsample, the margins
+  came out 7 to 13 mV below, all decided 0 but one. Fix: the ladder stands four inputs below an edge and
+  four above (-7 to +7 mV): band 1.9 mV.
