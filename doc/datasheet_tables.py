@@ -1,7 +1,8 @@
 """Writes the generated part of doc/datasheet.md (between its 'generated' markers) from one run of
 `make test` (its signoff folders, e.g. build/signoff): the electrical table of the column's rows at
-each corner with where each figure comes from, the drawn tile's row, the power from each supply beside
-the logic's estimate from the flow, and the codes of the column bench.
+each corner with where each figure comes from, the drawn tile's and ADC core's rows, the ADC's
+threshold and linearity, the read's noise estimate, the power from each supply beside the logic's
+estimate from the flow, and the codes of the column bench.
 
 Usage: python3 doc/datasheet_tables.py BUILD_SIGNOFF "RUN NAME" [doc/datasheet.md]
 Every value is read from the run's values.csv and logs; a missing row, corner or figure fails.
@@ -19,15 +20,23 @@ FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 
 # where each bench's figures come from
 SOURCE = {
-    "column": "extracted sites, schematic blocks",
-    "mismatch": "extracted sites, schematic blocks",
-    "hold": "extracted sites, schematic blocks",
-    "follower_ac": "extracted site, schematic blocks",
-    "model": "model (block runs on the extracted site)",
+    "column": "extracted sites and ADC core, schematic periphery",
+    "mismatch": "extracted sites and ADC core, schematic periphery",
+    "hold": "extracted sites and ADC core, schematic periphery",
+    "follower_ac": "extracted site and ADC core, schematic periphery",
+    "model": "model (block runs on the extracted site and ADC core)",
     "logic": "RTL in Icarus, with the model",
     "flow": "routed netlist (stock flow)",
     "tile_read": "extracted tile",
+    "adc_read": "extracted ADC core",
 }
+# the noise bench's terms (mV rms at adc_in) and what each is
+NOISE = [("follower_mv", "selected follower with its load (.noise)"),
+         ("sense_ktc_mv", "sense node's reset opening (kT/C)"),
+         ("dac_ktc_mv", "DAC top plate's opening (kT/C, over att)"),
+         ("cmp_pair_mv", "comparator's input pair (.noise, over att)"),
+         ("cmp_hold_mv", "comparator's hold capacitors (kT/C, over att)"),
+         ("noise_mv", "the read, root sum of squares")]
 
 
 class DatasheetError(Exception):
@@ -115,14 +124,46 @@ def generated(build, run_name):
     found = values(column / "values.csv")
     tile = values(build / "tile" / "spec" / "values.csv")
     out = [BEGIN, "",
-           f"From {run_name}: signoff's values.csv and the benches' logs under build/signoff/ (column and "
-           "tile). \"from\" says what was simulated: the column's benches run every row's pixel site as "
-           "extracted from its drawing, and the row drivers, mux, DAC, comparator, shifters and bias as "
-           "schematics.", "",
+           f"From {run_name}: signoff's values.csv and the benches' logs under build/signoff/ (column, "
+           "tile and adc). \"from\" says what was simulated: the column's benches run every row's pixel "
+           "site and the ADC core (mux, DAC, comparator) as extracted from their drawings, and the row "
+           "drivers, shifters and bias (the periphery) as schematics.", "",
            "### The column's rows at each corner", ""]
     out += row_table(rows_of("signoff/column.limits.toml"), found)
     out += ["", "### The drawn tile", ""]
     out += row_table(rows_of("signoff/tile.limits.toml"), tile)
+    adc = build / "adc" / "spec"
+    out += ["", "### The drawn ADC core", ""]
+    out += row_table(rows_of("signoff/adc.limits.toml"), values(adc / "values.csv"))
+    adc_logs = {corner: adc / "adc_read" / corner / "post.log" for corner in CORNERS}
+    adc_posts = {corner: figures(log) for corner, log in adc_logs.items()}
+    out += ["", "The ADC's decision threshold, referred to the input (negative: it decides 1 below the trial "
+            "level), from the drawn core's conversions: adc_read's decomposition (the top plate's charge "
+            "and the comparator's switching point) and the model bench's fit from eight conversions near "
+            "code edges, with the DAC's linearity from the model's fitted weights.", "",
+            "| figure | slow_cold | typ | fast_hot | unit | from |", "|---|---|---|---|---|---|"]
+    for name, label in (("thr_shift_mv", "threshold shift (adc_read)"), ("top_shift_mv", "of it the top plate's"),
+                        ("cmp_shift_mv", "of it the comparator's")):
+        out.append(f"| {label} | " + " | ".join(number(need(adc_posts[c], [name], adc_logs[c])[0]) for c in CORNERS)
+                   + " | mV | extracted ADC core |")
+    model_logs = {corner: column / "model" / corner / "command.log" for corner in CORNERS}
+    model_figs = {corner: figures(log) for corner, log in model_logs.items()}
+    for name, label, unit in (("adc_thr_mv", "threshold fitted from conversions (model bench)", "mV"),
+                              ("dac_dnl_lsb", "DAC's largest DNL, from the fitted weights", "LSB"),
+                              ("dac_inl_lsb", "DAC's largest INL, from the fitted weights", "LSB")):
+        out.append(f"| {label} | " + " | ".join(number(need(model_figs[c], [name], model_logs[c])[0]) for c in CORNERS)
+                   + f" | {unit} | model (block runs on the extracted site and ADC core) |")
+    noise_logs = {corner: column / "noise" / corner / "post.log" for corner in CORNERS}
+    noise_figs = {corner: figures(log) for corner, log in noise_logs.items()}
+    out += ["", "### The read's noise (an estimate)", "",
+            "Input-referred at adc_in, rms: an estimate from .noise and kT/C (ngspice's devices are silent in "
+            "transient and it has no periodic noise analysis), on the extracted site and ADC core.", "",
+            "| term | slow_cold | typ | fast_hot | unit |", "|---|---|---|---|---|"]
+    for name, label in NOISE:
+        out.append(f"| {label} | " + " | ".join(number(need(noise_figs[c], [name], noise_logs[c])[0]) for c in CORNERS)
+                   + " | mV |")
+    out.append("| the read, in LSB of VDDA/64 | " + " | ".join(
+        number(need(noise_figs[c], ["noise_lsb"], noise_logs[c])[0]) for c in CORNERS) + " | LSB |")
     logs = {corner: column / "column" / corner / "post.log" for corner in CORNERS}
     posts = {corner: figures(log) for corner, log in logs.items()}
     out += ["", "### Power at 500 kpixel/s (column bench, mean over the eight reads)", "",
@@ -130,7 +171,7 @@ def generated(build, run_name):
     for name, label in (("power_vdda_mw", "VDDA"), ("power_vddl_mw", "VDDL (kit buffers at the logic's outputs)"),
                         ("power_mw", "both")):
         out.append(f"| {label} | " + " | ".join(number(need(posts[c], [name], logs[c])[0] * 1e3) for c in CORNERS)
-                   + " | uW | extracted sites, schematic blocks |")
+                   + " | uW | extracted sites and ADC core, schematic periphery |")
     flow = sorted((column / "flow").glob("*/command.log"))
     if len(flow) != 1:
         raise DatasheetError(f"{column / 'flow'}: {len(flow)} runs of the flow bench, not one")

@@ -22,7 +22,7 @@ def test_each_value_lands_under_its_own_corner_in_either_order(tmp_path, order):
     lines = ["code_span,slow_cold,20.0,codes,schematic", "code_span,typ,19.0,codes,schematic",
              "code_span,fast_hot,18.0,codes,schematic"][::order]
     table = tables.row_table([ROW], tables.values(csv(tmp_path, lines)))
-    assert table[-1] == "| Span | >= 16 | 20 | 19 | 18 | codes | extracted sites, schematic blocks |"
+    assert table[-1] == "| Span | >= 16 | 20 | 19 | 18 | codes | extracted sites and ADC core, schematic periphery |"
 
 
 def test_a_sampled_rows_statistic_is_named_and_a_one_corner_row_leaves_the_others_empty(tmp_path):
