@@ -63,22 +63,23 @@ def bp(b):
 
 
 # --- vias (um, centred at x, y), with landing pads of at least the least area --------------------------
+def via(c, k, x, y):
+    """Via<k> (0.19) from Metal<k> to Metal<k+1>, with a 0.4 um pad on each (k 2..4)."""
+    rect(c, f"Via{k}", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    for metal in (k, k + 1):
+        rect(c, f"Metal{metal}", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
 def v2(c, x, y):
-    rect(c, "Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    rect(c, "Metal2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-    rect(c, "Metal3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    via(c, 2, x, y)
 
 
 def v3(c, x, y):
-    rect(c, "Via3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    rect(c, "Metal3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-    rect(c, "Metal4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    via(c, 3, x, y)
 
 
 def v4(c, x, y):
-    rect(c, "Via4", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    rect(c, "Metal4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-    rect(c, "Metal5", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    via(c, 4, x, y)
 
 
 def tv1(c, x, y):
