@@ -34,12 +34,13 @@ every row at each corner, from the same run.
 
 The column (signoff/column.toml). What each row simulated:
 - transistor rows (span, steps, cycles, sigma, leakage, droop, power, conversion, sensing law, phase
-  margin, the stretch rows): extracted for the pixel site and its follower in every row (layout/tile.py;
-  Magic, capacitance only), schematic for the row drivers, mux, DAC, comparator, shifters and bias,
-  which signoff's status words call "on the schematic";
+  margin, the stretch rows): extracted for the pixel site and its follower in every row (layout/tile.py)
+  and for the ADC core, the mux, DAC and comparator (layout/adc.py; Magic, capacitance only), schematic
+  for the row drivers, shifters and bias, which signoff's status words call "on the schematic";
 - model rows (code decreases, model against transistors): the real-number model (model/column_model.sv)
-  with parameters fitted at each corner from block decks on the same netlists, against three whole-column
-  transistor reads on them;
+  with parameters fitted at each corner from block decks on the same netlists (the ADC's threshold from
+  eight conversions of the drawn core near code edges), against three whole-column transistor reads on
+  them;
 - logic rows (the SAR control's bench, unknown outputs after reset): rtl/sar_ctrl.sv with the kit's cells
   in Icarus, around the model at typical;
 - flow rows (slacks, routing violations): sar_ctrl routed by the kit's stock OpenROAD flow, timed at its
@@ -113,12 +114,13 @@ PDK_ROOT (default /opt/pdk), and **signoff**, the sign-off command. Only signoff
 .ci/run installs what a registry serves and runs `make test`.
 
 ## Layout of the project
-cells/ (xschem leaves, one block a file; column.spice, pixel_site.spice and tile.spice by hand),
+cells/ (xschem leaves, one block a file; column.spice, pixel_site.spice, tile.spice and adc_core.spice by hand),
 benches/ (ngspice decks; crossings.toml, the leaf benches at the crossings), measure/ (Python figures),
 tests/ (pytest; cases/ self-made inputs, faults/ planted bugs), rtl/ (sar_ctrl.sv), model/
 (column_model.sv, the column's real-number model, and its sweep bench), layout/ (tile.py,
-the script that draws the pixel site and the 2x2 tile; tile_png.py), signoff/ (column.toml, tile.toml,
-lshift.toml, the limits copies, pending), doc/ (datasheet.md with its plots and the scripts that make
-them, design.md, design_review.rst, failures.md, runs.md, crossings.md, tile.png, model/ the model's
-parameters at each corner), flow/ (flow.sh, sar_ctrl through the stock OpenROAD flow, with its
-config.mk and SDC).
+the script that draws the pixel site and the 2x2 tile; adc.py, which draws the ADC core from the DAC of
+adc_dac.py and the comparator and mux of adc_cmp.py; draw.py, the helpers they share; png.py, the
+pictures), signoff/ (column.toml, tile.toml, adc.toml, lshift.toml, the limits copies, pending), doc/
+(datasheet.md with its plots and the scripts that make them, design.md, design_review.rst, failures.md,
+runs.md with runs_cpu.py and devices.py, crossings.md, tile.png, adc.png, model/ the model's parameters
+at each corner), flow/ (flow.sh, sar_ctrl through the stock OpenROAD flow, with its config.mk and SDC).
