@@ -112,9 +112,10 @@ xdut col adc_in top vcm en enb samp sampb tsamp tsampb b5 b4 b3 b2 b1 b0 bb5 bb4
 + cclk cmp VDDA VDDL 0 adc_core
 
 .option klu
-* reltol 1e-3 in every configuration (the crossings' is 1e-4): at 1e-4 the run stopped with 'timestep
-* too small' at cclk (typ) and found no operating point (fast_hot)
-.option reltol=1e-3
+* reltol 1e-3 and rshunt 1 TOhm in every configuration (the crossings' are 1e-4 and none): at 1e-4 the
+* run stopped with 'timestep too small' at cclk (typ) and found no operating point (fast_hot); the top
+* plate and the comparator's hold capacitors have no DC path without the shunts (at most 3.6 pA a node)
+.option reltol=1e-3 rshunt=1e12
 * steps of at most 10 ns between edges, as the column's decks
 .tran 1n 16.9u 0 10n
 .control
