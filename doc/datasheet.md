@@ -2,9 +2,11 @@
 
 Every figure below comes from one run: `.ci/run` on a clean clone of commit 9bae9ee (2026-12-23,
 `make test`; doc/runs.md), read by doc/datasheet_tables.py and doc/datasheet_plots.py (`make
-datasheet`). Each figure says what was simulated: the pixel site as extracted from its drawing
-(Magic, capacitance only) with the other blocks as schematics, the extracted tile, the real-number
-model, the RTL in Icarus, or the routed logic. No figure of the tables or plots is typed in.
+datasheet`). Each figure says what was simulated: the pixel site and the ADC core (the column mux, the
+DAC and the comparator) as extracted from their drawings (Magic, capacitance only) with the row
+drivers, shifters and bias as schematics, the extracted tile or ADC core alone, the real-number model,
+the RTL in Icarus, or the routed logic; the noise is an estimate from .noise and kT/C. No figure of the
+tables or plots is typed in.
 
 ## What it is
 
@@ -122,16 +124,24 @@ From the CI run of commit 9bae9ee (2026-12-23): signoff's values.csv and the ben
 Made by doc/datasheet_plots.py from the run named at the top.
 
 The code against Cf at each corner: the model's 1 fF sweep, the model bench's transistor reads at 0, 30
-and 60 fF, and the column bench's reads at 0 to 60 fF (extracted pixel sites, schematic blocks):
+and 60 fF, and the column bench's reads at 0 to 60 fF (extracted pixel sites and ADC core, schematic
+periphery):
 
 ![code against Cf](code_vs_cf.png)
 
 One read at typ (the column bench's 30 fF read on row 3): the sense node, the follower's output on the
-column line and the DAC's top plate (extracted pixel sites, schematic blocks):
+column line and the DAC's top plate (extracted pixel sites and ADC core, schematic periphery):
 
 ![one read](read_waves.png)
 
-The drawn 2x2 tile (layout/tile.py; doc/tile.png from layout/tile_png.py): sense plates in outline,
+The drawn 2x2 tile (layout/tile.py; doc/tile.png from layout/png.py): sense plates in outline,
 the cap_cmim, switches and followers beneath:
 
 ![the tile](tile.png)
+
+The drawn ADC core (layout/adc.py with layout/adc_dac.py and layout/adc_cmp.py; doc/adc.png from
+layout/png.py, TopMetal1 in outline): the mux at the lower left, the DAC's driver strip and its
+10 x 10 unit array (a ring of dummies round the 64 units), the top-plate switch at the array's right
+edge, and the comparator on the right, its inputs on two straight straps from the array:
+
+![the ADC core](adc.png)
