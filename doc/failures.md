@@ -208,6 +208,12 @@ Each entry names the run where it was seen. Newest last.
   isolation went from -1.2 to +1.2 mV but the differential error at the isolated inputs from -1.7 to
   -2.0 mV: not taken. The model now fits the ADC's threshold from eight conversions of the drawn core
   around code edges (adc_thr_mv) instead of a ramp on a stand-in top plate.
+- **The tile's planted fault no longer applied** (`.ci/run` on a clean clone of commit de8101f under
+  /work/CleanCI: tile.toml's faults check, "patch exited with 1: 1 out of 3 hunks FAILED"). Cause: the
+  drawing helpers and the layer table moved from layout/tile.py into layout/draw.py, and the patch's
+  first hunk edited the old table; its drawing also called the old layer(). Fix:
+  tests/faults/plate_under_sense.patch made again against today's tile.py and draw.py (the same slip);
+  `signoff run signoff/tile.toml` catches it again.
 
 ## Logic
 - **cclk stayed high after rst_n fell during a decision.** Seen in the first run of the logic bench
