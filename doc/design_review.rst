@@ -2,12 +2,15 @@ Design review table
 ===================
 
 Every finding of the design reviews (R1 to R10 on the plan, R11 to R18 on the first cut, R19 to R24 on
-the plan of the tile, crossings and budget) and the level shifter's pairing case, each with the failing
-case, its severity, the fix or the reason for none, the test or run that shows it, and its result now.
-Severity: *high* would give wrong codes or miss a row; *medium* would hide a miss or make a figure
+the plan of the tile, crossings and budget, R25 to R31 on the built specification and the plan of the
+drawn ADC core and the periphery) and the level shifter's pairing case, each with the failing case, its
+severity, the fix or the reason for none, the test or run that shows it, and its result now. Severity:
+*high* would give wrong codes or miss a row; *medium* would hide a miss or make a figure
 untrustworthy; *low* is a record or a tidy-up. "CI run" is `.ci/run` on a clean clone of commit
-9bae9ee, named in doc/runs.md; its column figures come from the drawn pixel site's extraction in every
-row of the column, with the other blocks schematic.
+fefbae6, named in doc/runs.md; its column figures come from the drawn pixel site's extraction in every
+row of the column and the drawn ADC core's, with the row drivers, shifters and bias schematic. R28 and
+R31, and the shifters' part of R29, belong to the periphery's work (architecture section 10) and are
+marked so; nothing of them is built here.
 
 .. list-table::
    :header-rows: 1
@@ -32,13 +35,13 @@ row of the column, with the other blocks schematic.
      - high
      - `next` high in c6; the outside register moves sel at c7's rise while rst_k holds sns.
      - column bench drives sel from `next` (benches/column_ctrl.sv); law_error_codes, min_step_codes.
-     - Met: law_error_codes 0.44 at typ (row), 0.44 at slow_cold and 0.22 at fast_hot (printed); min_step_codes 1 at every corner (CI run).
+     - Met: law_error_codes 0.22 at typ (row), 0.44 at slow_cold and 0.22 at fast_hot (printed); min_step_codes 1 at every corner (CI run).
    * - R3
      - settle_ns referred to adc_in at the sampling instant could never exceed 250 ns.
      - medium
      - Reference is adc_in 4T after cplb's fall, in a held read.
      - hold bench settle_ns; tests/test_hold.py::test_a_late_settle_prints_more_than_one_cycle.
-     - Met: settle_ns 96.9 to 98.7 ns over the three corners (CI run, stretch row); the pytest case passes.
+     - Met: settle_ns 101.6 to 103.3 ns over the three corners (CI run, stretch row); the pytest case passes.
    * - R4
      - Shared rst/cplb reset and couple every pixel each read: ~17 nA per unselected pixel, and
        data-dependent crosstalk from swinging neighbours.
@@ -52,7 +55,7 @@ row of the column, with the other blocks schematic.
      - high
      - C0 ~ 31 fF (Cs ~ 15 to 17 fF, k 0.49); DAC DNL plus kickback <= 0.15 LSB near codes 6 to 12.
      - column bench min_step_codes and min_step_lsb at every corner.
-     - Met: min_step_codes 1 at every corner; min_step_lsb 1.31 at typ, 1.39 at slow_cold, 1.24 at fast_hot (CI run, extracted sites); DNL at most 0.0012 LSB at every crossing (doc/crossings.md).
+     - Met: min_step_codes 1 at every corner; min_step_lsb 1.32 at typ, 1.39 at slow_cold, 1.23 at fast_hot (CI run, extracted sites and ADC core); DNL at most 0.0012 LSB at every crossing (doc/crossings.md).
    * - R6
      - Cp <= 12 fF was below the plate alone.
      - high
@@ -65,7 +68,7 @@ row of the column, with the other blocks schematic.
      - high
      - Droop over one read is sns held 8T after coupling at Cf = 0; leak <= 0.15 nA.
      - hold bench droop_lsb at every corner (row droop).
-     - Met: droop_lsb 0.018, 0.017 and 0.017 LSB at typ, slow_cold and fast_hot against 0.25 (CI run, extracted sites).
+     - Met: droop_lsb 0.022, 0.020 and 0.021 LSB at typ, slow_cold and fast_hot against 0.25 (CI run, extracted sites and ADC core).
    * - R8
      - The shifter was sized at a pairing that is not its worst (ss cold against sf cold, VDDA 3.6 V,
        VDDL 1.08 V).
@@ -84,7 +87,7 @@ row of the column, with the other blocks schematic.
      - medium
      - The tail is two unit devices of colbias's diode: 20 uA from ibias 10 uA.
      - hold bench tail_ua; column bench power_mw.
-     - Met: tail 19.7 to 20.0 uA over the corners (hold tail_ua); power_mw 0.121 at typ against 0.4 (CI run).
+     - Met: tail 19.7 to 20.0 uA over the corners (hold tail_ua); power_mw 0.125 at typ against 0.4 (CI run).
    * - R11
      - `make` passed without its result: the post script failed, `| tee` hid the status, no codes.
      - medium
@@ -106,19 +109,19 @@ row of the column, with the other blocks schematic.
      - droop_lsb is the largest excursion over the 8T window; what moves sns at fast_hot is in
        doc/design.md (the follower's settling lifts it, MN1's leak pulls it down).
      - hold bench at every corner; tests/test_hold.py::test_a_node_that_leaves_and_returns_reads_its_excursion.
-     - Met: droop_lsb is the excursion (0.017 to 0.018 LSB, CI run); doc/design.md says what moves sns: the follower's settling lifts it, MN1's leak pulls it down; the pytest case passes.
+     - Met: droop_lsb is the excursion (0.020 to 0.022 LSB, CI run); doc/design.md says what moves sns: the follower's settling lifts it, MN1's leak pulls it down; the pytest case passes.
    * - R14
      - rst and cplb returned together at c2's rise: sns dipped to -0.22 V at slow_cold.
      - medium
      - cplb returns at c2's rise while sns floats, rst at c2's fall (see R23).
      - column bench sns_min_v at every corner.
-     - Met: sns_min_v -43, -41 and -49 mV at typ, slow_cold and fast_hot (CI run; column bench on the extracted sites), against -0.22 V before.
+     - Met: sns_min_v -42, -40 and -48 mV at typ, slow_cold and fast_hot (CI run; column bench on the extracted sites and ADC core), against -0.22 V before.
    * - R15
      - power_mw omits the logic (sar_ctrl in d_cosim draws nothing).
      - low
      - The datasheet adds the routed sar_ctrl's power at typ beside the transistor figure.
      - the flow script's power at typ; the datasheet.
-     - Done: the datasheet's power table gives 121.0 uW from VDDA and 0.5 uW from VDDL at typ on transistors, and beside them sar_ctrl's 13.2 uW at typ, the routed block's report_power in the flow (an estimate, not in the column's figure) (CI run).
+     - Done: the datasheet's power table gives 124.4 uW from VDDA and 0.5 uW from VDDL at typ on transistors, and beside them sar_ctrl's 13.2 uW at typ, the routed block's report_power in the flow (an estimate, not in the column's figure) (CI run).
    * - R16
      - CI did not fit a 2-core machine (~7,900 s of simulation CPU before the tile, model and flow).
      - medium
@@ -145,13 +148,13 @@ row of the column, with the other blocks schematic.
      - One drawn pixel_site a pitch (plate, Cs, switches, follower, bus segments); the tile is 2 x 2
        sites; every row of cells/column.spice is a pixel_site, and column.toml keys its layout.
      - tile_read on the extracted tile; column, mismatch, hold and follower_ac on the extracted site.
-     - Done: tile_read on the extracted tile (sense_frac_0ff 0.466 to 0.513 against 0.53) and the column, mismatch, hold and follower_ac rows on the extracted site, all met at every corner (CI run).
+     - Done: tile_read on the extracted tile (sense_frac_0ff 0.466 to 0.513 against 0.53) and the column, mismatch, hold and follower_ac rows on the extracted site (and the drawn ADC core), all met at every corner (CI run).
    * - R20
      - A row line under the plate that falls as cpl rises subtracts from Cs.
      - high
      - rst_k, cplb_k and selb_k run in the gap between plate rows, never under a plate.
      - tile_read prints each row line's coupling into sns; column min_step_lsb at fast_hot.
-     - Met: no row line under a plate; tile_read prints the coupling into sns: rst0 101 aF, cplb0 90 aF, selb0 9 to 20 aF, the other row's lines 21 to 27 aF; min_step_lsb 1.24 at fast_hot (CI run).
+     - Met: no row line under a plate; tile_read prints the coupling into sns: rst0 101 aF, cplb0 90 aF, selb0 9 to 20 aF, the other row's lines 21 to 27 aF; min_step_lsb 1.23 at fast_hot (CI run).
    * - R21
      - The CPU budget did not close once faults rerun their rows at every corner.
      - medium
@@ -171,13 +174,13 @@ row of the column, with the other blocks schematic.
      - high
      - cplb at c2's rise, rst at c2's fall (rtl/sar_ctrl.sv).
      - sns_min_v at every corner.
-     - Met: sns_min_v -43, -41 and -49 mV at typ, slow_cold and fast_hot (CI run; column bench on the extracted sites), against -0.22 V before.
+     - Met: sns_min_v -42, -40 and -48 mV at typ, slow_cold and fast_hot (CI run; column bench on the extracted sites and ADC core), against -0.22 V before.
    * - R24
      - follower_ac could not open the loop on the drawn follower.
      - low
      - fb stays a port of pixel_site, tied to col in cells/column.spice.
      - follower_ac on the extracted site.
-     - Met: follower_ac on the extracted site: pm_deg 87.1, 89.1 and 85.3 deg at typ, slow_cold and fast_hot (CI run).
+     - Met: follower_ac on the extracted site and ADC core: pm_deg 87.4, 89.5 and 85.7 deg at typ, slow_cold and fast_hot (CI run).
    * - LS
      - The level shifter flips only if its NMOS (VDDL on its gate) overpowers a cross-coupled PMOS
        with VDDA of drive; slow NMOS against fast PMOS (mos_sf), cold, VDDA 3.6 V, VDDL 1.08 V is in

@@ -39,6 +39,11 @@ Cp for k = Cs/(Cs+Cp) = 0.49 at typ; tile_read prints the k, Cs and Cp that the 
 | column | rst_l cplb_l tsamp_l samp_l b5_l..b0_l cclk_l col_en_l sel0_l..sel7_l cmp plate0..plate31 ibias vcm VDDA VDDL VSS |
 
 ## Departures from the architecture, and why
+- **The noise bench has a stretch row.** The specification sets no noise limit, and the architecture
+  gives the noise bench no row; but signoff runs no bench that no row uses ("not run, as no row uses
+  them"), and a [[goal]] with no bound does not make it run either. signoff/column.toml therefore holds
+  read_noise_stretch (noise.noise_lsb at most 0.1 LSB, stretch = true: printed, gates nothing). Its bound
+  is the project's aim, the read's noise well under the LSB, not a limit of the specification.
 - **hold and follower_ac hold the comparator too.** The architecture's load for the follower is the
   column, the mux and the DAC; both decks instantiate adc_core, so the comparator sits on the top plate
   in its reset (cclk low) with a kit buffer's 2 fF on its output, as in the column. The mux's, DAC's and
