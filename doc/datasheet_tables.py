@@ -157,7 +157,8 @@ def generated(build, run_name):
     noise_figs = {corner: figures(log) for corner, log in noise_logs.items()}
     out += ["", "### The read's noise (an estimate)", "",
             "Input-referred at adc_in, rms: an estimate from .noise and kT/C (ngspice's devices are silent in "
-            "transient and it has no periodic noise analysis), on the extracted site and ADC core.", "",
+            "transient and it has no periodic noise analysis): the follower's and the sampling terms on the extracted "
+            "site and ADC core, the comparator's from its schematic cell and a copy of its input pair.", "",
             "| term | slow_cold | typ | fast_hot | unit |", "|---|---|---|---|---|"]
     for name, label in NOISE:
         out.append(f"| {label} | " + " | ".join(number(need(noise_figs[c], [name], noise_logs[c])[0]) for c in CORNERS)
