@@ -183,7 +183,7 @@ figure: 63 to 83 s a run, 69 to 72 s on average at a corner, in the CI run of 9b
 ## Crossings
 
 `make crossings` on the files of commit 6b769f4 (2026-12-23, from 07:49 to 08:05 UTC, three simulations
-at a time, beside the CI run of a0970df for most of it): SIGNOFF PASS, all 25 budgets met at every
+at a time, beside the CI run of a0970df for most of it): SIGNOFF PASS, all 26 budgets met at every
 crossing, adc_conversion 1 LSB at each of the seven (doc/crossings.md). pixel_tb reads the drawn pixel
 site's extraction and adc_read the drawn ADC core's; the other benches read the schematics (the sardac
 and comparator benches now without their old wire-load estimates). A first run, on commit 807ad68,
