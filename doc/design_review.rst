@@ -102,7 +102,7 @@ marked so; nothing of them is built here.
      - benches/crossings.toml (outside signoff/) declares the leaf cells' shortest benches at the
        crossings; `make crossings` runs it and writes doc/crossings.md.
      - `make crossings`.
-     - Done: `make crossings` on commit 0ceae33 met all 24 budgets at all six crossings and typ (doc/crossings.md, doc/runs.md); no block needed mending.
+     - Done: `make crossings` on the files of commit 6b769f4 met all 26 budgets at all six crossings and typ, adc_read on the drawn core among them (doc/crossings.md, doc/runs.md); no block needed mending.
    * - R13
      - droop_lsb = abs(start - end) let opposing moves cancel: fast_hot read least.
      - medium
@@ -127,7 +127,7 @@ marked so; nothing of them is built here.
      - medium
      - The whole of `make test` within 9,000 s of simulation CPU; the mismatch read lighter.
      - doc/runs.md: CPU seconds per bench and corner from the named CI run, and the total.
-     - Met for the total: 7346 s of simulation CPU in the CI run, model, logic, flow and all four faults included (doc/runs.md), against 9,000 s; the run took 17 min on eight cores. Two shares of the budget are over: the mismatch read, 63 to 83 s a run against 55 s after four recorded attempts, and the hold, follower_ac and lshift benches, 170 s against 150 s; both on signoff/pending as cpu-budget.
+     - Met for the total: 8,434 s of simulation CPU in the CI run (with `make crossings` beside it for its first 13 minutes), the drawn ADC core, its bench and fault, the noise bench, the model, logic, flow and all five faults included (doc/runs.md), against 9,000 s; the run took 21 min on eight cores. The CI run of fefbae6, alone, took 7,445 s without the noise bench (56 s). Two shares of the budget are over: the mismatch read, 55 to 97 s a run (58 to 86 s alone) against 55 s after four recorded attempts, and the hold, follower_ac and lshift benches, 168 s against 150 s; both on signoff/pending as cpu-budget.
    * - R17
      - Two review tables.
      - low
@@ -160,7 +160,7 @@ marked so; nothing of them is built here.
      - medium
      - Faults counted; faults aimed at short benches; seconds from the named CI run.
      - doc/runs.md.
-     - Met: the four faults rerun their row at every corner where it has one and are in doc/runs.md: 117 s for the hold fault, 640 s for the model fault (the model bench), under 1 s for the logic fault and 10 s for the layout fault, 767 s against 1,500 s (CI run). The model's fault is aimed at model_agreement, not model_monotonic: the one slip tried for that row, the comparator's inputs swapped, leaves every code at 0 in the model (doc/design.md, Departures), and the model bench costs the same whichever row it is aimed at.
+     - Met: the five faults rerun their row at every corner where it has one and are in doc/runs.md: 136 s for the hold fault, 743 s for the model fault (the model bench), under 1 s for the logic fault, 7 s for the tile's layout fault and 76 s for the ADC core's, 962 s against 1,500 s (CI run). The model's fault is aimed at model_agreement, not model_monotonic: the one slip tried for that row, the comparator's inputs swapped, leaves every code at 0 in the model (doc/design.md, Departures), and the model bench costs the same whichever row it is aimed at. With the DAC drawn, the model's fault is made in the schematic and the drawing alike (tests/faults/dac_bit3_slice_on_bit4.patch), so that LVS still matches.
    * - R22
      - The crosstalk target could not show anything: the same-row neighbour's plate coupling is beyond
        the extractor's 8 um reach.
@@ -181,6 +181,63 @@ marked so; nothing of them is built here.
      - fb stays a port of pixel_site, tied to col in cells/column.spice.
      - follower_ac on the extracted site.
      - Met: follower_ac on the extracted site and ADC core: pm_deg 87.4, 89.5 and 85.7 deg at typ, slow_cold and fast_hot (CI run).
+   * - R25
+     - The ADC decided about 15 mV below its code edges in whole-column reads (9 of 20 mismatch samples
+       at typ read one code high, 6 to 20 mV below the edge), and the model did not know it.
+     - high
+     - Parts found on the drawn adc_core (doc/failures.md, ADC core): adc_in's kick at the sampling
+       instant, the top plate's charge from the top switch and the decisions, the comparator's own
+       switching point, the solver's decision error within about 3 mV of an edge; the top switch's PMOS
+       matched to the NMOS's charge (0.5 to 1.0 um); the model's threshold fitted from eight conversions
+       of the drawn core around code edges. Three attempts recorded.
+     - adc_read prints thr_shift_mv at each corner; the model bench's agree_codes and adc_thr_mv with the
+       new fit; the mismatch samples' codes against their vsample.
+     - Met: adc_read's thr_shift_mv -3.0, -2.9 and -3.2 mV at typ, slow_cold and fast_hot on the drawn core (top plate -3.2, -2.3, -4.1 mV; comparator within +-2.4 mV), under the 15 mV found; conv_error_lsb 1 at every corner (read 7 at the mid-scale edge, bit 5 0.1 LSB light); the model's threshold from conversions -3.7, -2.6 and -5.6 mV, agree_codes 0 at every corner (1 at slow_cold before); the mismatch samples at typ: 3 of 20 read one code high, 5 to 16 mV below the edge (9 of 20 before) (CI run). Three attempts in doc/failures.md, ADC core.
+   * - R26
+     - No noise figure at all.
+     - medium
+     - The noise bench (benches/noise.sp, measure/noise.py): .noise of the follower with its load on the
+       extracted site and core, kT/C of the sense node and of the DAC, the comparator's pair and hold
+       capacitors; the read's input-referred noise, rms, stated as an estimate.
+     - noise bench at each corner (signoff/column.toml, no row); datasheet table.
+     - Done: noise_mv 0.86, 1.05 and 1.22 mV rms (0.018, 0.020 and 0.022 LSB) at slow_cold, typ and fast_hot, an estimate; the comparator's pair and hold capacitors give most of it (CI run; stretch row read_noise_stretch, which gates nothing, so that signoff runs the bench).
+   * - R27
+     - The model bench hung or ran no control where the project's path held a capital letter.
+     - high
+     - Each of the model bench's simulations in its own folder, the logic's file linked there as
+       ./cosim0.vvp; `make test` runs every configuration and fails at the end.
+     - tests/test_model.py::test_decks_under_a_root_with_capitals_name_no_capital_in_sim_args;
+       `.ci/run` on a clean clone under a path with capitals.
+     - Met: the pytest case passes; `.ci/run` green on clean clones under /work/CleanCI and /work/CleanCI3 (CI run and the run of fefbae6), the model bench's reads and conversions under lower-case links.
+   * - R28
+     - The first read after reset would find its follower off (the periphery's fon, not built here).
+     - high
+     - For the periphery's work: fon high while rst_n is low and whenever no read runs.
+     - the column bench's first read, the mismatch codes, the logic bench's reference with fon.
+     - Not built here: fon is the periphery's work (architecture section 10); no follower is gated by
+       fon yet, so no read can find it off.
+   * - R29
+     - The CPU budget did not close with the drawn blocks.
+     - medium
+     - adc_read without shifters (bridges with the shifters' edges and resistance), eight conversions,
+       its fault on that bench; the column's device count and CPU before and after in doc/runs.md. The
+       shifters' single fingers are the periphery's work.
+     - doc/runs.md, CPU per bench and corner of the CI run.
+     - Met for this part: adc_read 24 to 26 s a corner and its fault 25 to 26 s, 151 s with DRC, LVS and extraction under 10 s, against 300 s; the column's devices 1062 to 1066 MOS, 99 to 135 MIM, 2284 to 2736 capacitors, and its CPU before and after, in doc/runs.md (CI run). The shifters' single fingers: periphery.
+   * - R30
+     - hold, follower_ac and the model's decks simulated the DAC without its wiring once the estimates
+       went.
+     - high
+     - Every deck that used the mux, the DAC or the comparator instantiates adc_core, so that each
+       simulates its extraction.
+     - the model's fitted dac_att and weights from the extracted core; follower_ac on the extracted load.
+     - Met: hold, follower_ac, noise, model_front, model_dac and model_cmp instantiate adc_core; dac_att 0.884 at typ from the extracted core (0.905 before, with estimates), bit 5's fitted weight 0.4989 (DNL at most 0.18 to 0.20 LSB); follower_ac's pm_deg 85.7 to 89.5 deg on the extracted load (CI run).
+   * - R31
+     - fon and tsamp would fall on the same edge (the periphery's fon, not built here).
+     - medium
+     - For the periphery's work: fon falls at c2's rise, with a line estimate in cells/column.spice.
+     - the column bench at every corner; the logic bench checks fon's edges.
+     - Not built here (architecture section 10).
    * - LS
      - The level shifter flips only if its NMOS (VDDL on its gate) overpowers a cross-coupled PMOS
        with VDDA of drive; slow NMOS against fast PMOS (mos_sf), cold, VDDA 3.6 V, VDDL 1.08 V is in

@@ -430,11 +430,15 @@ two least-squares fits), c0_ff, c0_off_ff, cmp_own_off_mv, cmp_band_mv, dac_shif
 adc_thr_band_mv, dac_dnl_lsb, dac_inl_lsb and cpu_s (the CPU seconds of every ngspice, iverilog and vvp it
 ran).
 
-Results in the CI run of 9bae9ee (doc/runs.md; model against transistors, the pixel site extracted):
-code_decreases 0 at every corner; the model read 33, 47, 52 at 0, 30, 60 fF at typ, 31, 46, 51 at
-slow_cold and 34, 48, 53 at fast_hot, the transistors the same but 45 at 30 fF at slow_cold
-(agree_codes 0, 1 and 0, against 1). The bench took 220 to 231 s of CPU a corner. The fitted
-parameters are doc/model/params.md.
+Results in the CI run of a0970df (doc/runs.md; model against transistors, the pixel site and the ADC
+core extracted): code_decreases 0 at every corner; the model and the transistors both read 33, 47, 52 at
+0, 30, 60 fF at typ, 31, 46, 51 at slow_cold and 34, 48, 53 at fast_hot (agree_codes 0 at every corner,
+against 1; in the run of 9bae9ee, with the ADC schematic and its threshold from a ramp, slow_cold read 45
+against the model's 46 at 30 fF). The threshold from conversions: adc_thr_mv -3.7, -2.6 and -5.6 mV at
+typ, slow_cold and fast_hot, each within a band of 1.5 to 2.1 mV; dac_att 0.884, 0.888 and 0.879; the
+DAC's largest DNL from the fitted weights 0.18, 0.16 and 0.20 LSB, INL 0.10, 0.08 and 0.11 LSB (bit 5's
+weight 0.4989 to 0.4992 of the 64 units, doc/failures.md, ADC core). The bench took 236 to 241 s of CPU a
+corner. The fitted parameters are doc/model/params.md.
 
 The model's planted fault, tests/faults/dac_bit3_slice_on_bit4.patch (the [[fault]]
 dac_bit3_slice_on_bit4 of signoff/column.toml), puts bit 3's switch slice (sampling gate and driver) on
