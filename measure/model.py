@@ -287,17 +287,17 @@ def expand(path, depth=0):
 COSIM = re.compile(r'sim_args\s*=\s*\[\s*"\$ROOT/([^"]+)"\s*\]')
 
 
-def compose(deck, header, netlist, params=(), stdcells=None, rename=None):
+def compose(deck, header, netlist, params=(), stdcells=None, renames=()):
     """A run deck and the files to link beside it: the deck's title, the corner's header, the netlist of
     the cells, the kit's standard cells when asked, the .params, then the deck's body with each
-    (old, new) of rename (one pair or a list) replaced, old standing in it once. ngspice lowers the
+    (old, new) of renames replaced, old standing in it once. ngspice lowers the
     case of d_cosim's sim_args, and Icarus then finds no file where the path holds a capital letter: each
     `$ROOT/PATH` there becomes a lower-case name in the run's own folder, ./cosimN.vvp, returned with the
     file it links to ({name: path}). Any other $ROOT is the project's root."""
     lines = expand(deck)
     title, body = lines[0], lines[1:]
     text = "\n".join(body)
-    for old, new in ([rename] if rename and isinstance(rename[0], str) else rename or []):
+    for old, new in renames:
         if text.count(old) != 1:
             raise WaveError(f"{deck}: '{old}' occurs {text.count(old)} times, not once")
         text = text.replace(old, new)
@@ -415,10 +415,10 @@ def decks(header, netlist, stdcells):
     jobs = {}
     for cf in FINGERS:
         jobs[f"read_cf{cf}"] = compose(bench("model_read"), header, netlist, [("cf", f"{cf}f")],
-                                       stdcells, ("wrdata model_read.dat", f"wrdata read_cf{cf}.dat"))
+                                       stdcells, [("wrdata model_read.dat", f"wrdata read_cf{cf}.dat")])
     for cf in FINGERS:
         jobs[f"front_cf{cf}"] = compose(bench("model_front"), header, netlist, [("cf", f"{cf}f")],
-                                        None, ("wrdata model_front.dat", f"wrdata front_cf{cf}.dat"))
+                                        None, [("wrdata model_front.dat", f"wrdata front_cf{cf}.dat")])
     jobs["plate"] = compose(bench("model_plate"), header, netlist)
     jobs["dac"] = compose(bench("model_dac"), header, netlist)
     jobs["cmp"] = compose(bench("model_cmp"), header, netlist)

@@ -78,7 +78,7 @@ Cp for k = Cs/(Cs+Cp) = 0.49 at typ; tile_read prints the k, Cs and Cp that the 
   input crosses a trial level. The comparator's inputs swapped give code 0 at every finger here, since
   every adc_in (0.59 to 1.59 V at typ) lies below the MSB's level (doc/failures.md, Model), and a DAC
   slip can't make a SAR code fall. The DAC slip that breaks the bits' superposition is a designer's
-  slip that the agreement row catches; it costs the same model bench at each corner (640 s of the
+  slip that the agreement row catches; it costs the same model bench at each corner (743 s of the
   faults' 1,500 s in the CI run), which was what aiming it at the sweep was meant to keep small.
 
 ## Logic
