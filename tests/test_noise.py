@@ -237,3 +237,21 @@ def test_empty_or_garbled_shares_fail(tmp_path, text):
     path.write_text(text, encoding="ascii")
     with pytest.raises(WaveError):
         noise.read_shares(path)
+
+
+def test_the_pair_copy_has_the_comparators_sizes():
+    """benches/noise.sp integrates the noise of a copy of the comparator's tail and input pair: the
+    copy's w and l must be those of M0, M1 and M2 in cells/comparator.sch."""
+    import re
+    from conftest import ROOT
+    sch = (ROOT / "cells" / "comparator.sch").read_text()
+    deck = (ROOT / "benches" / "noise.sp").read_text()
+
+    def sizes(text, pattern):
+        hit = re.search(pattern, text, re.M)
+        assert hit, pattern
+        fields = dict(re.findall(r"\b(w|l)=(\S+?)(?=[\s}])", hit.group(0)))
+        return fields["w"], fields["l"]
+
+    for copy, device in (("xp0", "M0"), ("xp1", "M1"), ("xp2", "M2")):
+        assert sizes(deck, rf"^{copy} .*$") == sizes(sch, rf"\{{name={device} [^}}]*\}}")
