@@ -86,10 +86,10 @@ rtop top vcm 1g noisy=0
 itop 0 top dc 0 ac 0
 
 * --- a copy of the comparator's input pair at the start of its evaluation: sizes as M1, M2 (input pair)
-* and M0 (tail) of cells/comparator.sch (tests/test_noise.py checks that they stay equal). The tail's gate at VDDA (cke high), the
-* gates at the evaluation's common mode (both hold capacitors at vcm), the drains at VDDA, their precharge
-* level when the evaluation starts, through 0 V sources; v(pair_out) = i(vd1) - i(vd2) in V per A, from
-* noiseless controlled sources. The input (vgp, ac) is inp - inn.
+* and M0 (tail) of cells/comparator.sch (tests/test_noise.py checks that they stay equal). The tail's
+* gate at VDDA (cke high), the gates at the evaluation's common mode (both hold capacitors at vcm), the
+* drains at VDDA, their precharge level when the evaluation starts, through 0 V sources; v(pair_out) =
+* i(vd1) - i(vd2) in V per A, from noiseless controlled sources. The input (vgp, ac) is inp - inn.
 vgp pair_gp 0 {vdd/2} ac 0
 vgn pair_gn 0 {vdd/2}
 xp1 pair_d1 pair_gp pair_cs 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
