@@ -206,8 +206,8 @@ read the pixel's 0 fF level at 0.77 VDDA (no Cp), and pixel_tb was moved onto th
 
 ## The main job at typical
 
-`make` in the clean clone of commit 0ceae33, after its CI run (so netlists, logic and layout were
-already built there), ran `signoff sim signoff/column.toml column --corner typ --samples 0` alone in
-9 min 14 s (550 s of ngspice CPU) and printed the codes 33 39 44 47 49 51 52 47 for Cf = 0, 10, 20,
-30, 40, 50, 60, 30 fF (extracted pixel sites, other blocks schematic), as the CI run's column bench at
-typ.
+`make` in the clean clone of commit a0970df (/work/CleanCI3), after its CI run (so netlists, logic and
+layout were already built there), with an empty HOME, ran `signoff sim signoff/column.toml column
+--corner typ --samples 0` alone in 6 min 8 s (363 s of ngspice CPU), exited 0 and printed the
+codes 33 40 44 47 49 51 52 47 for Cf = 0, 10, 20, 30, 40, 50, 60, 30 fF (extracted pixel sites and ADC
+core, the periphery schematic), as the CI run's column bench at typ.
