@@ -48,7 +48,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from measure.reads import ideal_code, reads
+from measure.reads import ideal_code, level, reads
 from measure.waves import WaveError, at, crossings, env_float, load, report, run
 
 READS = 8
@@ -65,14 +65,6 @@ class Decision:
     trial: int        # B_k, the trial code
     y: float          # top - vcm before the decision, V
     bit: int          # d_k
-
-
-def level(data, name, when, high):
-    """The logic level (0/1) of a vector at time when, against high/2; between levels is refused."""
-    value = at(data["time"], data[name], when)
-    if abs(value - high / 2) < 0.1 * high:
-        raise WaveError(f"{name} is between levels ({value:.3g} V) at {when:g} s")
-    return int(value > high / 2)
 
 
 def trial_code(data, when, vdd):

@@ -18,14 +18,19 @@ class Read:
     cycles: int
 
 
+def level(data, name, when, high):
+    """The logic level (0/1) of a vector at time when, against high/2; between levels is refused."""
+    value = at(data["time"], data[name], when)
+    if abs(value - high / 2) < 0.1 * high:
+        raise WaveError(f"{name} is between levels ({value:.3g} V) at {when:g} s")
+    return int(value > high / 2)
+
+
 def code_at(data, when, vddl):
     """The 6-bit code at time when, each bit read against VDDL/2."""
     code = 0
     for name in CODE_BITS:
-        level = at(data["time"], data[name], when)
-        if abs(level - vddl / 2) < 0.1 * vddl:
-            raise WaveError(f"{name} is between levels ({level:.3g} V) at {when:g} s")
-        code = 2 * code + (level > vddl / 2)
+        code = 2 * code + level(data, name, when, vddl)
     return code
 
 
