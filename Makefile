@@ -44,16 +44,17 @@ rtl: build/rtl/column_ctrl.vvp
 # the drawn pixel site and 2x2 tile, and the ADC core: KLayout with the kit's PCells (its technology and macros on KLAYOUT_PATH);
 # HOME is a folder of the build, since KLayout keeps its settings there and CI's HOME is empty
 KLAYOUT_HOME := $(CURDIR)/build/klayout_home
+# a drawing script run into build/gds ($< is the script)
+DRAW = mkdir -p build/gds $(KLAYOUT_HOME) && HOME=$(KLAYOUT_HOME) \
+  KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $< -rd out=build/gds
 layout: build/gds/pixel_site.gds build/gds/tile.gds build/gds/adc_core.gds
 
 build/gds/pixel_site.gds build/gds/tile.gds &: layout/tile.py layout/draw.py
-	@mkdir -p build/gds $(KLAYOUT_HOME)
-	HOME=$(KLAYOUT_HOME) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/tile.py -rd out=build/gds
+	$(DRAW)
 
 # the drawn ADC core: the mux, the DAC and the comparator, each drawn by its own module, joined by adc.py
 build/gds/adc_core.gds: layout/adc.py layout/adc_dac.py layout/adc_cmp.py layout/draw.py
-	@mkdir -p build/gds $(KLAYOUT_HOME)
-	HOME=$(KLAYOUT_HOME) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/adc.py -rd out=build/gds
+	$(DRAW)
 
 # the pictures of the drawn tile and ADC core in doc/ (committed)
 doc/tile.png: build/gds/tile.gds layout/png.py
