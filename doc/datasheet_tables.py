@@ -88,6 +88,17 @@ def number(value):
     return f"{value:.4g}"
 
 
+def per_corner(folder, log_name):
+    """Each corner's log folder/CORNER/log_name and its figures: ({corner: log}, {corner: figures})."""
+    logs = {corner: Path(folder) / corner / log_name for corner in CORNERS}
+    return logs, {corner: figures(log) for corner, log in logs.items()}
+
+
+def cells(logs, found, name, scale=1.0):
+    """One figure at each corner, as a table row's cells."""
+    return " | ".join(number(need(found[corner], [name], logs[corner])[0] * scale) for corner in CORNERS)
+
+
 def limit(row):
     parts = []
     if "min" in row:
@@ -135,8 +146,7 @@ def generated(build, run_name):
     adc = build / "adc" / "spec"
     out += ["", "### The drawn ADC core", ""]
     out += row_table(rows_of("signoff/adc.limits.toml"), values(adc / "values.csv"))
-    adc_logs = {corner: adc / "adc_read" / corner / "post.log" for corner in CORNERS}
-    adc_posts = {corner: figures(log) for corner, log in adc_logs.items()}
+    adc_logs, adc_posts = per_corner(adc / "adc_read", "post.log")
     out += ["", "The ADC's decision threshold, referred to the input (negative: it decides 1 below the trial "
             "level), from the drawn core's conversions: adc_read's decomposition (the top plate's charge "
             "and the comparator's switching point) and the model bench's fit from eight conversions near "
@@ -144,35 +154,28 @@ def generated(build, run_name):
             "| figure | slow_cold | typ | fast_hot | unit | from |", "|---|---|---|---|---|---|"]
     for name, label in (("thr_shift_mv", "threshold shift (adc_read)"), ("top_shift_mv", "of it the top plate's"),
                         ("cmp_shift_mv", "of it the comparator's")):
-        out.append(f"| {label} | " + " | ".join(number(need(adc_posts[c], [name], adc_logs[c])[0]) for c in CORNERS)
-                   + " | mV | extracted ADC core |")
-    model_logs = {corner: column / "model" / corner / "command.log" for corner in CORNERS}
-    model_figs = {corner: figures(log) for corner, log in model_logs.items()}
+        out.append(f"| {label} | {cells(adc_logs, adc_posts, name)} | mV | extracted ADC core |")
+    model_logs, model_figs = per_corner(column / "model", "command.log")
     for name, label, unit in (("adc_thr_mv", "threshold fitted from conversions (model bench)", "mV"),
                               ("dac_dnl_lsb", "DAC's largest DNL, from the fitted weights", "LSB"),
                               ("dac_inl_lsb", "DAC's largest INL, from the fitted weights", "LSB")):
-        out.append(f"| {label} | " + " | ".join(number(need(model_figs[c], [name], model_logs[c])[0]) for c in CORNERS)
-                   + f" | {unit} | model (block runs on the extracted site and ADC core) |")
-    noise_logs = {corner: column / "noise" / corner / "post.log" for corner in CORNERS}
-    noise_figs = {corner: figures(log) for corner, log in noise_logs.items()}
+        out.append(f"| {label} | {cells(model_logs, model_figs, name)} | {unit} "
+                   "| model (block runs on the extracted site and ADC core) |")
+    noise_logs, noise_figs = per_corner(column / "noise", "post.log")
     out += ["", "### The read's noise (an estimate)", "",
             "Input-referred at adc_in, rms: an estimate from .noise and kT/C (ngspice's devices are silent in "
             "transient and it has no periodic noise analysis): the follower's and the sampling terms on the extracted "
             "site and ADC core, the comparator's from its schematic cell and a copy of its input pair.", "",
             "| term | slow_cold | typ | fast_hot | unit |", "|---|---|---|---|---|"]
     for name, label in NOISE:
-        out.append(f"| {label} | " + " | ".join(number(need(noise_figs[c], [name], noise_logs[c])[0]) for c in CORNERS)
-                   + " | mV |")
-    out.append("| the read, in LSB of VDDA/64 | " + " | ".join(
-        number(need(noise_figs[c], ["noise_lsb"], noise_logs[c])[0]) for c in CORNERS) + " | LSB |")
-    logs = {corner: column / "column" / corner / "post.log" for corner in CORNERS}
-    posts = {corner: figures(log) for corner, log in logs.items()}
+        out.append(f"| {label} | {cells(noise_logs, noise_figs, name)} | mV |")
+    out.append(f"| the read, in LSB of VDDA/64 | {cells(noise_logs, noise_figs, 'noise_lsb')} | LSB |")
+    logs, posts = per_corner(column / "column", "post.log")
     out += ["", "### Power at 500 kpixel/s (column bench, mean over the eight reads)", "",
             "| supply | slow_cold | typ | fast_hot | unit | from |", "|---|---|---|---|---|---|"]
     for name, label in (("power_vdda_mw", "VDDA"), ("power_vddl_mw", "VDDL (kit buffers at the logic's outputs)"),
                         ("power_mw", "both")):
-        out.append(f"| {label} | " + " | ".join(number(need(posts[c], [name], logs[c])[0] * 1e3) for c in CORNERS)
-                   + " | uW | extracted sites and ADC core, schematic periphery |")
+        out.append(f"| {label} | {cells(logs, posts, name, 1e3)} | uW | extracted sites and ADC core, schematic periphery |")
     flow = sorted((column / "flow").glob("*/command.log"))
     if len(flow) != 1:
         raise DatasheetError(f"{column / 'flow'}: {len(flow)} runs of the flow bench, not one")

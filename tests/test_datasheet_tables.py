@@ -52,3 +52,14 @@ def test_the_generated_part_needs_one_pair_of_markers(tmp_path):
     page.write_text("# x\n" + tables.BEGIN + "\n")
     with pytest.raises(tables.DatasheetError):
         tables.main(["datasheet_tables.py", str(tmp_path), "a run", str(page)])
+
+
+def test_a_figure_at_each_corner_lands_in_corner_order_and_a_missing_one_fails(tmp_path):
+    for corner, value in (("slow_cold", 1.5), ("typ", 2.5), ("fast_hot", 3.5)):
+        (tmp_path / corner).mkdir()
+        (tmp_path / corner / "post.log").write_text(f"noise_mv = {value}\nnoise_lsb = x\n")
+    logs, found = tables.per_corner(tmp_path, "post.log")
+    assert tables.cells(logs, found, "noise_mv") == "1.5 | 2.5 | 3.5"
+    assert tables.cells(logs, found, "noise_mv", 1e3) == "1500 | 2500 | 3500"
+    with pytest.raises(tables.DatasheetError):
+        tables.cells(logs, found, "noise_lsb")
