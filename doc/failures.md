@@ -69,6 +69,12 @@ Each entry names the run where it was seen. Newest last.
   at reltol 1e-4 stopped with 'timestep too small' at cclk (typ) and found no operating point (fast_hot),
   so it keeps the column's 1e-3; the model takes its threshold from conversions run at that tolerance, as
   its transistor reads are.
+- **The noise bench never ran in CI.** Seen in the CI run of commit fefbae6: signoff's column report
+  said "not run, as no row uses them: noise", and its folder held no noise run. Cause: signoff runs only
+  the benches that a row uses, and the noise bench had none (the specification sets no noise limit); a
+  [[goal]] with no bound on its figure did not make it run either (tried on a scratch copy of
+  tile.toml's crosstalk). Fix: a stretch row read_noise_stretch in signoff/column.toml, printed and
+  gating nothing, its bound the project's aim (doc/design.md, Departures).
 
 ## Cells
 - **The comparator's kickback moved the DAC's floating top plate while it decided.** Seen on
