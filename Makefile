@@ -47,7 +47,8 @@ KLAYOUT_HOME := $(CURDIR)/build/klayout_home
 # a drawing script run into build/gds ($< is the script)
 DRAW = mkdir -p build/gds $(KLAYOUT_HOME) && HOME=$(KLAYOUT_HOME) \
   KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $< -rd out=build/gds
-layout: build/gds/pixel_site.gds build/gds/tile.gds build/gds/adc_core.gds
+layout: build/gds/pixel_site.gds build/gds/tile.gds build/gds/adc_core.gds \
+  build/gds/rowdrv.gds build/gds/lshift.gds build/gds/colbias.gds
 
 build/gds/pixel_site.gds build/gds/tile.gds &: layout/tile.py layout/draw.py
 	$(DRAW)
@@ -56,12 +57,25 @@ build/gds/pixel_site.gds build/gds/tile.gds &: layout/tile.py layout/draw.py
 build/gds/adc_core.gds: layout/adc.py layout/adc_dac.py layout/adc_cmp.py layout/draw.py
 	$(DRAW)
 
-# the pictures of the drawn tile and ADC core in doc/ (committed)
+# the periphery: the row driver on the row pitch, the level shifter, the column bias, a script each
+build/gds/rowdrv.gds: layout/rowdrv.py layout/draw.py
+	$(DRAW)
+build/gds/lshift.gds: layout/lshift.py layout/draw.py
+	$(DRAW)
+build/gds/colbias.gds: layout/colbias.py layout/draw.py
+	$(DRAW)
+
+# the pictures of the drawn tile, ADC core and periphery in doc/ (committed)
 doc/tile.png: build/gds/tile.gds layout/png.py
 doc/adc.png: build/gds/adc_core.gds layout/png.py
 doc/tile.png doc/adc.png:
 	@mkdir -p $(KLAYOUT_HOME)
 	HOME=$(KLAYOUT_HOME) klayout -zz -r layout/png.py -rd gds=$< -rd png=$@
+# the three periphery cells side by side in one picture
+PERIPHERY := build/gds/rowdrv.gds build/gds/lshift.gds build/gds/colbias.gds
+doc/periphery.png: $(PERIPHERY) layout/png.py
+	@mkdir -p $(KLAYOUT_HOME)
+	HOME=$(KLAYOUT_HOME) klayout -zz -r layout/png.py -rd gds=$(shell echo $(PERIPHERY) | tr ' ' ,) -rd png=$@
 
 # KITCELLS: where the copy goes (the logic bench writes one into its own run folder)
 KITCELLS    ?= build/rtl/kitcells.v
@@ -117,7 +131,7 @@ crossings: pydeps netlists layout
 # (RUN: that run's build/signoff folder; RUN_NAME: the run's name as the datasheet gives it)
 RUN      ?= build/signoff
 RUN_NAME ?= the last make test in this tree
-datasheet: pydeps doc/tile.png doc/adc.png
+datasheet: pydeps doc/tile.png doc/adc.png doc/periphery.png
 	python3 doc/datasheet_tables.py $(RUN) "$(RUN_NAME)"
 	python3 doc/datasheet_plots.py $(RUN)/column "$(RUN_NAME)"
 

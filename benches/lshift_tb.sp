@@ -1,6 +1,6 @@
 lshift bench: kit buf_1 on VDDL drives in; out and outb each carry 0.3 pF
-* Loads: 0.3 pF on each output = the largest fan-out named for a shifter (a sel row line into
-* 8 rows of rowdrv inputs and a follower power gate, or a DAC switch gate bank plus its wiring), estimate.
+* Loads: 0.3 pF on each output = the largest fan-out named for a shifter (the rst, cplb or fon line down
+* the 32 row drivers, 0.23 to 0.31 pF in cells/column.spice, or a DAC switch gate bank plus its wiring).
 vdda VDDA 0 {vdd}
 vddl VDDL 0 {vddl}
 * the driver buffer on its own copy of VDDL, so that iq counts the shifter alone

@@ -8,10 +8,12 @@ C {ipin.sym} -400 -200 0 0 {name=p1 lab=rst}
 C {ipin.sym} -400 -160 0 0 {name=p2 lab=cplb}
 C {ipin.sym} -400 -120 0 0 {name=p3 lab=sel}
 C {ipin.sym} -400 -80 0 0 {name=p4 lab=selb}
-C {opin.sym} -400 -40 0 0 {name=p5 lab=rst_k}
-C {opin.sym} -400 0 0 0 {name=p6 lab=cplb_k}
-C {iopin.sym} -400 40 0 0 {name=p7 lab=VDDA}
-C {iopin.sym} -400 80 0 0 {name=p8 lab=VSS}
+C {ipin.sym} -400 -40 0 0 {name=p9 lab=fon}
+C {opin.sym} -400 0 0 0 {name=p5 lab=rst_k}
+C {opin.sym} -400 40 0 0 {name=p6 lab=cplb_k}
+C {opin.sym} -400 80 0 0 {name=p10 lab=selb_k}
+C {iopin.sym} -400 120 0 0 {name=p7 lab=VDDA}
+C {iopin.sym} -400 160 0 0 {name=p8 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MA1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=rn}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=rst}
@@ -84,3 +86,27 @@ C {lab_pin.sym} 1180 600 0 0 {name=l46 lab=cn}
 C {lab_pin.sym} 1220 630 0 0 {name=l47 lab=cplb_k}
 C {lab_pin.sym} 1220 600 0 0 {name=l48 lab=VDDA}
 T {MB6 1u/0.4u: output inverter pull-up} 1140 660 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 900 0 0 {name=MC1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 870 0 0 {name=l49 lab=selb_k}
+C {lab_pin.sym} -20 900 0 0 {name=l50 lab=sel}
+C {lab_pin.sym} 20 930 0 0 {name=l51 lab=nx}
+C {lab_pin.sym} 20 900 0 0 {name=l52 lab=VSS}
+T {MC1 1u/0.45u: NAND2 pull-down on sel, at the output; in series with MC2, so 2x the inverters' NMOS. selb_k drives the site's MPG 4/0.4, MN3 0.3/0.45 and 50 um of row line} -60 960 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 900 0 0 {name=MC2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 870 0 0 {name=l53 lab=nx}
+C {lab_pin.sym} 380 900 0 0 {name=l54 lab=fon}
+C {lab_pin.sym} 420 930 0 0 {name=l55 lab=VSS}
+C {lab_pin.sym} 420 900 0 0 {name=l56 lab=VSS}
+T {MC2 0.5u/0.45u: NAND2 pull-down on fon (one line for 32 rows): the inverters' least width; its gate and MC4's are ~2.5 of the ~11 fF a row puts on fon, the bus the rest} 340 960 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 900 0 0 {name=MC3 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 870 0 0 {name=l57 lab=VDDA}
+C {lab_pin.sym} 780 900 0 0 {name=l58 lab=sel}
+C {lab_pin.sym} 820 930 0 0 {name=l59 lab=selb_k}
+C {lab_pin.sym} 820 900 0 0 {name=l60 lab=VDDA}
+T {MC3 1u/0.4u: NAND2 pull-up on sel: turns the site's power gate off when the row is left; as the inverters' PMOS} 740 960 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 900 0 0 {name=MC4 l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 870 0 0 {name=l61 lab=VDDA}
+C {lab_pin.sym} 1180 900 0 0 {name=l62 lab=fon}
+C {lab_pin.sym} 1220 930 0 0 {name=l63 lab=selb_k}
+C {lab_pin.sym} 1220 900 0 0 {name=l64 lab=VDDA}
+T {MC4 0.5u/0.4u: NAND2 pull-up on fon, kept small for the shared line: selb_k rises from fon in < 1 ns at slow_cold (extracted), well inside 10 ns} 1140 960 0 0 0.15 0.15 {}
