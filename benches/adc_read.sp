@@ -1,19 +1,4 @@
 adc_read: eight conversions of the ADC core alone (mux, DAC, comparator), its controls from the SAR control
-* The SAR control (rtl/sar_ctrl.sv) runs in d_cosim on Icarus: build/rtl/column_ctrl.vvp (`make rtl`), the
-* column benches' build; its row-select outputs go nowhere here. start is held high, so the eight reads run
-* back to back from c0 at 625 ns, as in benches/column.sp. Code = 63 - N (measure/adc_read.py).
-*
-* No level shifters are simulated. Each control reaches its pin of adc_core as a shifter's output would:
-* the logic's event, delayed by a flop's clock-to-output (0.3 ns) and the shifter's flip, then a ramp
-* with the shifter's own 10-90 % edge, then the shifter's output resistance. The numbers are from a run
-* of the shifter (build/cells/lshift.spice, driven by a kit buf_1 as in benches/lshift_tb.sp, 20 fF on
-* each output, about the gate loads in adc_core) at typ: out rises 0.29 ns and falls 1.87 ns after its
-* input, outb falls 1.45 ns and rises 0.61 ns after it; 10-90 % edges 0.14 ns rising and 0.44 ns falling
-* (0.12 to 0.19 ns and 0.39 to 0.49 ns over the three corners); output resistance 0.2 V off the rail
-* 1.15 kOhm high and 0.78 kOhm low at typ (0.97 to 1.44 kOhm and 0.69 to 0.83 kOhm over the corners).
-* The bench takes the typ values at every corner and 1.2 kOhm for both levels.
-* Each complement (sampb, tsampb, bb5..bb0) is its shifter's outb: the inverse with outb's own delays.
-
 * supplies
 vdda VDDA 0 {vdd}
 vddl VDDL 0 {vddl}
@@ -28,19 +13,31 @@ rrstn rstn_src rst_n 1k
 vstart start_src 0 pwl(0 0 450n 0 452n {vddl})
 rstart start_src start 1k
 
-* logic: inputs read at VDDL/2 with 0.1 ns
+* logic: the SAR control (rtl/sar_ctrl.sv) in d_cosim on Icarus, the column benches' build (`make rtl`);
+* its row-select and follower-power outputs go nowhere here. start is held high: eight reads back to back
+* from c0 at 625 ns, as in benches/column.sp. Code = 63 - N (measure/adc_read.py). Inputs read at VDDL/2
+* with 0.1 ns.
 abr_in [clk rst_n start cmp] [d_clk d_rstn d_start d_cmp] bridge_in
 .model bridge_in adc_bridge in_low={vddl/2} in_high={vddl/2} rise_delay=0.1n fall_delay=0.1n
 actl [d_clk d_rstn d_start d_cmp]
 + [d_rst d_cplb d_tsamp d_samp d_b5 d_b4 d_b3 d_b2 d_b1 d_b0 d_cclk
-+  d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_done d_next d_s7 d_s6 d_s5 d_s4 d_s3 d_s2 d_s1 d_s0] ctrl
++  d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_done d_next d_fon d_s7 d_s6 d_s5 d_s4 d_s3 d_s2 d_s1 d_s0] ctrl
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/column_ctrl.vvp"]
 * the code, done and samp at VDDL levels for the reader (measure/reads.py)
 abr_rd [d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_done d_samp] [code5 code4 code3 code2 code1 code0 done samp_o] bridge_rd
 .model bridge_rd dac_bridge out_low=0 out_high={vddl} t_rise=0.3n t_fall=0.3n
 
-* the shifters' true outputs (out) and complements (outb): flop 0.3 ns plus the shifter's flip
-* (d_buffer and d_inverter take one input each)
+* No level shifters are simulated. Each control reaches its pin of adc_core as a shifter's output would:
+* the logic's event, delayed by a flop's clock-to-output (0.3 ns) and the shifter's flip, then a ramp with
+* the shifter's own 10-90 % edge, then the shifter's output resistance. The numbers are from a run of the
+* shifter's schematic (build/cells/lshift.spice with ng=2 devices, driven by a kit buf_1 as in
+* benches/lshift_tb.sp, 20 fF on each output, about the gate loads in adc_core) at typ: out rises 0.29 ns
+* and falls 1.87 ns after its input, outb falls 1.45 ns and rises 0.61 ns after it; 10-90 % edges 0.14 ns
+* rising and 0.44 ns falling (0.12 to 0.19 ns and 0.39 to 0.49 ns over the three corners); output
+* resistance 0.2 V off the rail 1.15 kOhm high and 0.78 kOhm low at typ (0.97 to 1.44 kOhm and 0.69 to
+* 0.83 kOhm over the corners). The bench takes the typ values at every corner and 1.2 kOhm for both levels.
+* The true outputs (out) and the complements (outb: sampb, tsampb, bb5..bb0, the inverse with outb's own
+* delays); d_buffer and d_inverter take one input each.
 ab_samp d_samp e_samp ls_out
 ab_tsamp d_tsamp e_tsamp ls_out
 ab_b5 d_b5 e_b5 ls_out

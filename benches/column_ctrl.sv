@@ -18,6 +18,7 @@ module column_ctrl (
     output logic [5:0] code,
     output logic       done,
     output logic       next,
+    output logic       fon,
     output logic [7:0] sel
 );
     sar_ctrl u_sar (.*);

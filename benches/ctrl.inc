@@ -30,12 +30,12 @@ abr_in [clk rst_n start cmp] [d_clk d_rstn d_start d_cmp] bridge_in
 .model bridge_in adc_bridge in_low={vddl/2} in_high={vddl/2} rise_delay=0.1n fall_delay=0.1n
 actl [d_clk d_rstn d_start d_cmp]
 + [d_rst d_cplb d_tsamp d_samp d_b5 d_b4 d_b3 d_b2 d_b1 d_b0 d_cclk
-+  d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_done d_next d_s7 d_s6 d_s5 d_s4 d_s3 d_s2 d_s1 d_s0] ctrl
++  d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_done d_next d_fon d_s7 d_s6 d_s5 d_s4 d_s3 d_s2 d_s1 d_s0] ctrl
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/column_ctrl.vvp"]
 abr_out [d_rst d_cplb d_tsamp d_samp d_b5 d_b4 d_b3 d_b2 d_b1 d_b0 d_cclk
-+ d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_done d_next d_s7 d_s6 d_s5 d_s4 d_s3 d_s2 d_s1 d_s0]
++ d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_done d_next d_fon d_s7 d_s6 d_s5 d_s4 d_s3 d_s2 d_s1 d_s0]
 + [rst_o cplb_o tsamp_o samp_o b5_o b4_o b3_o b2_o b1_o b0_o cclk_o
-+  code5 code4 code3 code2 code1 code0 done next sel7_o sel6_o sel5_o sel4_o sel3_o sel2_o sel1_o sel0_o] bridge_out
++  code5 code4 code3 code2 code1 code0 done next fon_o sel7_o sel6_o sel5_o sel4_o sel3_o sel2_o sel1_o sel0_o] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vddl} t_rise=0.3n t_fall=0.3n
 * each logic output reaches the column through the output resistance of a small flop (~1 kOhm)
 rl_rst   rst_o   rst_l   1k
@@ -49,6 +49,7 @@ rl_b2    b2_o    b2_l    1k
 rl_b1    b1_o    b1_l    1k
 rl_b0    b0_o    b0_l    1k
 rl_cclk  cclk_o  cclk_l  1k
+rl_fon   fon_o   fon_l   1k
 rl_sel0  sel0_o  sel0_l  1k
 rl_sel1  sel1_o  sel1_l  1k
 rl_sel2  sel2_o  sel2_l  1k
@@ -66,12 +67,13 @@ vvcm vcm_src 0 {vdd/2}
 rvcm vcm_src vcm 500
 cvcm vcm 0 5p
 
-xcol rst_l cplb_l tsamp_l samp_l b5_l b4_l b3_l b2_l b1_l b0_l cclk_l col_en_l
+xcol rst_l cplb_l tsamp_l samp_l b5_l b4_l b3_l b2_l b1_l b0_l cclk_l col_en_l fon_l
 + sel0_l sel1_l sel2_l sel3_l sel4_l sel5_l sel6_l sel7_l cmp
 + plate0 plate1 plate2 plate3 plate4 plate5 plate6 plate7 plate8 plate9 plate10 plate11 plate12
 + plate13 plate14 plate15 plate16 plate17 plate18 plate19 plate20 plate21 plate22 plate23 plate24
 + plate25 plate26 plate27 plate28 plate29 plate30 plate31 ibias vcm VDDA VDDL 0 column
 .include ../cells/column.spice
+.include ../cells/load_rows.spice
 
 * the finger on the 24 load rows: 30 fF each
 cf8  plate8  0 30f

@@ -1,9 +1,4 @@
 hold: a pixel coupled and held for 8T with its follower, the column, the mux and the DAC; a second pixel unselected on its own supply
-* Pixel A (Cf = 0, the worst droop: the least capacitance) is read as in c0 of a read, but its rst and
-* cplb are then held by the bench: rst falls at 200 ns, cplb at 325 ns (0.5T later), and both stay low
-* for 8T and more. Its follower drives the column line (with the 30 other unselected followers of the
-* column), the mux and the DAC in its sampling state. Pixel B and its follower sit unselected on their
-* own supply VDDB; an ammeter joins B's follower output to the column line.
 .param t_rst=200n t_cpl=325n
 
 vdda VDDA 0 {vdd}
@@ -13,7 +8,9 @@ vfa VDDA vdda_fa 0
 * pixel B and its follower on their own supply
 vddb VDDB 0 {vdd}
 
-* row controls of pixel A from the bench, at VDDA levels, 2 ns edges through 1 kOhm (a row driver's output)
+* Pixel A (Cf = 0, the worst droop: the least capacitance) is read as in c0 of a read, then its rst and
+* cplb are held low for 8T and more; its follower drives the column line, the mux and the DAC. Its row
+* controls come from the bench at VDDA levels, 2 ns edges through 1 kOhm (a row driver's output).
 vrst rst_src 0 pwl(0 {vdd} {t_rst} {vdd} {t_rst+2n} 0)
 rrst rst_src rst_a 1k
 vcpl cpl_src 0 pwl(0 {vdd} {t_cpl} {vdd} {t_cpl+2n} 0)
@@ -24,42 +21,19 @@ rsel selb_src selb_a 1k
 
 xsa sns_a col col vbp rst_a cplb_a selb_a vdda_fa 0 pixel_site
 
-* pixel B unselected: held in reset by its own supply, follower B powered down
+* pixel B unselected: held in reset by its own supply, follower B powered down; an ammeter joins its
+* follower's output to the column line
 xsb sns_b col_b col_b vbp VDDB VDDB VDDB VDDB 0 pixel_site
 cfb sns_b 0 30f
 vamm col col_b 0
 
 * the other 30 rows of the column: pixel sites held in reset, followers powered down
-xs2 s2 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
-xs3 s3 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
-xs4 s4 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
-xs5 s5 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
-xs6 s6 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
-xs7 s7 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
-xs8 s8 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
-xs9 s9 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
-xs10 s10 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
-xs11 s11 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
-xs12 s12 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
-xs13 s13 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
-xs14 s14 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
-xs15 s15 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
-xs16 s16 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
-xs17 s17 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
-xs18 s18 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
-xs19 s19 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
-xs20 s20 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
-xs21 s21 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
-xs22 s22 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
-xs23 s23 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
-xs24 s24 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
-xs25 s25 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
-xs26 s26 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
-xs27 s27 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
-xs28 s28 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
-xs29 s29 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
-xs30 s30 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
-xs31 s31 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
+xl0 s2 s3 s4 s5 s6 s7 col vbp VDDA 0 load_rows6
+xl1 s8 s9 s10 s11 s12 s13 col vbp VDDA 0 load_rows6
+xl2 s14 s15 s16 s17 s18 s19 col vbp VDDA 0 load_rows6
+xl3 s20 s21 s22 s23 s24 s25 col vbp VDDA 0 load_rows6
+xl4 s26 s27 s28 s29 s30 s31 col vbp VDDA 0 load_rows6
+.include ../cells/load_rows.spice
 
 * bias: bench current sink, 10 uA with 100 MOhm
 xcb vbp ibias VDDA 0 colbias

@@ -1,22 +1,4 @@
 noise: the read's input-referred noise, an estimate from small-signal runs at the read's bias points
-* ngspice's devices are silent in transient and it has no periodic noise analysis, so the read's noise is
-* put together from terms (measure/noise.py adds them, root sum of squares, at adc_in):
-*  1. the selected follower with its load (the column's 31 other sites, colbias, adc_core with its mux on
-*     and its DAC's bottom plates sampling), .noise at adc_in from 10 Hz to 10 GHz, far past the
-*     follower's bandwidth (the sample at the top plate's opening holds the whole band folded onto it);
-*     the shares of the sites and colbias are kept. The mux's and the DAC's switches are passive: what the
-*     array holds of their noise is the sampling network's kT/C, term 3;
-*  2. the sense node's reset opening, kT/C0 with C0 the sense node's whole capacitance at 0 fF, through
-*     the follower's gain (C0 from a 1 A AC current into sns, as benches/tile_read.sp; the gain from .ac);
-*  3. the DAC's top-plate opening, kT/C_top, referred to the input by 1/att (C_top from a 1 A AC current
-*     into top with its switch open; att = top/adc_in with it open, the bottom plates sampling);
-*  4. the comparator's input pair at the start of its evaluation, .noise of a copy of the pair, integrated
-*     up to 1/(2 t_int), t_int the evaluation's integration time (below), referred by 1/att;
-*  5. the comparator's hold capacitors, sampled at each decision when its input switches open, kT/C on
-*     each side (C from a 1 A AC current into each input of a comparator in its reset phase), by 1/att.
-* Term 5's capacitances and t_int come from the comparator cell alone (xcmpa, its schematic) beside the
-* column: t_int needs its inner nodes, which an extracted adc_core would not keep by name.
-* No KLU: it breaks .noise. The temperature is the corner's.
 
 vdda VDDA 0 {vdd}
 vddl VDDL 0 {vddl}
@@ -31,36 +13,12 @@ xsa sns col col vbp 0 0 0 VDDA 0 pixel_site
 
 * the 31 other rows of the column: pixel sites held in reset, followers powered down
 xs1 s1 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
-xs2 s2 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
-xs3 s3 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
-xs4 s4 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
-xs5 s5 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
-xs6 s6 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
-xs7 s7 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
-xs8 s8 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
-xs9 s9 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
-xs10 s10 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
-xs11 s11 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
-xs12 s12 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
-xs13 s13 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
-xs14 s14 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
-xs15 s15 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
-xs16 s16 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
-xs17 s17 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
-xs18 s18 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
-xs19 s19 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
-xs20 s20 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
-xs21 s21 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
-xs22 s22 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
-xs23 s23 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
-xs24 s24 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
-xs25 s25 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
-xs26 s26 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
-xs27 s27 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
-xs28 s28 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
-xs29 s29 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
-xs30 s30 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
-xs31 s31 col col vbp VDDA VDDA VDDA VDDA 0 pixel_site
+xl0 s2 s3 s4 s5 s6 s7 col vbp VDDA 0 load_rows6
+xl1 s8 s9 s10 s11 s12 s13 col vbp VDDA 0 load_rows6
+xl2 s14 s15 s16 s17 s18 s19 col vbp VDDA 0 load_rows6
+xl3 s20 s21 s22 s23 s24 s25 col vbp VDDA 0 load_rows6
+xl4 s26 s27 s28 s29 s30 s31 col vbp VDDA 0 load_rows6
+.include ../cells/load_rows.spice
 
 * bias: bench current sink, 10 uA with 100 MOhm (as benches/hold.sp)
 xcb vbp ibias VDDA 0 colbias
@@ -100,7 +58,8 @@ vd2 VDDA pair_d2 0
 hd1 pair_h1 0 vd1 1
 hd2 pair_out pair_h1 vd2 -1
 
-* --- the comparator alone, for its integration time and its inputs' capacitance: inp at VDDA/2, inn
+* --- the comparator alone (its schematic: t_int needs its inner nodes, which an extracted adc_core would
+* not keep by name), for its integration time and its inputs' capacitance: inp at VDDA/2, inn
 * 1 mV below (held by sources through 1 kOhm, as the top plate and vcm hold them within a decision),
 * clk at VDDA levels with 0.2 ns edges, high from 1 ns. t_int: from cke's rise through VDDA/2 (the
 * evaluation's start) until the first of o1, o2 has fallen 0.5 V, about the hv PMOS latch's threshold
@@ -115,6 +74,7 @@ vck cck 0 pulse(0 {vdd} 1n 0.2n 0.2n 40n 100n)
 xcmpa cpi cni cck cmpa VDDA VDDL 0 comparator
 ccmpa cmpa 0 2f
 
+* No KLU: it breaks .noise. The temperature is the corner's.
 .control
 set wr_singlescale
 set wr_vecnames

@@ -15,7 +15,7 @@ module sar_ctrl_reset_tb;
     localparam real T = 250.0;
 
     logic       clk = 1'b0, rst_n = 1'b0, start = 1'b0, cmp = 1'bx;
-    logic       rst, cplb, tsamp, samp, cclk, done, next;
+    logic       rst, cplb, tsamp, samp, cclk, done, next, fon;
     logic [5:0] b, code;
 
     sar_ctrl dut (.*);
@@ -30,8 +30,8 @@ module sar_ctrl_reset_tb;
     always @(posedge clk) if (!rst_n) rose = 1;
     always @(negedge clk) if (!rst_n && rose) applied = 1;
 
-    localparam int N = 9;
-    string names[N] = '{"rst", "cplb", "tsamp", "samp", "b", "cclk", "code", "done", "next"};
+    localparam int N = 10;
+    string names[N] = '{"rst", "cplb", "tsamp", "samp", "b", "cclk", "code", "done", "next", "fon"};
     bit    unknown[N];
     int    samples = 0;
 
@@ -40,7 +40,7 @@ module sar_ctrl_reset_tb;
         if (!applied) return;
         samples++;
         v = '{{5'b0, rst}, {5'b0, cplb}, {5'b0, tsamp}, {5'b0, samp}, b, {5'b0, cclk}, code,
-              {5'b0, done}, {5'b0, next}};
+              {5'b0, done}, {5'b0, next}, {5'b0, fon}};
         for (int i = 0; i < N; i++)
             if ($isunknown(v[i]) && !unknown[i]) begin
                 unknown[i] = 1;

@@ -20,7 +20,7 @@ module sar_ctrl_tb;
     localparam real T_IN = 50.0;        // start and rst_n move this long after a rise of clk, ns
 
     logic       clk = 1'b0, rst_n = 1'b0, start = 1'b0, cmp = 1'b0;
-    logic       rst, cplb, tsamp, samp, cclk, done, next;
+    logic       rst, cplb, tsamp, samp, cclk, done, next, fon;
     logic [5:0] b, code;
 
     sar_ctrl dut (.*);
@@ -134,6 +134,7 @@ module sar_ctrl_tb;
             expect1("cplb",  cplb,  !(in_read && ((phase == 0 && !high) || phase == 1)));
             expect1("cclk",  cclk,  in_read && phase >= 2 && !high);
             expect1("next",  next,  in_read && phase == 6);
+            expect1("fon",   fon,   !(in_read && phase >= 2 && phase <= 6));
             expect1("done",  done,  done_exp);
             if (b !== b_exp())
                 fail($sformatf("b = %b, want %b (c%0d, clk %b)", b, b_exp(), phase, high));
@@ -146,7 +147,7 @@ module sar_ctrl_tb;
     task automatic check_idle();
         expect1("samp", samp, 0);   expect1("tsamp", tsamp, 0);   expect1("rst", rst, 1);
         expect1("cplb", cplb, 1);   expect1("cclk", cclk, 0);     expect1("next", next, 0);
-        expect1("done", done, 0);
+        expect1("done", done, 0);   expect1("fon", fon, 1);
         if (b !== 6'd0)    fail($sformatf("b = %b after rst_n low, want 000000", b));
         if (code !== 6'd0) fail($sformatf("code = %0d after rst_n low, want 0", code));
     endtask
@@ -164,7 +165,7 @@ module sar_ctrl_tb;
 
     // --- checks on the edges themselves ------------------------------------------------------------------
     // every output moves only at an edge of clk or of rst_n (the RTL has no delays)
-    always @(rst or cplb or tsamp or samp or b or cclk or code or done or next)
+    always @(rst or cplb or tsamp or samp or b or cclk or code or done or next or fon)
         if ($realtime > 0 && $realtime != t_clk_edge && $realtime != t_rstn_edge)
             fail("an output moved away from every edge of clk and rst_n");
 

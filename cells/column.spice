@@ -1,4 +1,4 @@
-.subckt column rst_l cplb_l tsamp_l samp_l b5_l b4_l b3_l b2_l b1_l b0_l cclk_l col_en_l
+.subckt column rst_l cplb_l tsamp_l samp_l b5_l b4_l b3_l b2_l b1_l b0_l cclk_l col_en_l fon_l
 + sel0_l sel1_l sel2_l sel3_l sel4_l sel5_l sel6_l sel7_l cmp
 + plate0 plate1 plate2 plate3 plate4 plate5 plate6 plate7 plate8 plate9 plate10 plate11 plate12
 + plate13 plate14 plate15 plate16 plate17 plate18 plate19 plate20 plate21 plate22 plate23 plate24
@@ -17,6 +17,7 @@ xbf_b1    b1_d    b1_l    VDDL VSS sg13g2_buf_1
 xbf_b0    b0_d    b0_l    VDDL VSS sg13g2_buf_1
 xbf_cclk  cclk_d  cclk_l  VDDL VSS sg13g2_buf_1
 xbf_en    en_d    col_en_l VDDL VSS sg13g2_buf_1
+xbf_fon   fon_d   fon_l   VDDL VSS sg13g2_buf_1
 xbf_sel0  sel0_d  sel0_l  VDDL VSS sg13g2_buf_1
 xbf_sel1  sel1_d  sel1_l  VDDL VSS sg13g2_buf_1
 xbf_sel2  sel2_d  sel2_l  VDDL VSS sg13g2_buf_1
@@ -39,6 +40,7 @@ xls_b1    b1_d    b1_h    b1b_h    VDDL VDDA VSS lshift
 xls_b0    b0_d    b0_h    b0b_h    VDDL VDDA VSS lshift
 xls_cclk  cclk_d  cclk_h  cclkb_h  VDDL VDDA VSS lshift
 xls_en    en_d    en_h    enb_h    VDDL VDDA VSS lshift
+xls_fon   fon_d   fon_h   fonb_h   VDDL VDDA VSS lshift
 * one select shifter a row, in the row's pitch
 xls_sel0  sel0_d  sel0_h  sel0b_h  VDDL VDDA VSS lshift
 xls_sel1  sel1_d  sel1_h  sel1b_h  VDDL VDDA VSS lshift
@@ -49,52 +51,31 @@ xls_sel5  sel5_d  sel5_h  sel5b_h  VDDL VDDA VSS lshift
 xls_sel6  sel6_d  sel6_h  sel6b_h  VDDL VDDA VSS lshift
 xls_sel7  sel7_d  sel7_h  sel7b_h  VDDL VDDA VSS lshift
 
-* --- 8 active rows: row driver (rst cplb sel selb rst_k cplb_k) and pixel site (sns col fb vbp rst
-* cplb selb: the pixel and its power-gated follower, fb tied to col here for unity gain); the follower's
-* power gate follows the row's select
-xrd0 rst_h cplb_h sel0_h sel0b_h rst_k0 cplb_k0 VDDA VSS rowdrv
-xrd1 rst_h cplb_h sel1_h sel1b_h rst_k1 cplb_k1 VDDA VSS rowdrv
-xrd2 rst_h cplb_h sel2_h sel2b_h rst_k2 cplb_k2 VDDA VSS rowdrv
-xrd3 rst_h cplb_h sel3_h sel3b_h rst_k3 cplb_k3 VDDA VSS rowdrv
-xrd4 rst_h cplb_h sel4_h sel4b_h rst_k4 cplb_k4 VDDA VSS rowdrv
-xrd5 rst_h cplb_h sel5_h sel5b_h rst_k5 cplb_k5 VDDA VSS rowdrv
-xrd6 rst_h cplb_h sel6_h sel6b_h rst_k6 cplb_k6 VDDA VSS rowdrv
-xrd7 rst_h cplb_h sel7_h sel7b_h rst_k7 cplb_k7 VDDA VSS rowdrv
-xs0 plate0 col col vbp rst_k0 cplb_k0 sel0b_h VDDA VSS pixel_site
-xs1 plate1 col col vbp rst_k1 cplb_k1 sel1b_h VDDA VSS pixel_site
-xs2 plate2 col col vbp rst_k2 cplb_k2 sel2b_h VDDA VSS pixel_site
-xs3 plate3 col col vbp rst_k3 cplb_k3 sel3b_h VDDA VSS pixel_site
-xs4 plate4 col col vbp rst_k4 cplb_k4 sel4b_h VDDA VSS pixel_site
-xs5 plate5 col col vbp rst_k5 cplb_k5 sel5b_h VDDA VSS pixel_site
-xs6 plate6 col col vbp rst_k6 cplb_k6 sel6b_h VDDA VSS pixel_site
-xs7 plate7 col col vbp rst_k7 cplb_k7 sel7b_h VDDA VSS pixel_site
+* --- 8 active rows: row driver (rst cplb sel selb fon rst_k cplb_k selb_k) and pixel site (sns col fb
+* vbp rst cplb selb: the pixel and its power-gated follower, fb tied to col here for unity gain); the
+* follower's power gate is on while its row is selected and fon is high
+xrd0 rst_h cplb_h sel0_h sel0b_h fon_h rst_k0 cplb_k0 selb_k0 VDDA VSS rowdrv
+xrd1 rst_h cplb_h sel1_h sel1b_h fon_h rst_k1 cplb_k1 selb_k1 VDDA VSS rowdrv
+xrd2 rst_h cplb_h sel2_h sel2b_h fon_h rst_k2 cplb_k2 selb_k2 VDDA VSS rowdrv
+xrd3 rst_h cplb_h sel3_h sel3b_h fon_h rst_k3 cplb_k3 selb_k3 VDDA VSS rowdrv
+xrd4 rst_h cplb_h sel4_h sel4b_h fon_h rst_k4 cplb_k4 selb_k4 VDDA VSS rowdrv
+xrd5 rst_h cplb_h sel5_h sel5b_h fon_h rst_k5 cplb_k5 selb_k5 VDDA VSS rowdrv
+xrd6 rst_h cplb_h sel6_h sel6b_h fon_h rst_k6 cplb_k6 selb_k6 VDDA VSS rowdrv
+xrd7 rst_h cplb_h sel7_h sel7b_h fon_h rst_k7 cplb_k7 selb_k7 VDDA VSS rowdrv
+xs0 plate0 col col vbp rst_k0 cplb_k0 selb_k0 VDDA VSS pixel_site
+xs1 plate1 col col vbp rst_k1 cplb_k1 selb_k1 VDDA VSS pixel_site
+xs2 plate2 col col vbp rst_k2 cplb_k2 selb_k2 VDDA VSS pixel_site
+xs3 plate3 col col vbp rst_k3 cplb_k3 selb_k3 VDDA VSS pixel_site
+xs4 plate4 col col vbp rst_k4 cplb_k4 selb_k4 VDDA VSS pixel_site
+xs5 plate5 col col vbp rst_k5 cplb_k5 selb_k5 VDDA VSS pixel_site
+xs6 plate6 col col vbp rst_k6 cplb_k6 selb_k6 VDDA VSS pixel_site
+xs7 plate7 col col vbp rst_k7 cplb_k7 selb_k7 VDDA VSS pixel_site
 
-* --- 24 load rows: pixel sites held in reset (rst and cplb high: sns and coupling plate at VSS),
-* followers powered down (selb at VDDA); their outputs load the column line as the real rows do
-xs8 plate8 col col vbp VDDA VDDA VDDA VDDA VSS pixel_site
-xs9 plate9 col col vbp VDDA VDDA VDDA VDDA VSS pixel_site
-xs10 plate10 col col vbp VDDA VDDA VDDA VDDA VSS pixel_site
-xs11 plate11 col col vbp VDDA VDDA VDDA VDDA VSS pixel_site
-xs12 plate12 col col vbp VDDA VDDA VDDA VDDA VSS pixel_site
-xs13 plate13 col col vbp VDDA VDDA VDDA VDDA VSS pixel_site
-xs14 plate14 col col vbp VDDA VDDA VDDA VDDA VSS pixel_site
-xs15 plate15 col col vbp VDDA VDDA VDDA VDDA VSS pixel_site
-xs16 plate16 col col vbp VDDA VDDA VDDA VDDA VSS pixel_site
-xs17 plate17 col col vbp VDDA VDDA VDDA VDDA VSS pixel_site
-xs18 plate18 col col vbp VDDA VDDA VDDA VDDA VSS pixel_site
-xs19 plate19 col col vbp VDDA VDDA VDDA VDDA VSS pixel_site
-xs20 plate20 col col vbp VDDA VDDA VDDA VDDA VSS pixel_site
-xs21 plate21 col col vbp VDDA VDDA VDDA VDDA VSS pixel_site
-xs22 plate22 col col vbp VDDA VDDA VDDA VDDA VSS pixel_site
-xs23 plate23 col col vbp VDDA VDDA VDDA VDDA VSS pixel_site
-xs24 plate24 col col vbp VDDA VDDA VDDA VDDA VSS pixel_site
-xs25 plate25 col col vbp VDDA VDDA VDDA VDDA VSS pixel_site
-xs26 plate26 col col vbp VDDA VDDA VDDA VDDA VSS pixel_site
-xs27 plate27 col col vbp VDDA VDDA VDDA VDDA VSS pixel_site
-xs28 plate28 col col vbp VDDA VDDA VDDA VDDA VSS pixel_site
-xs29 plate29 col col vbp VDDA VDDA VDDA VDDA VSS pixel_site
-xs30 plate30 col col vbp VDDA VDDA VDDA VDDA VSS pixel_site
-xs31 plate31 col col vbp VDDA VDDA VDDA VDDA VSS pixel_site
+* --- 24 load rows (cells/load_rows.spice, six a block), held in reset with their followers powered down
+xl0 plate8 plate9 plate10 plate11 plate12 plate13 col vbp VDDA VSS load_rows6
+xl1 plate14 plate15 plate16 plate17 plate18 plate19 col vbp VDDA VSS load_rows6
+xl2 plate20 plate21 plate22 plate23 plate24 plate25 col vbp VDDA VSS load_rows6
+xl3 plate26 plate27 plate28 plate29 plate30 plate31 col vbp VDDA VSS load_rows6
 
 * --- column bias; the ADC core (the mux onto adc_in, the DAC, the comparator on its top plate)
 xcb   vbp ibias VDDA VSS colbias
@@ -104,8 +85,11 @@ xadc  col adc_in top vcm en_h enb_h samp_h sampb_h tsamp_h tsampb_h b5_h b4_h b3
 * --- wire-load estimates (kit-free). The column line, fb and vbp are the 32 stacked sites' own bus
 * segments (1.6 mm at a 50 um pitch), held by each site's extraction; adc_in and the DAC's wiring are
 * adc_core's own; no estimate is added for them.
-* shared rst and cplb lines: 1.6 mm (240 fF) plus the inputs of the 24 load rows' row drivers that
-* are not simulated as transistors (~3 fF of gate each: 72 fF)
-crst   rst_h  VSS 312f
-ccplb  cplb_h VSS 312f
+* The shared rst, cplb and fon lines run down the strip of row drivers, each driver holding its own
+* 50 um segment; the 8 drivers simulated here carry theirs in their extraction. The other 24 rows'
+* segments and inputs, from one extracted row driver, unselected, at typ (rst 12.1, cplb 9.5 and fon
+* 10.2 fF a row): 24 times that.
+crst   rst_h  VSS 290f
+ccplb  cplb_h VSS 228f
+cfon   fon_h  VSS 245f
 .ends column

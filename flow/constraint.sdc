@@ -14,7 +14,7 @@ set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {start rst_n cmp}]
 
 # the outputs feed kit buffers ahead of the level shifters (flip at most 20 ns): each is due 50 ns
 # before the next rise of clk
-set data_out [get_ports {rst cplb tsamp samp b[*] code[*] done next}]
+set data_out [get_ports {rst cplb tsamp samp b[*] code[*] done next fon}]
 set_output_delay 50.0 -clock clk $data_out
 set_load 0.01 [all_outputs]
 # cclk has no output delay: it is the clock itself, gated, and its edges follow clk's falls (the logic

@@ -7,7 +7,8 @@ at the corner's temperature; V rms):
     follower   = the follower's side of the noise at adc_in in the sampling state, 10 Hz to 10 GHz (the
                  sample holds the whole band folded onto it): the root sum of squares of the integrated
                  shares that ngspice gives each noise source (its pts_per_summary), kept for the sources
-                 of the selected site (xsa), the column's other sites (xs1..xs31) and colbias (xcb).
+                 of the selected site (xsa), the column's other sites (xs1 and the load rows xl0..xl4)
+                 and colbias (xcb).
                  The mux's and the DAC's switches (xadc) are left out: their noise is what the sampling
                  network holds as kT/C, the dac_ktc term; their share at adc_in is printed as
                  switches_adc_in_mv, outside the total
@@ -91,7 +92,7 @@ def integrate_power(freq, density, f_hi=None):
     return float(np.sum(pieces))
 
 
-FRONT = re.compile(r"xsa|xs\d+|xcb")
+FRONT = re.compile(r"xsa|xs\d+|xl\d+|xcb")
 
 
 def read_shares(path):

@@ -14,7 +14,8 @@ module sar_ctrl (
     output logic       cclk,    // comparator clock, high from a fall of clk to the next rise
     output logic [5:0] code,    // last read's code, 63 - N, rising with Cf
     output logic       done,    // high for one cycle when code is new
-    output logic       next     // high during c6: the outside world moves row select at c7's rise
+    output logic       next,    // high during c6: the outside world moves row select at c7's rise
+    output logic       fon      // follower power: high while idle or in reset; low from c2's rise to c7's rise
 );
     logic       active;     // a read is running
     logic [2:0] cnt;        // the cycle of the read, 0..7
@@ -37,7 +38,11 @@ module sar_ctrl (
             code   <= 6'd0;
             done   <= 1'b0;
             next   <= 1'b0;
+            fon    <= 1'b1;
         end else begin
+            // the follower is off from c2's rise, once the DAC's bottom plates have left the column, to
+            // c7's rise, when the next row's select moves; on in c0 and c1 and whenever no read runs
+            fon  <= !(active && (cnt >= 3'd1) && (cnt <= 3'd5));
             done <= last;
             next <= active && (cnt == 3'd5);
             cen  <= active && (cnt >= 3'd1) && (cnt <= 3'd6);

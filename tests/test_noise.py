@@ -53,7 +53,7 @@ def test_frequencies_that_do_not_rise_fail():
         noise.integrate_power(f[::-1], d)
 
 
-SHARES = {"xsa": 0.12e-3, "xs1": 0.01e-3, "xs31": 0.02e-3, "xcb": 0.04e-3, "xadc": 0.3e-3, "rvcm": 0.01e-3}
+SHARES = {"xsa": 0.12e-3, "xs1": 0.01e-3, "xl4": 0.02e-3, "xcb": 0.04e-3, "xadc": 0.3e-3, "rvcm": 0.01e-3}
 
 
 def figures(terms=TERMS, shares=SHARES, pair=1e-8, t_int=0.2e-9, temp=27.0, vdd=3.3):
@@ -67,7 +67,8 @@ def test_known_terms():
     assert out["sense_ktc_mv"] == pytest.approx(0.3406, abs=2e-4)
     assert out["dac_ktc_mv"] == pytest.approx(math.sqrt(KT27 / 356e-15) / att * 1e3, rel=1e-6)
     assert out["cmp_hold_mv"] == pytest.approx(math.sqrt(2 * KT27 / 26e-15) / att * 1e3, rel=1e-6)
-    # the sites and colbias, not the ADC core's switches nor the bench's vcm reference
+    # the sites (xs1 and a block of load rows among them) and colbias, not the ADC core's switches nor
+    # the bench's vcm reference
     assert out["follower_mv"] == pytest.approx(math.sqrt(0.12 ** 2 + 0.01 ** 2 + 0.02 ** 2 + 0.04 ** 2), rel=1e-9)
     assert out["switches_adc_in_mv"] == pytest.approx(0.3, rel=1e-9)
     # the pair's white 10 nV/rtHz up to 1/(2 * 0.2 ns) = 2.5 GHz
