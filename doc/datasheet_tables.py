@@ -1,6 +1,6 @@
 """Writes the generated part of doc/datasheet.md (between its 'generated' markers) from one run of
 `make test` (its signoff folders, e.g. build/signoff): the electrical table of the column's rows at
-each corner with where each figure comes from, the drawn tile's and ADC core's rows, the ADC's
+each corner with where each figure comes from, the drawn tile's, ADC core's and periphery's rows, the ADC's
 threshold and linearity, the read's noise estimate, the power from each supply beside the logic's
 estimate from the flow, and the codes of the column bench.
 
@@ -20,16 +20,22 @@ FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 
 # where each bench's figures come from
 SOURCE = {
-    "column": "extracted sites and ADC core, schematic periphery",
-    "mismatch": "extracted sites and ADC core, schematic periphery",
-    "hold": "extracted sites and ADC core, schematic periphery",
-    "follower_ac": "extracted site and ADC core, schematic periphery",
-    "model": "model (block runs on the extracted site and ADC core)",
+    "column": "extracted: every analog block",
+    "mismatch": "extracted: every analog block",
+    "hold": "extracted sites, bias and ADC core",
+    "follower_ac": "extracted site, bias and ADC core",
+    "model": "model (block runs on the extracted blocks)",
     "logic": "RTL in Icarus, with the model",
     "flow": "routed netlist (stock flow)",
     "tile_read": "extracted tile",
     "adc_read": "extracted ADC core",
+    "rowdrv_tb": "extracted row driver and site",
+    "lshift_tb": "extracted level shifter",
+    "colbias_tb": "extracted bias and site",
 }
+# the drawn periphery's configurations, each with its own rows and corners
+PERIPHERY = [("rowdrv", "The drawn row driver"), ("colbias", "The drawn column bias"),
+             ("lshift", "The drawn level shifter, at its supply pairings")]
 # the noise bench's terms (mV rms at adc_in) and what each is
 NOISE = [("follower_mv", "selected follower with its load (.noise)"),
          ("sense_ktc_mv", "sense node's reset opening (kT/C)"),
@@ -108,13 +114,15 @@ def limit(row):
     return ", ".join(parts)
 
 
-def row_table(rows, found):
-    lines = ["| row | limit | slow_cold | typ | fast_hot | unit | from |", "|---|---|---|---|---|---|---|"]
+def row_table(rows, found, columns=CORNERS):
+    """The rows' table with one column a corner of columns (a row that names fewer corners leaves the
+    others empty)."""
+    lines = ["| row | limit | " + " | ".join(columns) + " | unit | from |", "|---" * (len(columns) + 4) + "|"]
     for row in rows:
         bench = row["figure"].split(".", 1)[0]
-        corners = row.get("corners", CORNERS)
+        corners = row.get("corners", columns)
         cells = []
-        for corner in CORNERS:
+        for corner in columns:
             if corner in corners:
                 if (row["name"], corner) not in found:
                     raise DatasheetError(f"row {row['name']}: no value at {corner}")
@@ -136,9 +144,10 @@ def generated(build, run_name):
     tile = values(build / "tile" / "spec" / "values.csv")
     out = [BEGIN, "",
            f"From {run_name}: signoff's values.csv and the benches' logs under build/signoff/ (column, "
-           "tile and adc). \"from\" says what was simulated: the column's benches run every row's pixel "
-           "site and the ADC core (mux, DAC, comparator) as extracted from their drawings, and the row "
-           "drivers, shifters and bias (the periphery) as schematics.", "",
+           "tile, adc, rowdrv, colbias, lshift). \"from\" says what was simulated: the column's benches run "
+           "every analog block as extracted from its drawing (the pixel sites, the ADC core with its mux, DAC "
+           "and comparator, the row drivers, the shifters and the bias); the kit's buffers at the logic's "
+           "outputs are the kit's cells.", "",
            "### The column's rows at each corner", ""]
     out += row_table(rows_of("signoff/column.limits.toml"), found)
     out += ["", "### The drawn tile", ""]
@@ -146,6 +155,12 @@ def generated(build, run_name):
     adc = build / "adc" / "spec"
     out += ["", "### The drawn ADC core", ""]
     out += row_table(rows_of("signoff/adc.limits.toml"), values(adc / "values.csv"))
+    for name, title in PERIPHERY:
+        config = f"signoff/{name}.toml"
+        with open(config, "rb") as handle:
+            corners = [corner["name"] for corner in tomllib.load(handle).get("corner", [])]
+        out += ["", f"### {title}", ""]
+        out += row_table(rows_of(config), values(build / name / "spec" / "values.csv"), corners)
     adc_logs, adc_posts = per_corner(adc / "adc_read", "post.log")
     out += ["", "The ADC's decision threshold, referred to the input (negative: it decides 1 below the trial "
             "level), from the drawn core's conversions: adc_read's decomposition (the top plate's charge "
@@ -175,7 +190,7 @@ def generated(build, run_name):
             "| supply | slow_cold | typ | fast_hot | unit | from |", "|---|---|---|---|---|---|"]
     for name, label in (("power_vdda_mw", "VDDA"), ("power_vddl_mw", "VDDL (kit buffers at the logic's outputs)"),
                         ("power_mw", "both")):
-        out.append(f"| {label} | {cells(logs, posts, name, 1e3)} | uW | extracted sites and ADC core, schematic periphery |")
+        out.append(f"| {label} | {cells(logs, posts, name, 1e3)} | uW | extracted: every analog block |")
     flow = sorted((column / "flow").glob("*/command.log"))
     if len(flow) != 1:
         raise DatasheetError(f"{column / 'flow'}: {len(flow)} runs of the flow bench, not one")

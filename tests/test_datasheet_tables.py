@@ -22,7 +22,7 @@ def test_each_value_lands_under_its_own_corner_in_either_order(tmp_path, order):
     lines = ["code_span,slow_cold,20.0,codes,schematic", "code_span,typ,19.0,codes,schematic",
              "code_span,fast_hot,18.0,codes,schematic"][::order]
     table = tables.row_table([ROW], tables.values(csv(tmp_path, lines)))
-    assert table[-1] == "| Span | >= 16 | 20 | 19 | 18 | codes | extracted sites and ADC core, schematic periphery |"
+    assert table[-1] == "| Span | >= 16 | 20 | 19 | 18 | codes | extracted: every analog block |"
 
 
 def test_a_sampled_rows_statistic_is_named_and_a_one_corner_row_leaves_the_others_empty(tmp_path):
@@ -63,3 +63,17 @@ def test_a_figure_at_each_corner_lands_in_corner_order_and_a_missing_one_fails(t
     assert tables.cells(logs, found, "noise_mv", 1e3) == "1500 | 2500 | 3500"
     with pytest.raises(tables.DatasheetError):
         tables.cells(logs, found, "noise_lsb")
+
+
+def test_a_configuration_of_its_own_corners_gets_its_own_columns(tmp_path):
+    flip = {"name": "lshift_flip_fall", "figure": "lshift_tb.tflip_fall_ns", "max": 20, "unit": "ns",
+            "about": "Fall"}
+    found = tables.values(csv(tmp_path, ["lshift_flip_fall,ss_cold_hi,3.35,ns,extracted",
+                                         "lshift_flip_fall,typ,2.8,ns,extracted",
+                                         "lshift_flip_fall,sf_cold_hi,2.68,ns,extracted"]))
+    table = tables.row_table([flip], found, ["typ", "sf_cold_hi", "ss_cold_hi"])
+    assert table[0] == "| row | limit | typ | sf_cold_hi | ss_cold_hi | unit | from |"
+    assert table[1] == "|---|---|---|---|---|---|---|"
+    assert table[-1] == "| Fall | <= 20 | 2.8 | 2.68 | 3.35 | ns | extracted level shifter |"
+    with pytest.raises(tables.DatasheetError):
+        tables.row_table([flip], found, ["typ", "slow_cold"])

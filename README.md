@@ -20,8 +20,9 @@ finger Cf                                                                       
        |         cpl <-[MP1/MN2]<- cplb_k     +-----| colmux  |--------| sardac |-----|cmp|--> cmp  |
        +--> follower (5T, PMOS in, gated) ----+     +---------+        | 6b BPS | vcm>|   |         |
             tail from vbp, gate selb_k        |  colbias: ibias -> vbp +--------+     +---+         |
-  rowdrv_k: rst_k = rst OR !sel_k, cplb_k = cplb OR !sel_k    ^ samp tsamp b[5:0]   ^ cclk +--------+
-  level shifters (VDDL -> VDDA): rst cplb tsamp samp b[5:0] cclk col_en sel[7:0] <- sar_ctrl and pins
+  rowdrv_k: rst_k = rst OR !sel_k, cplb_k = cplb OR !sel_k,   ^ samp tsamp b[5:0]   ^ cclk +--------+
+            selb_k = NAND(sel_k, fon): the follower on from c7 to c2 of its read only
+  level shifters (VDDL -> VDDA): rst cplb fon tsamp samp b[5:0] cclk col_en sel[7:0] <- sar_ctrl and pins
 ```
 
 ## Results
@@ -129,13 +130,15 @@ PDK_ROOT (default /opt/pdk), and **signoff**, the sign-off command. Only signoff
 .ci/run installs what a registry serves and runs `make test`.
 
 ## Layout of the project
-cells/ (xschem leaves, one block a file; column.spice, pixel_site.spice, tile.spice and adc_core.spice by hand),
+cells/ (xschem leaves, one block a file; column.spice, load_rows.spice, pixel_site.spice, tile.spice and
+adc_core.spice by hand),
 benches/ (ngspice decks; crossings.toml, the leaf benches at the crossings), measure/ (Python figures),
 tests/ (pytest; cases/ self-made inputs, faults/ planted bugs), rtl/ (sar_ctrl.sv), model/
 (column_model.sv, the column's real-number model, and its sweep bench), layout/ (tile.py,
 the script that draws the pixel site and the 2x2 tile; adc.py, which draws the ADC core from the DAC of
-adc_dac.py and the comparator and mux of adc_cmp.py; draw.py, the helpers they share; png.py, the
-pictures), signoff/ (column.toml, tile.toml, adc.toml, lshift.toml, the limits copies, pending), doc/
-(datasheet.md with its plots and the scripts that make them, design.md, design_review.rst, failures.md,
-runs.md with runs_cpu.py and devices.py, crossings.md, tile.png, adc.png, model/ the model's parameters
-at each corner), flow/ (flow.sh, sar_ctrl through the stock OpenROAD flow, with its config.mk and SDC).
+adc_dac.py and the comparator and mux of adc_cmp.py; rowdrv.py, lshift.py and colbias.py, the periphery;
+draw.py, the helpers they share; png.py, the pictures), signoff/ (column.toml, tile.toml, adc.toml,
+rowdrv.toml, lshift.toml, colbias.toml, the limits copies, pending), doc/ (datasheet.md with its plots and
+the scripts that make them, design.md, design_review.rst, failures.md, runs.md with runs_cpu.py and
+devices.py, crossings.md, tile.png, adc.png, periphery.png, model/ the model's parameters at each
+corner), flow/ (flow.sh, sar_ctrl through the stock OpenROAD flow, with its config.mk and SDC).

@@ -2,10 +2,11 @@
 
 Every figure below comes from one run: `.ci/run` on a clean clone of commit a0970df (2026-12-23,
 `make test`; doc/runs.md), read by doc/datasheet_tables.py and doc/datasheet_plots.py (`make
-datasheet`). Each figure says what was simulated: the pixel site and the ADC core (the column mux, the
-DAC and the comparator) as extracted from their drawings (Magic, capacitance only) with the row
-drivers, shifters and bias as schematics, the extracted tile or ADC core alone, the real-number model,
-the RTL in Icarus, or the routed logic; the noise is an estimate from .noise and kT/C. No figure of the
+datasheet`). Each figure says what was simulated: every analog block of the column (the pixel sites,
+the ADC core with the column mux, the DAC and the comparator, the row drivers, the level shifters and
+the column bias) as extracted from its drawing (Magic, capacitance only), a drawn block alone (the tile,
+the ADC core, the row driver, the shifter, the bias), the real-number model, the RTL in Icarus, or the
+routed logic; the noise is an estimate from .noise and kT/C. No figure of the
 tables or plots is typed in.
 
 ## What it is
@@ -53,11 +54,11 @@ full column has a select a row.
 
 | edge | what happens |
 |---|---|
-| c7 rise of the read before | sel moves to this row (on `next`) while its sense node is still held at VSS: the follower powers up with its input held |
+| c7 rise of the read before | sel moves to this row (on `next`) while its sense node is still held at VSS, and the follower's power (fon) returns: the follower powers up with its input held |
 | c0 rise | start seen; the DAC's bottom plates track the column and its top plate is at vcm; the sense node's reset opens |
 | c0 fall | the coupling plate goes to VDDA; the sense node settles to V(Cf) |
 | c1 fall | the DAC's top plate opens: the sampling instant |
-| c2 rise | MSB trial; the coupling plate falls while the sense node floats |
+| c2 rise | MSB trial; the coupling plate falls while the sense node floats; the follower's tail turns off (fon falls) and the column line floats until c7 |
 | c2 fall | the sense node's reset closes again |
 | c2 to c7 fall | the comparator decides, from each fall of clk to the next rise; each bit is kept or dropped at the rise |
 | c8 rise | code valid, done high for one cycle; the next read's c0 |
@@ -155,13 +156,12 @@ Input-referred at adc_in, rms: an estimate from .noise and kT/C (ngspice's devic
 Made by doc/datasheet_plots.py from the run named at the top.
 
 The code against Cf at each corner: the model's 1 fF sweep, the model bench's transistor reads at 0, 30
-and 60 fF, and the column bench's reads at 0 to 60 fF (extracted pixel sites and ADC core, schematic
-periphery):
+and 60 fF, and the column bench's reads at 0 to 60 fF (every analog block extracted):
 
 ![code against Cf](code_vs_cf.png)
 
 One read at typ (the column bench's 30 fF read on row 3): the sense node, the follower's output on the
-column line and the DAC's top plate (extracted pixel sites and ADC core, schematic periphery):
+column line and the DAC's top plate (every analog block extracted):
 
 ![one read](read_waves.png)
 
@@ -176,3 +176,11 @@ layout/png.py, TopMetal1 in outline): the mux at the lower left, the DAC's drive
 edge, and the comparator on the right, its inputs on two straight straps from the array:
 
 ![the ADC core](adc.png)
+
+The drawn periphery (layout/rowdrv.py, layout/lshift.py, layout/colbias.py; doc/periphery.png from
+layout/png.py, TopMetal1 in outline), left to right: the row driver on the 50 um row pitch (its outputs
+leave its right edge on the pixel site's row tracks, the shared lines run its full height on Metal3), the
+level shifter (rails along it so that copies abut side by side) and the column bias (its 1 pF cap_cmim
+over the diode and its replica, the rppd at its right, the column buses at the pixel site's x):
+
+![the periphery](periphery.png)

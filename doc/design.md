@@ -18,8 +18,11 @@ adc_core (cells/adc_core.spice: the column mux, the DAC and the comparator), is 
 from the cells of layout/adc_dac.py and layout/adc_cmp.py (section "The drawn ADC core"); signoff/adc.toml
 judges it drawn, and column.toml keys its layout, so every deck that uses the mux, the DAC or the
 comparator (column, mismatch, hold, follower_ac, noise and the model's decks) simulates its extraction.
-The row drivers, the column bias and the shifters stay schematic. layout/draw.py holds the few drawing
-helpers that both scripts use. The pixel's schematic carries no wire-load estimate: its plate, buses and
+The row driver, the level shifter and the column bias are drawn too, each by its own script
+(layout/rowdrv.py, layout/lshift.py, layout/colbias.py; section "The drawn periphery"), each judged drawn
+by its own configuration (signoff/rowdrv.toml, signoff/lshift.toml, signoff/colbias.toml), and keyed in
+column.toml: every analog leaf of the column is simulated as its extraction. layout/draw.py holds the few
+drawing helpers that the scripts share. The pixel's schematic carries no wire-load estimate: its plate, buses and
 wiring come from the extraction. Cs (cap_cmim 3.32 x 3.32 um) was sized against the site's extracted
 Cp for k = Cs/(Cs+Cp) = 0.49 at typ; tile_read prints the k, Cs and Cp that the read sees.
 
@@ -28,7 +31,7 @@ Cp for k = Cs/(Cs+Cp) = 0.49 at typ; tile_read prints the k, Cs and Cp that the 
 | pixel | sns rst cplb VDDA VSS |
 | follower | in fb out vbp selb VDDA VSS |
 | colbias | vbp ibias VDDA VSS |
-| rowdrv | rst cplb sel selb rst_k cplb_k VDDA VSS |
+| rowdrv | rst cplb sel selb fon rst_k cplb_k selb_k VDDA VSS |
 | colmux | a b en enb VDDA VSS |
 | sardac | vin top vcm samp sampb tsamp tsampb b5..b0 bb5..bb0 VDDA VSS |
 | comparator | inp inn clk out VDDA VDDL VSS |
@@ -36,7 +39,8 @@ Cp for k = Cs/(Cs+Cp) = 0.49 at typ; tile_read prints the k, Cs and Cp that the 
 | lshift | in out outb VDDL VDDA VSS |
 | pixel_site | sns col fb vbp rst cplb selb VDDA VSS |
 | tile | sns00 sns01 sns10 sns11 col0 col1 fb0 fb1 vbp0 vbp1 rst0 rst1 cplb0 cplb1 selb0 selb1 VDDA VSS |
-| column | rst_l cplb_l tsamp_l samp_l b5_l..b0_l cclk_l col_en_l sel0_l..sel7_l cmp plate0..plate31 ibias vcm VDDA VDDL VSS |
+| load_rows6 | sns0..sns5 col vbp VDDA VSS |
+| column | rst_l cplb_l tsamp_l samp_l b5_l..b0_l cclk_l col_en_l fon_l sel0_l..sel7_l cmp plate0..plate31 ibias vcm VDDA VDDL VSS |
 
 ## Departures from the architecture, and why
 - **The noise bench has a stretch row.** The specification sets no noise limit, and the architecture
@@ -64,11 +68,14 @@ Cp for k = Cs/(Cs+Cp) = 0.49 at typ; tile_read prints the k, Cs and Cp that the 
   benches/ctrl.inc holds the clock, reset, start, d_cosim and the bridges, shared by the column and
   mismatch decks. The hold and follower_ac decks drive the blocks directly.
 - **24 load rows without row drivers.** Their pixel sites are held in reset and their followers powered
-  down by tying rst, cplb and selb to VDDA, as their row drivers would with sel low. The inputs of
-  those 24 row drivers on the shared rst and cplb lines are kit-free capacitor estimates (3 fF each),
-  beside the 1.6 mm line estimates of those two lines.
-- **rowdrv's sel port is unused inside the cell** (the NOR form needs only selb). It stays in the port
-  list of the architecture.
+  down by tying rst, cplb and selb to VDDA, as their row drivers would with sel low
+  (cells/load_rows.spice: six rows a block, used by the column and by every deck that loads the column
+  line: hold, follower_ac, noise, model_front). Those 24 drivers' segments of the shared rst, cplb and
+  fon lines and their inputs are kit-free capacitor estimates in cells/column.spice, 24 times what one
+  extracted driver, unselected, carries at typ (rst 12.1, cplb 9.5, fon 10.2 fF); the 8 drivers that
+  are simulated carry their own in their extraction.
+- **rowdrv takes sel and selb.** rst_k and cplb_k are NOR forms on selb, selb_k = NAND(sel, fon) on sel;
+  both come from the row's select shifter (out and outb), so no inverter is added in the row.
 - **sardac's b5..b0 ports are unused inside the cell** (each tri-state driver needs only bb_i).
 - **rshunt = 1 TOhm on every node** ([spice] options). Without it ngspice found no operating point of
   the whole column (powered-down followers' tail nodes and the DAC's top plate have no DC path). It
@@ -89,10 +96,11 @@ rtl/sar_ctrl.sv runs the read, 8 cycles of clk (T = 250 ns), c0 to c7, the next 
 | c0 rise | start seen (idle, or at the end of a read); samp = tsamp = 1; rst = 0: sns floats |
 | c0 fall | cplb = 0: the coupling plate goes to VDDA |
 | c1 fall | tsamp = 0: the DAC's top plate opens, the sampling instant |
-| c2 rise | samp = 0, MSB trial b = 100000; cplb = 1: the coupling plate falls while sns floats |
+| c2 rise | samp = 0, MSB trial b = 100000; cplb = 1: the coupling plate falls while sns floats; fon = 0: the follower's tail is off, the column line floats |
 | c2 fall | rst = 1: MN1 holds sns at VSS again |
 | c2..c7 fall | cclk high until the next rise: the comparator decides |
 | c3..c8 rise | the bit on trial is kept (cmp = 1: vin at or above the trial level) or dropped; the next set |
+| c7 rise | fon = 1: the next row's follower powers up as that row's select rises (the reader moves sel on `next`), its input held at VSS by its reset |
 | c8 rise | code = 63 - N and done high for one cycle; `next` was high during c6 |
 
 rst returns half a cycle after cplb, never with it or before it: with rst first, MN1 would hold sns while
@@ -101,7 +109,14 @@ MN1 is still turning on as cpl falls. With cplb first, sns floats while cpl fall
 conservation takes it back to about its level before coupling (-Qinj/(C0+Cf)); the column bench prints
 the lowest level of the sense nodes as sns_min_v.
 After rst_n low every output is at its idle level at once: rst = cplb = 1, samp = tsamp = 0, b = 0,
-cclk = 0, code = 0, done = next = 0. Between reads b holds the last result N until the next c0.
+cclk = 0, code = 0, done = next = 0, fon = 1.
+fon, the follower's power, is high whenever no read runs and in reset, so that the first read after
+reset, and a read after a reset mid-read, find their follower on; in a read it is low from c2's rise to
+c7's rise. It falls at c2's rise and not with tsamp at c1's fall: the sample is held once the top plate
+has opened, and at c2's rise the DAC's bottom plates leave the column too, so nothing reads the column
+line until c7; with both at c1's fall the order of the top plate's opening and the tail's turning off
+would rest on a few ns of skew between two shifters. Each row driver makes its follower's gate line
+selb_k = NAND(sel_k, fon), so the 24 unselected rows keep their followers off whatever fon does. Between reads b holds the last result N until the next c0.
 Code = 63 - N, `next` high in c6, cclk
 from the kit gating cell sg13g2_lgcp_1 clocked by the inverted clk (sg13g2_inv_1), its enable from a
 rising-edge flop, and ANDed with rst_n (sg13g2_and2_1): the cell's latch has no reset and holds its
@@ -121,8 +136,8 @@ part as model/column_model.sv gives it, at the typical corner's parameters (doc/
 DAC samples adc_in(Cf), or a voltage driven directly, at tsamp's fall; at each rise of cclk the
 comparator sets cmp = decide(vin, b) 40 ns later (its budget is 50 ns, inside the half cycle) and holds
 it. A reference written from the edge table above runs beside it, and 60 ns after every edge of clk each
-output is compared with it (samp, tsamp, rst, cplb, cclk, next, done, b with each trial and kept bit from
-the model's search, code). It also checks that each output moves only at an edge of clk or rst_n, that
+output is compared with it (samp, tsamp, rst, cplb, cclk, next, fon, done, b with each trial and kept bit
+from the model's search, code). It also checks that each output moves only at an edge of clk or rst_n, that
 cclk rises only at falls of clk and six times a read, that rst rises half a cycle after cplb, that a read
 takes 8 rises of clk from c0 to done, that done is high for one cycle, that the code at done is the
 model's (`code(Cf)`, or 63 - `n_search(vin)` for a driven input), and that rst_n low sets every output
@@ -185,14 +200,20 @@ at 35 %; 76 to 103 s of CPU a run.
 ## Power figure
 power_mw is the mean power from the VDDA and VDDL sources over the eight reads. It holds every
 transistor of the column and the kit buffers; sar_ctrl itself is behavioural in d_cosim and draws
-nothing there (its budget is 20 uW; it is not in the figure).
+nothing there (its budget is 20 uW; it is not in the figure). The selected follower draws its 20 uA
+tail only from c7's rise to c2's rise, 3 of a read's 8 cycles (fon, section Logic): its share of the
+column's power falls from about 66 to about 25 uW.
 
 ## Sign-off configurations
 signoff/column.toml holds the column's rows at the specification's three corners (the locked
-signoff/column.limits.toml). signoff/lshift.toml holds the level shifter's own rows at the supply and
-process pairings that no corner of the column reaches: slow NMOS against fast PMOS (mos_sf) and both
-slow (mos_ss), -40 C, VDDA 3.6 V with VDDL 1.08 V, besides typ. The shifter's sizes were chosen at both
-pairings (doc/design_review.rst).
+signoff/column.limits.toml). signoff/tile.toml and signoff/adc.toml judge the drawn tile and ADC core
+with their locked rows. signoff/rowdrv.toml and signoff/colbias.toml judge the drawn row driver and
+column bias, each with one row of its own (a budget of the architecture, unlocked) at the column's
+three corners. signoff/lshift.toml judges the drawn level shifter at the supply and process pairings
+that no corner of the column reaches: slow NMOS against fast PMOS (mos_sf) and both slow (mos_ss),
+-40 C, VDDA 3.6 V with VDDL 1.08 V, besides typ. The shifter's sizes were chosen at both pairings
+(doc/design_review.rst). Its bench lists iq_na in as_printed: at ss_cold_hi the shifter's static current
+is a few 1e-5 nA of leakage, which signoff would otherwise take for a figure missing its unit's prefix.
 
 ## Figures: where each is defined
 Each figure that a bench prints is defined here once; the code in measure/ computes it.
@@ -333,6 +354,47 @@ adc_conversion).
 Each deck that used the mux, the DAC or the comparator instantiates adc_core, driving col and probing
 adc_in and top through its ports: the column and mismatch reads (cells/column.spice), hold,
 follower_ac, noise, and the model's model_front, model_dac and model_cmp.
+
+## The drawn periphery (rowdrv, lshift, colbias)
+Each is one cell drawn by a short script with IHP's PCells, every device one finger (Magic extracts each
+finger as a device, and the column simulates 8 row drivers and 21 shifters), each with its own
+configuration of kind analog whose one row is the architecture's budget for that block (unlocked):
+DRC zero errors, an LVS match and the row on the extraction. doc/periphery.png shows the three side by
+side (rowdrv, lshift, colbias). Figures below are from `signoff run` of each configuration on the
+working tree while drawing (2026-12-23); the CI run's are in the README.
+
+- rowdrv (layout/rowdrv.py), 10.0 x 50.0 um, one row pitch, its right edge abutting a pixel site's left
+  edge: the rails (VDDA y 0.6..1.2, VSS y 1.8..2.4, Metal2) run across it, and selb_k, rst_k and cplb_k
+  leave its right edge on the site's own selb, rst and cplb tracks (y 3.6..4.0, 5.2..5.6, 6.8..7.2);
+  sel and selb enter on the left edge. Four rows of four devices (NMOS rows with their terminals down to
+  their channels, PMOS rows up, one NWell) fill y 12..26; the shared rst, fon and cplb lines and VDDA
+  and VSS run the full height on Metal3, two tracks apart (side by side, rst and fon coupled 4.2 fF a
+  row, 134 fF over 32 rows; now 1.0 fF), so that a strip of drivers stacked in y joins them. selb_k =
+  NAND(sel, fon): MC1 (sel, 1/0.45) at the output and MC2 (fon, 0.5/0.45) in series, MC3 (sel, 1/0.4)
+  and MC4 (fon, 0.5/0.4) in parallel, fon's gates small since 32 rows hang on its line. Extracted: 16 MOS,
+  91 capacitors. signoff/rowdrv.toml, row rowdrv_edge (benches/rowdrv_tb.sp: the five inputs through
+  1 kOhm with 2 ns edges, sixteen states, one extracted pixel site as the row's load): slowest 10-90 %
+  edge 0.91, 0.97 and 0.90 ns at typ, slow_cold and fast_hot (selb_k rising as fon falls), every state's
+  outputs right.
+- lshift (layout/lshift.py), 23.3 x 7.71 um: rails on Metal1 from edge to edge (VSS y 0..0.6, VDDA
+  y 6.16..6.76, VDDL y 7.11..7.71), so that copies abut in x; `in` on the bottom edge, out and outb on the
+  top edge (Metal2). The NMOS row (MI1 upright; MN1, MN2, MO1, MO3 lying along x, with local substrate
+  ties), a channel of four Metal2 tracks, then the PMOS row: MI2 in its own NWell on VDDL, MP1, MP2, MO2,
+  MO4 in the VDDA well, 1.8 um apart; both wells 0.9 um from the side edges. Copies stacked in y must be
+  mirrored (VDDL at the top edge, VSS at the bottom). The six devices that were two fingers are one now:
+  the worst fall flip moved from 2.90 to 3.18 ns on the schematic (each 4 um drain no longer shared), and
+  3.35 ns extracted. Extracted: 10 MOS (14 as Magic would have extracted the two-finger schematic), 31
+  capacitors, 18.2 fF of wiring. signoff/lshift.toml (now kind analog, the same corners and rows): rise
+  flip 2.09 to 2.38 ns, fall flip 2.68 to 3.35 ns, static current at most 0.0014 nA.
+- colbias (layout/colbias.py), 49.2 x 28.6 um: C1 (one cap_cmim 25.8 x 25.8 um, under MIM.g's largest
+  area) at the left, its TopMetal1 plate vbp and its Metal5 plate VDDA, a shield over MD and MR under it:
+  MD one 20 um finger along x, as the site's tail units that it mirrors lie, MR beyond its right end,
+  in one NWell in an n-tap ring; R1 (rppd) upright to the right of C1 in a p-tap ring. The column buses
+  run the full height at the pixel site's x (vbp Metal3 x 47.6..47.9, VDDA Metal3 x 48.5..49.3, VSS
+  Metal4 over them), so that placed at x = 0 below the sites they continue; x 40.0..42.5 is free of
+  Metal3 for col and fb on their way to the ADC core. Extracted: 4 devices, 14 capacitors, 41.6 fF of
+  wiring. signoff/colbias.toml, row colbias_ratio (benches/colbias_tb.sp: the tail of the extracted
+  pixel site's follower over ibias 10 uA): 1.988, 1.978 and 1.998 at typ, slow_cold and fast_hot.
 
 ## Crossings
 benches/crossings.toml, outside signoff/ (CI runs every configuration there), holds the leaf cells'

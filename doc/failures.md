@@ -161,6 +161,34 @@ Each entry names the run where it was seen. Newest last.
   channel from under it left more of its fringe to the plate. Fix: the mirror's band moved 4 um down, as
   close to the tail units' well as the rules allow, and the jumper drawn at Metal3's least width (0.2 um):
   sns-nd 0.97 fF, sns-tail 0.55 fF, sense wiring 15.7 fF.
+- **The row driver's shared buses coupled each other** (layout/rowdrv.py, first drawing): the rst and
+  fon buses on Metal3 side by side 0.5 um apart gave 4.2 fF of coupling a row, about 134 fF over the
+  column's 32 rows, on two lines that switch at different edges. Fix: the buses two tracks apart with
+  short jumpers between them: 1.0 fF a row.
+- **Two lying devices of the level shifter shorted in to inb** (layout/lshift.py, first drawing; LVS
+  failed and the bench found no edges). Cause: lying devices 0.75 um apart, so one gate's contact poly
+  (0.57 um past the Activ) touched the next device's poly overhang (0.18 um). Fix: 0.93 um apart
+  (0.57 + 0.18 + Gat.b's 0.18).
+- **The level shifter's substrate-tie strip under the VSS rail broke pSD.j1, TGO.a and pSD.c1**: its pSD
+  was 0.2 um from the NMOS gates (0.4 um needed under ThickGateOx), and a tie running to the cell's edge
+  can't have ThickGateOx 0.27 um past it. Fix: local ties in the NMOS row.
+- **The turned pmosHV PCell draws pSD 0.4 um past its Activ's ends**: in the level shifter it overlapped
+  MI2's n-tie (pSD.e/f, Cnt.g1/g2) and left a 0.13 um pSD gap between MO2 and MO4 (pSD.b). Fix: MI2 moved
+  0.24 um, one pSD drawn over MO2 and MO4. Two smaller DRC misses on the way: a gate pad with under
+  0.09 um2 of Metal1 where its via sits on its track (M1.d: a larger pad), the VDDL jumper's Metal2 0.03 um
+  past its via (M2.c1: extended).
+- **The column bias's NWell and EXTBlock spacings** (layout/colbias.py, first drawing): the NWell reached
+  0.5 um past the n-tap ring where a tap inside ThickGateOx needs 0.62 (NW.e1; 0.7 um now, as tile.py
+  draws it), and the p-tap ring's pSD stood 0.30 um from the rppd's EXTBlock, 0.2 um wider than its body
+  on each side (EXTB.c; the ring's side moved out 0.2 um).
+- **The column bias's fault patch stopped reaching the simulation once colbias was drawn.** The patch
+  tests/faults/colbias_diode_width.patch changed only cells/colbias.sch, and every deck now simulates
+  colbias's extraction. Fix: it makes the slip in the schematic and in the drawing alike (MD 200 um),
+  built with `make netlists layout`. Its first redrawing failed LVS: R1 stood in MD's rows, so a 200 um
+  MD would run under it, and the VSS track from MR's gate assumed MR left of the bus and stopped short of
+  its via (MR's gate open). Fix: MD's rows hold nothing else, MD's gate contact and ibias at its fixed
+  left end, the track's ends sorted. On a patched copy at typ the hold bench read droop 0.96 LSB (tail
+  3.30 uA) against 0.022 LSB. Its old header said each tail got about 2 uA; it is 3.3 uA at typ.
 
 ## ADC core
 - **LVS found VDDA joined to VSS in the first adc_core.** Seen in the first `signoff run
