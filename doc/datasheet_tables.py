@@ -175,12 +175,12 @@ def generated(build, run_name):
                               ("dac_dnl_lsb", "DAC's largest DNL, from the fitted weights", "LSB"),
                               ("dac_inl_lsb", "DAC's largest INL, from the fitted weights", "LSB")):
         out.append(f"| {label} | {cells(model_logs, model_figs, name)} | {unit} "
-                   "| model (block runs on the extracted site and ADC core) |")
+                   "| model (block runs on the extracted blocks) |")
     noise_logs, noise_figs = per_corner(column / "noise", "post.log")
     out += ["", "### The read's noise (an estimate)", "",
             "Input-referred at adc_in, rms: an estimate from .noise and kT/C (ngspice's devices are silent in "
             "transient and it has no periodic noise analysis): the follower's and the sampling terms on the extracted "
-            "site and ADC core, the comparator's from its schematic cell and a copy of its input pair.", "",
+            "site, bias and ADC core, the comparator's from its schematic cell and a copy of its input pair.", "",
             "| term | slow_cold | typ | fast_hot | unit |", "|---|---|---|---|---|"]
     for name, label in NOISE:
         out.append(f"| {label} | {cells(noise_logs, noise_figs, name)} | mV |")

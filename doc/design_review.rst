@@ -8,9 +8,9 @@ severity, the fix or the reason for none, the test or run that shows it, and its
 *high* would give wrong codes or miss a row; *medium* would hide a miss or make a figure
 untrustworthy; *low* is a record or a tidy-up. "CI run" is `.ci/run` on a clean clone of commit
 fefbae6, named in doc/runs.md; its column figures come from the drawn pixel site's extraction in every
-row of the column and the drawn ADC core's, with the row drivers, shifters and bias schematic. R28 and
-R31, and the shifters' part of R29, belong to the periphery's work (architecture section 10) and are
-marked so; nothing of them is built here.
+row of the column and the drawn ADC core's, with the row drivers, shifters and bias schematic. R28, R29
+and R31 give their results from the CI run of commit c686f0d (doc/runs.md), in which the periphery is
+drawn and every analog block of the column is simulated as its extraction.
 
 .. list-table::
    :header-rows: 1
@@ -210,20 +210,21 @@ marked so; nothing of them is built here.
        `.ci/run` on a clean clone under a path with capitals.
      - Met: the pytest case passes; `.ci/run` green on clean clones under /work/CleanCI and /work/CleanCI3 (CI run and the run of fefbae6), the model bench's reads and conversions under lower-case links.
    * - R28
-     - The first read after reset would find its follower off (the periphery's fon, not built here).
+     - The first read after reset would find its follower off.
      - high
-     - For the periphery's work: fon high while rst_n is low and whenever no read runs.
-     - the column bench's first read, the mismatch codes, the logic bench's reference with fon.
-     - Not built here: fon is the periphery's work (architecture section 10); no follower is gated by
-       fon yet, so no read can find it off.
+     - fon high while rst_n is low and whenever no read runs; in a read low from c2's rise to c7's rise
+       (rtl/sar_ctrl.sv); each row driver makes selb_k = NAND(sel_k, fon).
+     - the column bench's first read, the mismatch codes, the model's reads; the logic bench's reference
+       and the reset test with fon; the planted fault logic_fon_reset (fon cleared at rst_n).
+     - Met: the column bench's first read after reset (0 fF) reads 33, 31 and 34 at typ, slow_cold and fast_hot, as before fon; the mismatch samples, each the first read after reset, read 46 or 47 at typ, 45 or 46 at slow_cold and 47 or 48 at fast_hot (sigma 0.22 to 0.49 LSB), the model's transistor reads agree with the model (0 codes); the logic bench 0 failures and the reset test 0 unknown outputs with fon; logic_fon_reset caught by logic_bench with 8 failures (CI run of c686f0d).
    * - R29
      - The CPU budget did not close with the drawn blocks.
      - medium
      - adc_read without shifters (bridges with the shifters' edges and resistance), eight conversions,
-       its fault on that bench; the column's device count and CPU before and after in doc/runs.md. The
-       shifters' single fingers are the periphery's work.
-     - doc/runs.md, CPU per bench and corner of the CI run.
-     - Met for this part: adc_read 24 to 26 s a corner and its fault 25 to 26 s, 151 s with DRC, LVS and extraction under 10 s, against 300 s; the column's devices 1062 to 1066 MOS, 99 to 135 MIM, 2284 to 2736 capacitors, and its CPU before and after, in doc/runs.md (CI run). The shifters' single fingers: periphery.
+       its fault on that bench; every device of the drawn shifters, row drivers and bias one finger;
+       the column's device count and CPU before and after in doc/runs.md.
+     - doc/runs.md, CPU per bench and corner of the CI run, and the column's devices before and after.
+     - Met for the total: 7,725 s of 9,000 s (CI run of c686f0d; 8,434 s in that of a0970df). The column's deck holds 1112 MOS and 4130 capacitors against 1066 and 2736 with the periphery schematic; the shifter extracts as 10 MOS (14 if drawn as its two-finger schematic); the column bench took 436 to 451 s a corner. The periphery's configurations cost 18 s of simulation. Two shares stay over and listed (signoff/pending, cpu-budget): the mismatch read (4,107 s against 3,300 s) and the small benches (179 s against 150 s).
    * - R30
      - hold, follower_ac and the model's decks simulated the DAC without its wiring once the estimates
        went.
@@ -233,11 +234,13 @@ marked so; nothing of them is built here.
      - the model's fitted dac_att and weights from the extracted core; follower_ac on the extracted load.
      - Met: hold, follower_ac, noise, model_front, model_dac and model_cmp instantiate adc_core; dac_att 0.884 at typ from the extracted core (0.905 before, with estimates), bit 5's fitted weight 0.4989 (DNL at most 0.18 to 0.20 LSB); follower_ac's pm_deg 85.7 to 89.5 deg on the extracted load (CI run).
    * - R31
-     - fon and tsamp would fall on the same edge (the periphery's fon, not built here).
+     - fon and tsamp would fall on the same edge.
      - medium
-     - For the periphery's work: fon falls at c2's rise, with a line estimate in cells/column.spice.
-     - the column bench at every corner; the logic bench checks fon's edges.
-     - Not built here (architecture section 10).
+     - fon falls at c2's rise, when the DAC's bottom plates leave the column, a cycle after tsamp's fall
+       at c1's; a line estimate for fon in cells/column.spice (24 rows' driver inputs and bus segments,
+       245 fF, from one extracted row driver).
+     - the column bench at every corner; the logic bench checks fon's edges against the edge table.
+     - Met: conv_error_lsb 0 at every corner (each read's code against adc_in at its sampling instant), the codes as before fon but the 10 fF read at typ, 39 where it read 40 (its sampled voltage now 2.0 mV above the N = 24 level); the logic bench's reference holds fon low from c2's rise to c7's rise, 0 failures (CI run of c686f0d).
    * - LS
      - The level shifter flips only if its NMOS (VDDL on its gate) overpowers a cross-coupled PMOS
        with VDDA of drive; slow NMOS against fast PMOS (mos_sf), cold, VDDA 3.6 V, VDDL 1.08 V is in
@@ -246,4 +249,4 @@ marked so; nothing of them is built here.
      - Sized at both sf and ss, -40 C, 3.6 V / 1.08 V (reasons beside the devices in
        cells/lshift.sch); kept as rows in signoff/lshift.toml.
      - signoff/lshift.toml: flip time of both edges < 20 ns, static current < 10 nA.
-     - Met: rise flip 1.87 to 2.12 ns, fall flip 2.37 to 2.90 ns, static current at most 0.002 nA over typ, sf_cold_hi and ss_cold_hi (CI run).
+     - Met on the drawn shifter: rise flip 2.09 to 2.38 ns, fall flip 2.68 to 3.35 ns, static current at most 0.0014 nA over typ, sf_cold_hi and ss_cold_hi (CI run of c686f0d; on the two-finger schematic 1.87 to 2.12 and 2.37 to 2.90 ns in the run of fefbae6).

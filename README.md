@@ -27,24 +27,26 @@ finger Cf                                                                       
 
 ## Results
 
-Copied from signoff's spec/table.md of `.ci/run` on a clean clone of commit a0970df under /work/CleanCI3
-(2026-12-23, 21 min 0 s on eight cores, 8,434 s of simulation CPU with `make crossings` running beside
-it for its first 13 minutes; doc/runs.md): build/signoff/column/spec/table.md, tile/spec/table.md,
-adc/spec/table.md and lshift/spec/table.md. All four configurations ended SIGNOFF PASS, and the five
-planted faults were caught. "Where" is the corner that gave the worst value. doc/datasheet.md gives
-every row at each corner, from the same run.
+Copied from signoff's spec/table.md of `.ci/run` on a clean clone of commit c686f0d under /work/CleanCI4
+(2026-12-23, 20 min 13 s on eight cores with nothing else running, 7,725 s of simulation CPU;
+doc/runs.md): build/signoff/column/spec/table.md and those of tile, adc, rowdrv, colbias and lshift.
+All six configurations ended SIGNOFF PASS, and the six planted faults were caught. "Where" is the corner
+that gave the worst value. doc/datasheet.md gives every row at each corner, from the same run.
 
 The column (signoff/column.toml). What each row simulated:
 - transistor rows (span, steps, cycles, sigma, leakage, droop, power, conversion, sensing law, phase
-  margin, the stretch rows): extracted for the pixel site and its follower in every row (layout/tile.py)
-  and for the ADC core, the mux, DAC and comparator (layout/adc.py; Magic, capacitance only), schematic
-  for the row drivers, shifters and bias, which signoff's status words call "on the schematic";
+  margin, the stretch rows): every analog block as extracted from its drawing (Magic, capacitance
+  only): the pixel site and its follower in every row (layout/tile.py), the ADC core with the mux, DAC
+  and comparator (layout/adc.py), the row drivers, the level shifters and the column bias
+  (layout/rowdrv.py, lshift.py, colbias.py); the kit's buffers at the logic's outputs are the kit's
+  cells, which signoff's status words call "on the schematic" (rows whose decks hold no kit cell read
+  "met");
 - model rows (code decreases, model against transistors): the real-number model (model/column_model.sv)
   with parameters fitted at each corner from block decks on the same netlists (the ADC's threshold from
   eight conversions of the drawn core near code edges), against three whole-column transistor reads on
   them;
 - logic rows (the SAR control's bench, unknown outputs after reset): rtl/sar_ctrl.sv with the kit's cells
-  in Icarus, around the model at typical;
+  in Icarus, around the model at typical; the bench's reference holds fon's edges;
 - flow rows (slacks, routing violations): sar_ctrl routed by the kit's stock OpenROAD flow, timed at its
   slow and fast Liberty corners with a 5 % derate ("typ" in Where is signoff's name for a run at no corner);
 - the noise row: a stretch row (printed, gates nothing) of the project's own, since the specification
@@ -55,23 +57,23 @@ The column (signoff/column.toml). What each row simulated:
 | Code span between 0 and 60 fF, whole column | at least 16 | 19 | codes | typ | 19 | 20 | met on the schematic |
 | Least code rise over each 10 fF step from 0 to 60 fF | at least 1 | 1 | codes | typ | 1 | 1 | met on the schematic |
 | Clock cycles from the start of a pixel read to its valid code | at most 8 | 8 | cycles | typ | 8 | 8 | met on the schematic |
-| Code sigma at 30 fF over pixel, buffer and comparator mismatch | at most 1 | 0.51299 | LSB | slow_cold, sigma of 20 samples | 0.22361 | 0.51299 | met on the schematic |
-| Leakage of an unselected pixel, from its supply and the column line (worst at fast, 3.6 V, 85 C) | at most 5 | 0.47226 | nA | fast_hot | 0.14696 | 0.47226 | met on the schematic |
-| Sense-node droop over one read, 8 cycles held after coupling (worst at fast, 3.6 V, 85 C) | at most 0.25 | 0.022036 | LSB | typ | 0.020383 | 0.022036 | met on the schematic |
-| Active power from both supplies at 500 kpixel/s | at most 0.4 | 0.12489 | mW | typ | 0.12489 | 0.12489 | met on the schematic |
-| Code decreases in a 1 fF sweep from 0 to 60 fF (model) | at most 0 | 0 | steps | typ | 0 | 0 | met on the schematic |
+| Code sigma at 30 fF over pixel, buffer and comparator mismatch | at most 1 | 0.48936 | LSB | slow_cold, sigma of 20 samples | 0.22361 | 0.48936 | met on the schematic |
+| Leakage of an unselected pixel, from its supply and the column line (worst at fast, 3.6 V, 85 C) | at most 5 | 0.47226 | nA | fast_hot | 0.14696 | 0.47226 | met |
+| Sense-node droop over one read, 8 cycles held after coupling (worst at fast, 3.6 V, 85 C) | at most 0.25 | 0.02202 | LSB | typ | 0.020368 | 0.02202 | met |
+| Active power from both supplies at 500 kpixel/s | at most 0.4 | 0.087519 | mW | typ | 0.087519 | 0.087519 | met on the schematic |
+| Code decreases in a 1 fF sweep from 0 to 60 fF (model) | at most 0 | 0 | steps | typ | 0 | 0 | met |
 | Stretch: code span of 20 codes | at least 20 | 19 | codes | typ | 19 | 20 | missed on the schematic (stretch) |
-| Stretch: follower settles to 0.5 LSB within one clock cycle | at most 250 | 103.33 | ns | slow_cold | 101.62 | 103.33 | met on the schematic (stretch) |
-| Each read's code against the voltage that the DAC sampled | at most 1 | 1 | LSB | typ | 0 | 1 | met on the schematic |
-| Codes at 0 to 60 fF against a fit of the charge-redistribution law | at most 1 | 0.2226 | codes | typ | 0.2226 | 0.2226 | met on the schematic |
-| Follower phase margin with its column and DAC load | at least 60 | 85.67 | deg | fast_hot | 85.67 | 89.528 | met on the schematic |
-| Model against transistors at 0, 30 and 60 fF | at most 1 | 0 | codes | typ | 0 | 0 | met on the schematic |
+| Stretch: follower settles to 0.5 LSB within one clock cycle | at most 250 | 103.32 | ns | slow_cold | 101.61 | 103.32 | met (stretch) |
+| Each read's code against the voltage that the DAC sampled | at most 1 | 0 | LSB | typ | 0 | 0 | met on the schematic |
+| Codes at 0 to 60 fF against a fit of the charge-redistribution law | at most 1 | 0.44458 | codes | typ | 0.44458 | 0.44458 | met on the schematic |
+| Follower phase margin with its column and DAC load | at least 60 | 85.67 | deg | fast_hot | 85.67 | 89.528 | met |
+| Model against transistors at 0, 30 and 60 fF | at most 1 | 0 | codes | typ | 0 | 0 | met |
 | Self-checking bench of the SAR control around the model | at most 0 | 0 | failures | typ | 0 | 0 | met |
 | Outputs unknown after reset, in Icarus | at most 0 | 0 | outputs | typ | 0 | 0 | met |
-| Worst setup and hold slack at the slow corner | at least 0 | 0.4228 | ns | typ | 0.4228 | 0.4228 | met |
-| Worst setup and hold slack at the fast corner | at least 0 | 0.1762 | ns | typ | 0.1762 | 0.1762 | met |
+| Worst setup and hold slack at the slow corner | at least 0 | 0.4276 | ns | typ | 0.4276 | 0.4276 | met |
+| Worst setup and hold slack at the fast corner | at least 0 | 0.1805 | ns | typ | 0.1805 | 0.1805 | met |
 | Routing violations of the SAR control | at most 0 | 0 | violations | typ | 0 | 0 | met |
-| Stretch (the project's aim; the specification sets no noise limit): the read's input-referred noise, rms, an estimate from .noise and kT/C | at most 0.1 | 0.021749 | LSB | fast_hot | 0.018363 | 0.021749 | met on the schematic (stretch) |
+| Stretch (the project's aim; the specification sets no noise limit): the read's input-referred noise, rms, an estimate from .noise and kT/C | at most 0.1 | 0.021755 | LSB | fast_hot | 0.018362 | 0.021755 | met on the schematic (stretch) |
 
 The drawn 2x2 tile (signoff/tile.toml; extracted; DRC zero errors and LVS match for pixel_site and tile;
 the planted layout fault caught):
@@ -87,28 +89,44 @@ layout fault, the comparator's x2 track drawn on to the cell's edge, caught at 3
 |---|---|---|---|---|---|---|---|
 | Each conversion's code against the voltage that the drawn ADC core sampled, over the column's input range, the core alone | at most 1 | 1 | LSB | typ | 1 | 1 | met |
 
-The level shifter at its supply pairings (signoff/lshift.toml; schematic; corners typ, sf_cold_hi and
-ss_cold_hi):
+The drawn row driver (signoff/rowdrv.toml; extracted, with one extracted pixel site as its row's load;
+DRC zero errors and LVS match for rowdrv and pixel_site; its row is the architecture's budget):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Both outputs past VDDA/2 after the input rises past VDDL/2, 0.3 pF on each | at most 20 | 2.117 | ns | typ | 1.871 | 2.117 | met on the schematic |
-| Both outputs past VDDA/2 after the input falls past VDDL/2, 0.3 pF on each | at most 20 | 2.8994 | ns | ss_cold_hi | 2.365 | 2.8994 | met on the schematic |
-| Static current from VDDA and VDDL in either state (a shifter that never fully flips draws current) | at most 10 | 0.0021579 | nA | typ | 6.5147e-05 | 0.0021579 | met on the schematic |
+| rowdrv: slowest 10-90 % edge of rst_k, cplb_k and selb_k into one row's load | at most 10 | 0.96952 | ns | slow_cold | 0.89525 | 0.96952 | met |
 
-Codes at typical, Cf = 0, 10, 20, 30, 40, 50, 60, 30 fF (the same run's column bench): 33 40 44 47 49 51
+The drawn column bias (signoff/colbias.toml; extracted, the tail being the extracted pixel site's
+follower; DRC zero errors and LVS match for colbias and pixel_site; its row is the architecture's budget):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| colbias: a follower's tail current over ibias, 2 within 10 % | at least 1.8, at most 2.2 | 1.9775 | x ibias | slow_cold | 1.9775 | 1.9982 | met |
+
+The drawn level shifter at its supply pairings (signoff/lshift.toml; extracted; DRC zero errors and LVS
+match for lshift; corners typ, sf_cold_hi and ss_cold_hi; its rows are the architecture's budgets):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Both outputs past VDDA/2 after the input rises past VDDL/2, 0.3 pF on each, extracted shifter | at most 20 | 2.3796 | ns | ss_cold_hi | 2.0919 | 2.3796 | met |
+| Both outputs past VDDA/2 after the input falls past VDDL/2, 0.3 pF on each, extracted shifter | at most 20 | 3.3503 | ns | ss_cold_hi | 2.6807 | 3.3503 | met |
+| Static current from VDDA and VDDL in either state (a shifter that never fully flips draws current) | at most 10 | 0.0014352 | nA | typ | 2.8615e-05 | 0.0014352 | met |
+
+Codes at typical, Cf = 0, 10, 20, 30, 40, 50, 60, 30 fF (the same run's column bench): 33 39 44 47 49 51
 52 47. At slow_cold 31 38 42 46 48 50 51 46, at fast_hot 34 41 45 48 50 52 53 48. The model bench's
 transistor reads at 0, 30 and 60 fF gave 33 47 52 at typ, 31 46 51 at slow_cold and 34 48 53 at
 fast_hot, and the model the same at each corner. The ADC's threshold, fitted from eight conversions of
 the drawn core near code edges: -3.7, -2.6 and -5.6 mV at typ, slow_cold and fast_hot (model bench);
 adc_read's threshold shift -3.0, -2.9 and -3.2 mV; the DAC's largest DNL from the fitted weights 0.16
 to 0.20 LSB, INL 0.08 to 0.11 LSB. The read's noise, an estimate: 1.05 mV rms at typ (0.020 LSB),
-0.86 to 1.22 mV over the corners. Power at typ: 124.4 uW from VDDA and 0.5 uW from VDDL on transistors,
-with sar_ctrl's 13.2 uW from the flow's estimate beside it (not in the column's figure). The extracted
-site at typ: Cs 17.45 fF, Cp 17.89 fF, k 0.494 as the read sees them (tile_read). sns_min_v -42, -40
-and -48 mV at typ, slow_cold and fast_hot. A 0 fF pixel moves -0.41 LSB when its same-row neighbour goes
-from 0 to 60 fF, with an estimate of the plates' coupling (`make crosstalk` on commit 70b0ca5, before
-the ADC core was drawn; doc/design.md).
+0.86 to 1.22 mV over the corners. Power at typ, with the selected follower powered only from c7's rise
+to c2's rise (fon): 87.0 uW from VDDA and 0.5 uW from VDDL on transistors (0.125 mW in the CI run of
+a0970df, before fon), with sar_ctrl's 14.8 uW from the flow's estimate beside it (not in the column's
+figure). The extracted site at typ: Cs 17.45 fF, Cp 17.89 fF, k 0.494 as the read sees them
+(tile_read). sns_min_v -88, -81 and -97 mV at typ, slow_cold and fast_hot (-42, -40 and -48 mV before
+fon; doc/design.md, Logic). A 0 fF pixel moves -0.41 LSB
+when its same-row neighbour goes from 0 to 60 fF, with an estimate of the plates' coupling (`make
+crosstalk` on commit 70b0ca5, before the ADC core was drawn; doc/design.md).
 
 ## Use
 

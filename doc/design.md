@@ -116,7 +116,16 @@ c7's rise. It falls at c2's rise and not with tsamp at c1's fall: the sample is 
 has opened, and at c2's rise the DAC's bottom plates leave the column too, so nothing reads the column
 line until c7; with both at c1's fall the order of the top plate's opening and the tail's turning off
 would rest on a few ns of skew between two shifters. Each row driver makes its follower's gate line
-selb_k = NAND(sel_k, fon), so the 24 unselected rows keep their followers off whatever fon does. Between reads b holds the last result N until the next c0.
+selb_k = NAND(sel_k, fon), so the 24 unselected rows keep their followers off whatever fon does.
+The sense node's lowest level over a read (sns_min_v) went from -42, -40 and -48 mV to -88, -81 and
+-97 mV at typ, slow_cold and fast_hot with fon (CI runs of a0970df and c686f0d). In the column bench's
+waveform at typ the node falls with the coupling plate at c2's rise, as before, then about 45 mV more
+within 10 ns of that edge, where the follower's tail turns off, and stays there until the reset closes
+at c2's fall; the extra dip is largest at 0 fF (-88 mV) and least at 60 fF (-37 mV), the order of the
+sense node's capacitance. The likely path is the input pair's gate capacitance to its collapsing tail
+node; no run with fon held high separated it. It falls after the sample is taken and moves no code, and
+stays well above R14's bound of -0.3 V (near -0.4 V at 85 C the reset switch's drain junction would
+conduct into the substrate under the neighbours). Between reads b holds the last result N until the next c0.
 Code = 63 - N, `next` high in c6, cclk
 from the kit gating cell sg13g2_lgcp_1 clocked by the inverted clk (sg13g2_inv_1), its enable from a
 rising-edge flop, and ANDed with rst_n (sg13g2_and2_1): the cell's latch has no reset and holds its
@@ -162,7 +171,9 @@ Results (`signoff sim signoff/column.toml logic`, 2026-12-23): with doc/model/ty
 bench's runs, failures = 0 and unknown_outputs = 0 (0.1 s of CPU); the planted fault
 tests/faults/logic_code_lsb.patch (code = 63 - b at c8, b0 still on trial) gives failures = 250 on a
 patched copy. Before those parameters existed, a stand-in file of plausible values in build/ gave 0 and
-159.
+159. With fon (CI run of c686f0d): failures = 0 and unknown_outputs = 0; the planted fault
+tests/faults/logic_fon_reset.patch (fon cleared at rst_n like the read's controls) gives failures = 8,
+each a check that found fon low, and logic_code_lsb still 250.
 
 ### The flow
 flow/flow.sh (`signoff sim signoff/column.toml flow`; `make flow`) takes sar_ctrl through the kit's
@@ -195,7 +206,8 @@ is not run (it fails as installed).
 
 Result (flow/flow.sh on this commit, 2026-12-23): slack_slow_ns 0.423 and slack_fast_ns 0.176 (both
 hold; setup 49.3 and 49.7 ns), violations 0 (routing 0, antenna 0), power_uw 13.2, 2110 um2 of core
-at 35 %; 76 to 103 s of CPU a run.
+at 35 %; 76 to 103 s of CPU a run. With fon, one output more (CI run of c686f0d): slack_slow_ns 0.428
+and slack_fast_ns 0.181, violations 0, power_uw 14.8; 169 s of CPU (160 s in a run in this tree).
 
 ## Power figure
 power_mw is the mean power from the VDDA and VDDL sources over the eight reads. It holds every
