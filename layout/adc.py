@@ -25,7 +25,7 @@ import pya
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from adc_cmp import colmux, comparator  # noqa: E402
 from adc_dac import dac, stack  # noqa: E402
-from draw import label, new_layout, rect  # noqa: E402
+from draw import label, new_layout, rect, write_gds  # noqa: E402
 
 OUT = globals().get("out", "build/gds")
 XD, YD = 7.0, 12.0   # the DAC's origin: room for the mux at its left and the control lines under it
@@ -192,11 +192,5 @@ def adc_core(ly):
 
 
 ly = new_layout()
-core = adc_core(ly)
-os.makedirs(OUT, exist_ok=True)
-opts = pya.SaveLayoutOptions()
-opts.format = "GDS2"
-opts.select_cell(core.cell_index())
-ly.write(os.path.join(OUT, "adc_core.gds"), opts)
-box = core.dbbox()
-print(f"wrote {OUT}/adc_core.gds ({box.width():.2f} x {box.height():.2f} um)")
+width, height = write_gds(adc_core(ly), OUT)
+print(f"wrote {OUT}/adc_core.gds ({width:.2f} x {height:.2f} um)")

@@ -2,10 +2,8 @@
 import os
 import sys
 
-import pya
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import Mos, drop, label, new_layout, pcell, rect, ring, via1, via2  # noqa: E402
+from draw import Mos, drop, label, new_layout, pcell, rect, ring, via1, via2, write_gds  # noqa: E402
 
 MD_W = 20.0    # the diode MD's width (um), one finger: the follower's tail unit, as cells/colbias.sch
 C1_SIDE = 25.8  # cap_cmim side (um): 1.0 pF, as cells/colbias.sch
@@ -107,11 +105,5 @@ def colbias(ly):
 
 
 ly = new_layout()
-top = colbias(ly)
-os.makedirs(OUT, exist_ok=True)
-opts = pya.SaveLayoutOptions()
-opts.format = "GDS2"
-opts.select_cell(top.cell_index())
-ly.write(os.path.join(OUT, "colbias.gds"), opts)
-b = top.dbbox()
-print(f"wrote {OUT}/colbias.gds ({b.width():.2f} x {b.height():.2f} um)")
+width, height = write_gds(colbias(ly), OUT)
+print(f"wrote {OUT}/colbias.gds ({width:.2f} x {height:.2f} um)")

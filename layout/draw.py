@@ -1,6 +1,8 @@
 # Drawing helpers shared by the layout scripts (tile.py, adc.py): the kit's layers, boxes and labels in um,
 # IHP's PCells one at a time, vias, one hv MOS with its terminals, Metal2 channels and tap rings.
 # Every function takes the cell it draws in; the layout is that cell's.
+import os
+
 import pya
 
 
@@ -24,6 +26,17 @@ def new_layout():
     ly.technology_name = "sg13g2"
     ly.dbu = 0.001
     return ly
+
+
+def write_gds(cell, folder):
+    """Writes the cell, with the cells under it, to folder/NAME.gds; returns its width and height in um."""
+    os.makedirs(folder, exist_ok=True)
+    opts = pya.SaveLayoutOptions()
+    opts.format = "GDS2"
+    opts.select_cell(cell.cell_index())
+    cell.layout().write(os.path.join(folder, cell.name + ".gds"), opts)
+    box = cell.dbbox()
+    return box.width(), box.height()
 
 
 def layer(cell, name):

@@ -3,7 +3,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import Mos, label, new_layout, pcell, rect, via1  # noqa: E402
+from draw import Mos, label, new_layout, pcell, rect, via1, write_gds  # noqa: E402
 
 OUT = globals().get("out", "build/gds")
 W, H = 23.3, 7.71          # the cell (at most 24 wide: two side by side in a 50 um slice); rails edge to edge
@@ -136,4 +136,4 @@ for net, (y0, y1) in RAIL.items():
 label(c, "Metal2", "in", X_IN, 0.2)
 rect(c, "ThickGateOx", 0, 0, W, H)
 
-ly.write(os.path.join(OUT, "lshift.gds"))
+write_gds(c, OUT)

@@ -3,7 +3,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import Mos, label, new_layout, rect, via1, via2  # noqa: E402
+from draw import Mos, label, new_layout, rect, via1, via2, write_gds  # noqa: E402
 
 OUT = globals().get("out", "build/gds")
 W, H = 10.0, 50.0   # the cell: one row pitch tall, its right edge on the first pixel site's left edge
@@ -183,8 +183,5 @@ def rowdrv(ly):
 
 
 ly = new_layout()
-cell = rowdrv(ly)
-os.makedirs(OUT, exist_ok=True)
-ly.write(os.path.join(OUT, "rowdrv.gds"))
-b = cell.bbox()
-print(f"wrote {OUT}/rowdrv.gds ({b.width() / 1000:g} x {b.height() / 1000:g} um)")
+width, height = write_gds(rowdrv(ly), OUT)
+print(f"wrote {OUT}/rowdrv.gds ({width:g} x {height:g} um)")

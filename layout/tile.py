@@ -29,7 +29,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import Channel, Mos, drop, label, new_layout, pcell, rect, ring, um, via1, via2  # noqa: E402
+from draw import Channel, Mos, drop, label, new_layout, pcell, rect, ring, um, via1, via2, write_gds  # noqa: E402
 
 CS_SIDE = 3.32  # cap_cmim side (um), sized for k = Cs/(Cs+Cp) = 0.49; the same as cells/pixel.sch's cmim
 OUT = globals().get("out", "build/gds")
@@ -252,10 +252,6 @@ def tile(site):
 
 site = pixel_site()
 top = tile(site)
-os.makedirs(OUT, exist_ok=True)
 for cell in (site, top):
-    opts = pya.SaveLayoutOptions()
-    opts.format = "GDS2"
-    opts.select_cell(cell.cell_index())
-    ly.write(os.path.join(OUT, cell.name + ".gds"), opts)
+    write_gds(cell, OUT)
 print(f"wrote {OUT}/pixel_site.gds and {OUT}/tile.gds (cap_cmim {CS_SIDE:g} x {CS_SIDE:g} um)")
