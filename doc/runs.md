@@ -214,7 +214,17 @@ figure: 63 to 83 s a run, 69 to 72 s on average at a corner, in the CI run of 9b
 
 ## Crossings
 
-`make crossings` on the files of commit 6b769f4 (2026-12-23, from 07:49 to 08:05 UTC, three simulations
+`make crossings` on commit 90cbfae in this tree (2026-12-23, from 15:18:40 to 15:32:35 UTC, three
+simulations at a time, nothing else running): SIGNOFF PASS, all 27 budgets met at every crossing
+(doc/crossings.md). pixel_tb, rowdrv_tb, colbias_tb and lshift_tb read the drawn pixel site's, row
+driver's, column bias's and level shifter's extractions (rowdrv_tb and colbias_tb with one extracted
+site as load), adc_read the drawn ADC core's; the other benches read the schematics. The row driver's
+new budget, selb_k's delay, is 0.74 to 0.87 ns; its slowest edge 1.04 ns (ss_rc_bcs); the drawn
+shifter's slowest flip 3.57 ns (slow_cold); the tail ratio 1.977 to 1.992. A run on commit c686f0d
+(in /work/CleanCI4, 15:00 to 15:12 UTC, beside `make` there) with the shifter still schematic in this
+configuration also passed every budget.
+
+The run before, `make crossings` on the files of commit 6b769f4 (2026-12-23, from 07:49 to 08:05 UTC, three simulations
 at a time, beside the CI run of a0970df for most of it): SIGNOFF PASS, all 26 budgets met at every
 crossing, adc_conversion 1 LSB at each of the seven (doc/crossings.md). pixel_tb reads the drawn pixel
 site's extraction and adc_read the drawn ADC core's; the other benches read the schematics (the sardac
