@@ -1,5 +1,6 @@
-# Drawing helpers shared by the layout scripts (tile.py, adc.py): the kit's layers, boxes and labels in um,
-# IHP's PCells one at a time, vias, one hv MOS with its terminals, Metal2 channels and tap rings.
+# Drawing helpers shared by the layout scripts (tile.py, adc.py, rowdrv.py, lshift.py, colbias.py): the
+# kit's layers, boxes and labels in um, IHP's PCells one at a time, vias, one hv MOS with its terminals,
+# Metal2 channels and tap rings, and the writing of a drawn cell.
 # Every function takes the cell it draws in; the layout is that cell's.
 import os
 
