@@ -224,7 +224,7 @@ drawn and every analog block of the column is simulated as its extraction.
        its fault on that bench; every device of the drawn shifters, row drivers and bias one finger;
        the column's device count and CPU before and after in doc/runs.md.
      - doc/runs.md, CPU per bench and corner of the CI run, and the column's devices before and after.
-     - Met for the total: 7,725 s of 9,000 s (CI run of c686f0d; 8,434 s in that of a0970df). The column's deck holds 1112 MOS and 4130 capacitors against 1066 and 2736 with the periphery schematic; the shifter extracts as 10 MOS (14 if drawn as its two-finger schematic); the column bench took 436 to 451 s a corner. The periphery's configurations cost 18 s of simulation. Two shares stay over and listed (signoff/pending, cpu-budget): the mismatch read (4,107 s against 3,300 s) and the small benches (179 s against 150 s).
+     - The total met in the CI run of c686f0d, 7,725 s of 9,000 s (8,434 s in that of a0970df), and missed in that of cfbaa80 on the same decks, 9,793 s, every column deck 25 to 60 % slower that hour (doc/runs.md). The column's deck holds 1112 MOS and 4130 capacitors against 1066 and 2736 with the periphery schematic; the shifter extracts as 10 MOS (14 if drawn as its two-finger schematic); the column bench took 436 to 451 s a corner. The periphery's configurations cost 18 s of simulation. Two shares stay over and listed (signoff/pending, cpu-budget): the mismatch read (4,107 s against 3,300 s) and the small benches (179 s against 150 s).
    * - R30
      - hold, follower_ac and the model's decks simulated the DAC without its wiring once the estimates
        went.

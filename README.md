@@ -30,8 +30,9 @@ finger Cf                                                                       
 Copied from signoff's spec/table.md of `.ci/run` on a clean clone of commit c686f0d under /work/CleanCI4
 (2026-12-23, 20 min 13 s on eight cores with nothing else running, 7,725 s of simulation CPU;
 doc/runs.md): build/signoff/column/spec/table.md and those of tile, adc, rowdrv, colbias and lshift.
-All six configurations ended SIGNOFF PASS, and the six planted faults were caught. "Where" is the corner
-that gave the worst value. doc/datasheet.md gives every row at each corner, from the same run.
+All six configurations ended SIGNOFF PASS, and the six planted faults were caught. A later CI run of
+commit cfbaa80 (the same decks) gave the same six tables, with 9,793 s of simulation CPU on a slower hour
+of this machine (doc/runs.md). "Where" is the corner that gave the worst value. doc/datasheet.md gives every row at each corner, from the same run.
 
 The column (signoff/column.toml). What each row simulated:
 - transistor rows (span, steps, cycles, sigma, leakage, droop, power, conversion, sensing law, phase

@@ -16,7 +16,20 @@ level shifters and the column bias); tile_read, adc_read, rowdrv_tb, colbias_tb 
 their drawn blocks alone (rowdrv_tb and colbias_tb with one extracted pixel site as load); the model
 bench fits its parameters from block decks on the same netlists.
 
-The CI run before it, of commit a0970df in /work/CleanCI3 (07:52:15 to 08:13:15 UTC, 21 min 0 s, with
+The run after it, `.ci/run` on a clean clone of commit cfbaa80 in /work/CleanCI5 (the same decks and
+netlists: the column's run.sp and cells.spice at typ byte for byte the same; its commits after c686f0d
+changed docs, the crossings' configuration, and how the drawing scripts write their GDS, with every GDS
+the same by KLayout's LayoutDiff), from 15:35:00 to 16:00:09 UTC (25 min 9 s, nothing else running but
+for a cancelled run's pytest in its first half minute), was green with the same six tables and the six
+faults caught, and took 9,793 s of simulation CPU in 106 runs: over the 9,000 s of `make test`. Every
+column deck ran 25 to 60 % slower than in the run of c686f0d (the column bench 552 to 571 s a corner
+against 436 to 451 s, the mismatch read 5,213 s against 4,107 s, hold at typ 75 s against 47 s), while
+adc_read, which ran first, took the same 27 s. The same hold deck at typ, run alone right after it in
+this tree (`signoff sim signoff/column.toml hold --corner typ`), took 42 s. The machine's speed moves by
+this much from hour to hour (as recorded below for the mismatch read); the budget is met in the run of
+c686f0d and missed in this one, and signoff/pending (cpu-budget) says so.
+
+The CI run before c686f0d, of commit a0970df in /work/CleanCI3 (07:52:15 to 08:13:15 UTC, 21 min 0 s, with
 `make crossings` beside it until about 08:05), had the periphery schematic and no fon; its total was
 8,434 s of simulation CPU in 99 runs. The run before that, of commit fefbae6 in /work/CleanCI (19 min 3 s,
 nothing else running), had no noise bench yet: 7,445 s in 96 runs.
