@@ -112,6 +112,13 @@ test: pydeps netlists rtl layout
 	  signoff run $$config || failed="$$failed $$config"; done; \
 	  if [ -n "$$failed" ]; then echo "make test: signoff failed on$$failed"; exit 1; fi
 
+# the DAC's top plate against each bit's bottom-plate wiring on the extracted core: the coupling a unit by bit,
+# its spread and the MSB's weight error that it makes (measure/dac_coupling.py)
+.PHONY: dac_coupling
+dac_coupling: netlists layout
+	signoff extract signoff/adc.toml adc_core
+	python3 -m measure.dac_coupling build/extracted/adc_core.spice
+
 # a 0 fF pixel read with its same-row neighbour at 0 and at 60 fF, on the extracted tile with the
 # plate-to-plate coupling added as an estimate (benches/crosstalk.sp); outside CI, recorded in doc/
 crosstalk: layout

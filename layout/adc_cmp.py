@@ -1,6 +1,7 @@
 # The ADC's comparator (cell adc_cmp, cells/comparator.sch) and the column mux (cell adc_mux,
 # cells/colmux.sch), drawn with IHP's PCells in the KLayout layout that the caller gives:
-#   comparator(ly) -> the cell "adc_cmp", colmux(ly) -> the cell "adc_mux"; each cell's origin is its lower left.
+#   comparator(ly) -> the cell "adc_cmp", colmux(ly) -> the cell "adc_mux" (tgate(ly, ...): a transmission
+#   gate, the mux and the DAC's top-plate switch); each cell's origin is its lower left.
 # Both are rows of one-finger devices (gates vertical) with Metal2 channels between the rows: every terminal
 # goes up or down on Metal1 to a track of its net in the channel next to its row; a channel's tracks are
 # packed by a left-edge pass that keeps a terminal from above clear of one from below; Metal3 columns join a
@@ -10,13 +11,15 @@
 # clockwise into the cell: own (x, y) -> cell (y, XR - x). The axis then lies along x at cell y = XR, the
 # inputs enter at the left edge, clk and out leave at the bottom edge. Own frame, bottom to top (in the
 # cell: left to right):
-#     C0  VSS rail; inn (x = -1) and inp (x = +1) enter from the bottom edge on Metal3, VSS at x = -2, 0, 2
+#     C0  VSS rail, swon (the isolation NMOS's gates); inn (x = -1) and inp (x = +1) enter from the bottom
+#         edge on Metal3, VSS at x = -2, 0, 2
 #     R1  NMOS: the isolation gates' MSNN | MSNP at -/+0.85..1.98, source on inn | inp; a substrate tie on the
 #         axis; the switch control and clock chain (x 7.2 .. 20.3)
 #     C1  swon, swonb, gn | gp, inn | inp, the clock chain's nets; clk out at the right edge
 #     R2  PMOS: MSPN | MSPP over their NMOS, then the switch control's and clock chain's PMOS, one well
-#     C2  VDDA, VSS, cke to the tail. The hold capacitors CHN | CHP (cap_cmim 3.6 x 3.6) lie over R2..R3 at
-#         -/+0.9..4.5, their Metal5 bottom plates on VSS, their top plates down to gn | gp at -/+5.95
+#     C2  VDDA, VSS, cke to the tail, swonb (the isolation PMOS's gates). The hold capacitors CHN | CHP
+#         (cap_cmim 3.6 x 3.6) lie over R2..R3 at -/+0.9..4.5, their Metal5 bottom plates on VSS, their top
+#         plates down to gn | gp at -/+5.95
 #     R3  the tail M0 on the axis
 #     C3  VSS, gp, cs, gn, VSS: gp and gn see the same neighbours
 #     R4  the input pair D A B | B A D, 1/1 pieces at a 2.3 pitch: A = M1 (gp), B = M2 (gn); A's drains
@@ -304,8 +307,10 @@ def comparator(ly):
     # R1 NMOS and R2 PMOS: the isolation gates (each N under its P, source on inn | inp next to the axis,
     # drain on gn | gp), then the switch control and the clock chain, each N under its P so that shared nets
     # meet in C1; the logic starts 1.2 um past gp's column, the SR latch 2.5 um past x1's.
-    r1 = sym(Dev(N, 0.85, 0.5, 0.45, ("inp", "swon", "gp"), "uuu"), swap=SIDES) + [Tap("p", -0.2, "VSS", "d")]
-    r2 = sym(Dev(P, 0.85, 0.5, 0.4, ("inp", "swonb", "gp"), "ddd"), swap=SIDES) + [Tap("n", -0.2, "VDDA", "u")]
+    # (their gates leave away from C1: swon down into C0, swonb up into C2, so that no gate line runs beside
+    # the inputs' strips, and the top plate's way in meets swon and swonb only where it crosses C0)
+    r1 = sym(Dev(N, 0.85, 0.5, 0.45, ("inp", "swon", "gp"), "udu"), swap=SIDES) + [Tap("p", -0.2, "VSS", "d")]
+    r2 = sym(Dev(P, 0.85, 0.5, 0.4, ("inp", "swonb", "gp"), "dud"), swap=SIDES) + [Tap("n", -0.2, "VDDA", "u")]
     logic = [  # x, (N w l nets dirs), (P w l nets dirs)
         (7.2, (0.5, 0.45, ("VSS", "swon", "swonb"), "duu"), (1.0, 0.4, ("VDDA", "swon", "swonb"), "udd")),  # MI5
         (9.0, (0.5, 0.45, ("swon", "cke", "VSS"), "uud"), (1.0, 0.4, ("swon", "cke", "r1"), "ddd")),      # MRN2/MRP2
@@ -368,6 +373,10 @@ def comparator(ly):
     # swon and swonb run beside gn's track in C1 as they run beside gp's (to x = 6.6 on the right for the
     # logic); cke to the tail crosses under gn's column as it crosses under gp's
     extend += [("swon", 1, -6.6), ("swonb", 1, -6.6), ("cke", 2, -7.5)]
+    # the isolation gates' swon (C0) and swonb (C2) tracks, over the same x range as in C1, joined to C1 by
+    # a column each past gp's and past gn's (gn and gp see the same)
+    columns += [("swon", 6.6, 0, 1), ("swonb", 7.0, 1, 2), ("swon", -6.6, 0, 1), ("swonb", -7.0, 1, 2)]
+    extend += [("swon", 0, -6.6), ("swon", 0, 6.6), ("swonb", 2, -7.0), ("swonb", 2, 7.0)]
     # o1 and o2 run on to the left past x2's column, as they run past x1's on the way to the SR latch
     extend += [("o1", 5, -6.3)]
     b = Block(local, rows, columns, extend, symmetric={3: ("gp", "gn", "cs"), 4: ("x1", "x2")},
@@ -401,23 +410,33 @@ def comparator(ly):
 
 
 def colmux(ly):
-    """The column mux: MN1 1/0.45 under MP1 3/0.4, a transmission gate between a (left edge) and b (right
-    edge); en and enb leave at the bottom edge on Metal3; VSS (bottom) and VDDA (top) Metal2 rails across."""
-    cell = ly.create_cell("adc_mux")
+    """The column mux (cells/colmux.sch): MN1 1/0.45 under MP1 3/0.4, see tgate."""
+    return tgate(ly, "adc_mux", 1.0, 3.0)
+
+
+def tgate(ly, name, wn, wp, labels=True, gates_out=False):
+    """A transmission gate: an NMOS wn/0.45 under a PMOS wp/0.4 between a (left edge) and b (right edge); the
+    gates en (NMOS) and enb (PMOS) leave at the bottom edge on Metal3; VSS (bottom) and VDDA (top) Metal2 rails
+    across. The mux is one (colmux), the DAC's top-plate switch another (labels=False: its nets are named
+    where it is placed). gates_out: the gates leave away from the a and b tracks (NMOS down, PMOS up), so
+    that no gate line runs beside a's strips (the top-plate switch: its top gains no kick from its gates'
+    lines besides the devices' own)."""
+    cell = ly.create_cell(name)
     N, P = "n", "p"
-    r1 = [Dev(N, 1.0, 1.0, 0.45, ("a", "en", "b"), "uuu"), Tap("p", 2.8, "VSS", "d")]
-    r2 = [Dev(P, 1.0, 3.0, 0.4, ("a", "enb", "b"), "ddd"), Tap("n", 2.8, "VDDA", "u")]
+    r1 = [Dev(N, 1.0, wn, 0.45, ("a", "en", "b"), "udu" if gates_out else "uuu"), Tap("p", 2.8, "VSS", "d")]
+    r2 = [Dev(P, 1.0, wp, 0.4, ("a", "enb", "b"), "dud" if gates_out else "ddd"), Tap("n", 2.8, "VDDA", "u")]
     XL, XR = 0.0, 4.2
-    columns = [("en", 0.5, -1, 1), ("enb", 3.6, -1, 1)]
+    columns = [("en", 0.5, -1, 0 if gates_out else 1), ("enb", 3.6, -1, 2 if gates_out else 1)]
     extend = [("a", 1, XL + 0.2), ("b", 1, XR - 0.2), ("VSS", 0, XL + 0.2), ("VSS", 0, XR - 0.2),
               ("VDDA", 2, XL + 0.2), ("VDDA", 2, XR - 0.2)]
     b = Block(cell, [(N, r1), (P, r2)], columns, extend)
     top = b.place(y0=0.5)
     b.draw()
-    rect(cell, "ThickGateOx", 0.2, b.row_y[0] - 1.0, XR - 0.2, b.row_y[1] + 3.0 + 0.7)
-    for net, c, x in (("a", 1, 0.1), ("b", 1, XR - 0.1), ("VSS", 0, 0.1), ("VDDA", 2, 0.1)):
-        label(cell, "Metal2", net, x, b.track_of[c][net])
-    label(cell, "Metal3", "en", 0.5, 0.2)
-    label(cell, "Metal3", "enb", 3.6, 0.2)
-    GEOM["adc_mux"] = {"width": XR, "height": top, "block": b}
+    rect(cell, "ThickGateOx", 0.2, b.row_y[0] - 1.0, XR - 0.2, b.row_y[1] + wp + 0.7)
+    if labels:
+        for net, c, x in (("a", 1, 0.1), ("b", 1, XR - 0.1), ("VSS", 0, 0.1), ("VDDA", 2, 0.1)):
+            label(cell, "Metal2", net, x, b.track_of[c][net])
+        label(cell, "Metal3", "en", 0.5, 0.2)
+        label(cell, "Metal3", "enb", 3.6, 0.2)
+    GEOM[name] = {"width": XR, "height": top, "block": b}
     return cell

@@ -1,17 +1,18 @@
 # The 6-bit capacitive DAC of the SAR ADC (cells/sardac.sch) as one layout cell, "adc_dac", drawn with
 # IHP's PCells: dac(ly) draws it in the layout ly and returns it.
 #
-# Floorplan (um, origin at the lower left):
+# Floorplan (um, origin at the lower left; 50 wide, the column's pitch):
+#   bottom  VDDA and VSS straps (Metal4) across the full width; under them (Metal2) vcm, tsamp and tsampb
+#           from the top-plate switch to their lines at the left. Over them, under the array's exit, the
+#           top-plate switch MTN/MTP (a transmission gate, adc_sw, its gates' lines away from its top side).
 #   left    the driver strip: one slice a bit, bit 5 at the bottom, then 4 .. 0 and the terminating unit d;
 #           each slice holds the bit's sampling TG (bp to vin) and its tri-state driver (MEP MDP MDN MEN),
 #           NMOS at the left, PMOS in one NWell at the right, the bb lines between them. Above the slices
 #           the break-before-make logic (MI1..MI4, MR1..MR3) that makes en and enb from samp and sampb.
-#           Vertical Metal3 lines carry samp, sampb, en, enb, vin and the six bb from the bottom edge.
-#   middle  the bottom-plate bus: one vertical Metal3 line a bottom-plate net, between strip and array;
-#           the slices reach it on Metal2, the array's exits on Metal4 (over the other lines) or, for the
-#           two Metal3 tracks, on Metal2 under them.
-#   array   10 x 10 cap_cmim units of 1.8 x 1.8 um at a pitch of 3.3 um: the 64 active units in the 8 x 8
-#           core, a ring of 36 dummies around it (both plates on VSS). Core rows, bottom to top:
+#           Vertical Metal3 lines carry samp, sampb and the six bb from the bottom edge, vin from the top.
+#   array   10 x 10 cap_cmim units of 1.8 x 1.8 um: the 64 active units in the 8 x 8 core at a pitch of
+#           3.3 um, a ring of 36 dummies around it (both plates on VSS) DR farther out. Core rows, bottom to
+#           top:
 #               7  5 5 5 5 5 5 5 5
 #               6  5 5 5 5 5 5 5 5
 #               5  4 4 4 4 4 4 4 4
@@ -21,29 +22,28 @@
 #               1  5 5 5 5 5 5 5 5
 #               0  5 5 5 5 5 5 5 5
 #           Each bit is point-symmetric about the core's centre (bit 0 and d the two units next to it), so
-#           each bit's centroid is the centre. Each unit's Metal5 bottom plate drops on Via4 to Metal4
-#           under itself; a bit's units join on Metal4 under its own plates, and where a group is cut off
-#           from the left edge by other bits, on one track in the 0.3 um gap between two rows of plates
-#           (Metal4 or, stacked under it, Metal3). Every bottom-plate net leaves the array at the left,
-#           under the dummies' Metal5 (VSS).
-#           The top plate is a TopMetal1 grid over the 64 units (straps 1.64 wide along every core row and
-#           column); it leaves on the right only, at array row 7, from a TopVia2 (the two grid holes beside
-#           it filled) on TopMetal2 over one dummy, and comes down to Metal3 at the top-plate switch
-#           MTN/MTP beside the array.
-#   pins    samp, sampb, bb5..bb0, vin and b5..b0 (unused inside: short stubs) on Metal3 at the bottom
-#           edge, tsamp and tsampb on Metal2 there; top and vcm on Metal3 at the right edge, VSS lines on
-#           Metal3 beside them; VDDA and VSS on Metal4 straps along the bottom, the full width.
+#           each bit's centroid is the centre. Every unit is seen alike from the top plate: the plate is
+#           one TopMetal1 sheet over the core and 0.9 um past it on every side (an edge unit has the plate
+#           over its outer Metal5 and the gap as an inner one has over its neighbour), the dummies' VSS
+#           TopMetal1 a band along the ring's outer side. Each unit's Metal5 drops under its own MIM (Via4
+#           2 x 2, a Metal4 pad, a Via3); a VSS Metal4 shield lies under every gap between plates, so the
+#           joins below are out of the plate's sight: a Metal3 track a row (in the two mixed rows one a bit,
+#           stubs from the units' pads) to the left, where one Metal2 line a bit under the left dummies
+#           takes them and the bit's slice (its bp track up to Metal3 at X_UP). The top plate leaves at the
+#           bottom: TopMetal2 from a TopVia2 on the sheet over column JX, down to Metal3 under the ring.
+#   pins    samp, sampb, bb5..bb0, tsamp, tsampb and vcm on Metal3 at the bottom edge; top at the bottom
+#           edge (Metal3, over the comparator's inn), with vcm 2 um left of it and VSS lines beside both;
+#           vin at the top of its line; VDDA and VSS on the Metal4 straps.
 #
-# Checked so far: the kit's KLayout DRC decks (zero violations) and LVS against cells/sardac.sch's netlist
-# (match; the 36 dummies drop out as shorted devices), both on this cell alone, and its Magic extraction.
-# The extracted cell has not been simulated here.
+# Checked: the kit's KLayout DRC deck (zero violations), LVS and the extraction, in adc_core.
 import os
 import sys
 
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import Mos, label, pcell, rect, via1  # noqa: E402
+from adc_cmp import GEOM as GEOM_CMP, tgate  # noqa: E402
+from draw import Mos, label, pcell, rect, um, via1, via2  # noqa: E402
 
 WTP = 1.0      # the top switch's PMOS width (um), as MTP in cells/sardac.sch
 P = 3.3        # unit pitch: Metal5 plates (MIM + 0.6 a side, 3.0 um) 0.3 apart, TopMetal1 straps 1.66 apart
@@ -82,20 +82,6 @@ def v4(c, x, y):
     via(c, 4, x, y)
 
 
-def tv1(c, x, y):
-    """TopVia1 0.42 with Metal5 0.1 and TopMetal1 0.42 around it (TopMetal1 at its least width, 1.64)."""
-    rect(c, "TopVia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
-    rect(c, "Metal5", x - 0.35, y - 0.35, x + 0.35, y + 0.35)
-    rect(c, "TopMetal1", x - 0.82, y - 0.82, x + 0.82, y + 0.82)
-
-
-def tv2(c, x, y):
-    """TopVia2 0.9 with 0.5 of TopMetal1 and TopMetal2 around it."""
-    rect(c, "TopVia2", x - 0.45, y - 0.45, x + 0.45, y + 0.45)
-    rect(c, "TopMetal1", x - 0.95, y - 0.95, x + 0.95, y + 0.95)
-    rect(c, "TopMetal2", x - 1.0, y - 1.0, x + 1.0, y + 1.0)
-
-
 def stack(c, x, y, lo, hi):
     """Vias from Metal<lo> up to Metal<hi> at one point (lo 1..4, hi 2..5)."""
     for k in range(lo, hi):
@@ -107,152 +93,157 @@ def stack(c, x, y, lo, hi):
 
 
 class Array:
-    """The 10 x 10 units; x0, y0 is the MIM of the lower-left dummy."""
+    """The 10 x 10 units. x1, y1: the MIM of the core's lower-left unit (1, 1); the dummy ring stands DR
+    farther out than the core's pitch; the top plate leaves over column jx."""
 
-    def __init__(self, c, x0, y0):
-        self.c, self.x0, self.y0 = c, x0, y0
-        self.exits = {}     # net -> list of (layer, y, width) where its wires leave the array's left side
-        self.left = x0 - 0.6            # Metal5 edge of the dummy column at the left
+    def __init__(self, c, x1, y1, jx):
+        self.c, self.x1, self.y1, self.jx = c, x1, y1, jx
+
+    def _at(self, o, k):
+        return o + (k - 1) * P + (-DR if k == 0 else DR if k == N - 1 else 0)
 
     def ux(self, j):
-        return self.x0 + j * P
+        return self._at(self.x1, j)
 
     def uy(self, i):
-        return self.y0 + i * P
+        return self._at(self.y1, i)
+
+    def cx(self, j):
+        return self.ux(j) + U / 2
+
+    def cy(self, i):
+        return self.uy(i) + U / 2
 
     def draw(self):
         c = self.c
-        for i in range(N):
-            for j in range(N):
+        for i in range(1, N - 1):
+            for j in range(1, N - 1):
                 pcell(c, "cmim", self.ux(j), self.uy(i), w=f"{U:g}u", l=f"{U:g}u")
         self.dummies()
-        self.top_grid()
-        self.bottom_plates()
+        self.top_plate()
+        self.units()
+        self.shield()
 
-    # --- the dummy ring: Metal5 plates merged into one ring (VSS), a TopMetal1 pad on each dummy ----------
+    def ring(self):
+        """The ring's positions (i, j)."""
+        return [(i, j) for i in range(N) for j in range(N) if i in (0, N - 1) or j in (0, N - 1)]
+
+    # --- the dummy ring ---------------------------------------------------------------------------------------
     def dummies(self):
-        c, x0, y0 = self.c, self.x0, self.y0
-        lo, hi = x0 - 0.6, x0 + 9 * P + U + 0.6
-        blo, bhi = y0 - 0.6, y0 + 9 * P + U + 0.6
+        """Each dummy a MIM of the units' size on the ring's Metal5 (VSS), its Vmim 0.36 in from its outer
+        edge(s); over the Vmims a VSS TopMetal1 band 1.64 wide along the ring's outer side, down to the ring's
+        Metal5 through TopVia1s in the gaps between dummies. The band stays 1.64 um from the top plate, which
+        can so run on 0.9 um past the core's units on every side (the same as over a neighbour)."""
+        c = self.c
+        lo, hi = self.ux(0) - 0.6, self.ux(N - 1) + U + 0.6
+        blo, bhi = self.uy(0) - 0.6, self.uy(N - 1) + U + 0.6
         for (a, b, cc, d) in ((lo, blo, hi, blo + 3.0), (lo, bhi - 3.0, hi, bhi),
                               (lo, blo, lo + 3.0, bhi), (hi - 3.0, blo, hi, bhi)):
             rect(c, "Metal5", a, b, cc, d)
-        # TopMetal1: one pad a dummy, 1.64 wide, over its Vmim (0.42 around it) but pushed to the ring's
-        # outer side, and on past the MIM's outer edge to a TopVia1 on the dummy's own Metal5 (grown by
-        # 0.1 there): no TopMetal1 runs along the core, and each pad faces the top-plate grid over no more
-        # than its own 1.64 um.
-        for i in range(N):
-            for j in range(N):
-                if 1 <= i <= 8 and 1 <= j <= 8:
-                    continue
-                x, y = self.ux(j), self.uy(i)
-                xa, xb = (x - 0.98, x + 1.53) if j == 0 else (x + 0.27, x + 2.78) if j == N - 1 else (x + 0.08, x + 1.72)
-                ya, yb = (y - 0.98, y + 1.53) if i == 0 else (y + 0.27, y + 2.78) if i == N - 1 else (y + 0.08, y + 1.72)
-                if j in (0, N - 1) and i not in (0, N - 1):
-                    ya, yb = y + 0.08, y + 1.72
-                if i in (0, N - 1) and j not in (0, N - 1):
-                    xa, xb = x + 0.08, x + 1.72
-                rect(c, "TopMetal1", xa, ya, xb, yb)
-                # the TopVia1 beyond the MIM's outer edge (left/right column: in x; top/bottom row: in y)
-                if j in (0, N - 1):
-                    xv, yv = (x - 0.35, y + 0.9) if j == 0 else (x + U + 0.35, y + 0.9)
-                    if i == 0:
-                        yv = y + 0.9
-                else:
-                    xv, yv = (x + 0.9, y - 0.35) if i == 0 else (x + 0.9, y + U + 0.35)
-                rect(c, "TopVia1", xv - 0.21, yv - 0.21, xv + 0.21, yv + 0.21)
-                rect(c, "Metal5", xv - 0.31, yv - 0.31, xv + 0.31, yv + 0.31)
+        vmim = c.layout().layer(129, 0)
+        for i, j in self.ring():
+            x, y = self.ux(j), self.uy(i)
+            rect(c, "MIM", x, y, x + U, y + U)
+            vx = x + 0.36 + 0.21 if j == 0 else x + U - 0.36 - 0.21 if j == N - 1 else x + U / 2
+            vy = y + 0.36 + 0.21 if i == 0 else y + U - 0.36 - 0.21 if i == N - 1 else y + U / 2
+            c.shapes(vmim).insert(pya.Box(um(vx - 0.21), um(vy - 0.21), um(vx + 0.21), um(vy + 0.21)))
+        # the VSS bands (TopMetal1) around the ring
+        e = 0.36 + 0.42 + 0.42            # a band's inner edge: this far in from the dummies' outer edge
+        w = 1.64
+        L, R = self.ux(0) + e - w, self.ux(N - 1) + U - e + w
+        B, T = self.uy(0) + e - w, self.uy(N - 1) + U - e + w
+        self.band_bottom = B
+        bands = [(L, B, L + w, T), (R - w, B, R, T), (L, T - w, R, T), (L, B, R, B + w)]
+        for band in bands:
+            rect(c, "TopMetal1", *band)
+        # TopVia1 down to the ring's Metal5 in the gaps between dummies, on each band's centre line
+        def via(x, y):
+            rect(c, "TopVia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+        for k in range(N - 1):
+            gy = (self.uy(k) + U + self.uy(k + 1)) / 2
+            gx = (self.ux(k) + U + self.ux(k + 1)) / 2
+            via(L + w / 2, gy)
+            via(R - w / 2, gy)
+            via(gx, T - w / 2)
+            via(gx, B + w / 2)
 
-    # --- the top plate: TopMetal1 grid over the core ------------------------------------------------------
-    def top_grid(self):
-        c = self.c
-        a, b = self.ux(1) + 0.08, self.ux(8) + 1.72
-        for k in range(1, 9):
-            rect(c, "TopMetal1", a, self.uy(k) + 0.08, b, self.uy(k) + 1.72)
-            rect(c, "TopMetal1", self.ux(k) + 0.08, self.uy(1) + 0.08, self.ux(k) + 1.72, self.uy(8) + 1.72)
+    # --- the top plate: one TopMetal1 sheet over the core, 0.9 um past its units' MIMs ----------------------
+    def top_plate(self):
+        r = TOP_REACH
+        rect(self.c, "TopMetal1", self.ux(1) - r, self.uy(1) - r, self.ux(N - 2) + U + r, self.uy(N - 2) + U + r)
 
-    def top_exit(self, i):
-        """The top plate's way out at array row i: two grid holes filled beside unit (i, 8), a TopVia2 on
-        it, TopMetal2 over the dummy (i, 9) to a TopVia2 outside; returns the outer via's centre."""
+    def top_exit(self):
+        """The top plate's way out: a TopVia2 on the sheet over unit (1, jx), TopMetal2 2 um wide down over
+        the dummy (0, jx) and the VSS band to a TopMetal1 pad 1.64 under the band, and there TopVia1 and a
+        stack down to Metal3; returns its centre."""
         c = self.c
-        # the holes between columns 7 and 8 above and below row i, filled
-        rect(c, "TopMetal1", self.ux(7) + 0.08, self.uy(i - 1) + 0.08, self.ux(8) + 1.72, self.uy(i + 1) + 1.72)
-        xv, yv = self.ux(8) + 0.77, self.uy(i) + 0.9
-        tv2(c, xv, yv)
-        xo = self.ux(9) + 2.78 + 1.64 + 0.95   # 1.64 from the dummy pads beside it
-        tv2(c, xo, yv)
-        rect(c, "TopMetal2", xv - 1.0, yv - 1.0, xo + 1.0, yv + 1.0)
-        return xo, yv
+        xv, yv = self.cx(self.jx), self.band_bottom - 1.64 - 0.95
+        for y in (self.cy(1), yv):
+            rect(c, "TopVia2", xv - 0.45, y - 0.45, xv + 0.45, y + 0.45)
+        rect(c, "TopMetal2", xv - 1.0, yv - 1.0, xv + 1.0, self.cy(1) + 1.0)
+        rect(c, "TopMetal1", xv - 0.95, yv - 0.95, xv + 0.95, yv + 0.95)
+        rect(c, "TopVia1", xv - 0.21, yv - 0.21, xv + 0.21, yv + 0.21)
+        rect(c, "Metal5", xv - 0.35, yv - 0.35, xv + 0.35, yv + 0.35)
+        v4(c, xv, yv)
+        v3(c, xv, yv)
+        return xv, yv
 
-    # --- bottom plates --------------------------------------------------------------------------------------
-    def bottom_plates(self):
-        """Join each bit's plates on Metal4 (tracks as the comment at the top says) and record its exits."""
+    # --- each unit's bottom plate: the same drop under every unit -------------------------------------------
+    def units(self):
+        """Under every active unit: Via4 2 x 2 at its centre, a Metal4 pad 1.0 square, a Via3 at the centre
+        and its Metal3 pad; nothing else of the unit's net on Metal4 or Metal5."""
         c = self.c
-        # Via4 under every active plate: 2 x 2 at its centre, on a Metal4 pad
         for i in range(1, 9):
             for j in range(1, 9):
-                cx, cy = self.ux(j) + 0.9, self.uy(i) + 0.9
+                x, y = self.cx(j), self.cy(i)
                 for dx in (-0.3, 0.3):
                     for dy in (-0.3, 0.3):
-                        v4(c, cx + dx, cy + dy)
-        X = self.ux
-        Y = self.uy
-        # full rows of one bit: a Metal4 sheet under the plates of the block, and its exit to the left
-        # (through under the dummy column at the left, to the bus)
-        gap_in = 0.26        # inset of Metal4 under a plate from a gap that holds a Metal4 track
-        blocks = [("5", 1, 2), ("4", 3, 3), ("4", 6, 6), ("5", 7, 8)]
-        for b, i0, i1 in blocks:
-            ya, yb = Y(i0) - 0.6, Y(i1) + 2.4
-            if i0 == 3 or i0 == 6:  # b4 rows border gaps with tracks (row 3: gap 3-4; row 6: gap 5-6)
-                ya, yb = (ya, yb - gap_in) if i0 == 3 else (ya + gap_in, yb)
-            rect(c, "Metal4", X(1) - 0.6, ya + 0.1, X(8) + 2.4, yb - 0.1)
-            ym = (Y(i0) + Y(i1)) / 2 + 0.9
-            self.exit(bp(b), "Metal4", ym, 1.0)
-        # the centre rows (array rows 4 and 5, core rows 3 and 4); gaps: g34 between array rows 3 and 4,
-        # g45 between 4 and 5 (the centre), g56 between 5 and 6.
-        g34, g45, g56 = Y(4) - 0.75, Y(5) - 0.75, Y(6) - 0.75
-        # row 4: b2 (cols 1, 2) joined under itself, out at the left
-        rect(c, "Metal4", X(1) - 0.6, Y(4) - 0.6 + gap_in, X(2) + 2.4 - 0.1, Y(4) + 2.4 - gap_in)
-        self.exit("bp2", "Metal4", Y(4) + 0.9, 1.0)
-        # row 5: b3 (cols 1..4) joined under itself, out at the left
-        rect(c, "Metal4", X(1) - 0.6, Y(5) - 0.6 + gap_in, X(4) + 2.4 - 0.1, Y(5) + 2.4 - gap_in)
-        self.exit("bp3", "Metal4", Y(5) + 0.9, 1.0)
-        # row 4, cols 5..8 (b3): Metal4 under them, down into g34, a Metal4 track there to the left
-        rect(c, "Metal4", X(5) - 0.5, Y(4) - 0.6 + gap_in, X(8) + 2.4 - 0.1, Y(4) + 2.4 - gap_in)
-        self.track("bp3", "Metal4", g34, [(X(5) + 0.9, Y(4) + 0.9)])
-        # row 4, col 3 (b1) and row 5, col 6 (b1): a Metal4 track in g45
-        self.pad4(3, 4, gap_in)
-        self.pad4(6, 5, gap_in)
-        self.track("bp1", "Metal4", g45, [(X(3) + 0.9, Y(4) + 0.9), (X(6) + 0.9, Y(5) + 0.9)])
-        # row 4, col 4 (b0): Metal3 track in g45, under the b1 track
-        self.pad4(4, 4, gap_in)
-        self.track("bp0", "Metal3", g45, [(X(4) + 0.9, Y(4) + 0.9)])
-        # row 5, col 5 (d): Metal4 track in g56
-        self.pad4(5, 5, gap_in)
-        self.track("bpd", "Metal4", g56, [(X(5) + 0.9, Y(5) + 0.9)])
-        # row 5, cols 7, 8 (b2): Metal3 track in g56, under the d track
-        rect(c, "Metal4", X(7) - 0.5, Y(5) - 0.6 + gap_in, X(8) + 2.4 - 0.1, Y(5) + 2.4 - gap_in)
-        self.track("bp2", "Metal3", g56, [(X(7) + 0.9, Y(5) + 0.9)])
-
-    def pad4(self, j, i, gap_in):
-        x, y = self.ux(j), self.uy(i)
-        rect(self.c, "Metal4", x - 0.5, y - 0.6 + gap_in, x + 2.3, y + 2.4 - gap_in)
-
-    def track(self, net, layer, ty, units):
-        """A track 0.2 wide at ty, from the rightmost of the units (x, y of their centres) to the array's
-        left side. A Metal4 track is reached by Metal4 stubs from the units' pads; a Metal3 track by a
-        Via3 at the unit's centre and a Metal3 stub under its own plate."""
-        c = self.c
-        for x, y in units:
-            if layer == "Metal3":
+                        v4(c, x + dx, y + dy)
+                rect(c, "Metal4", x - 0.5, y - 0.5, x + 0.5, y + 0.5)
                 v3(c, x, y)
-            rect(c, layer, x - 0.1, min(y, ty), x + 0.1, max(y, ty))
-        rect(c, layer, self.left - 0.5, ty - 0.1, max(x for x, _ in units) + 0.1, ty + 0.1)
-        self.exits.setdefault(net, []).append((layer, ty, 0.2))
 
-    def exit(self, net, layer, y, w):
-        rect(self.c, layer, self.left - 0.5, y - w / 2, self.ux(1), y + w / 2)
-        self.exits.setdefault(net, []).append((layer, y, w))
+    def gap(self, k, u):
+        """The centre and width of the Metal5 gap between positions k - 1 and k (u = self.ux or self.uy)."""
+        a, b = u(k - 1) + U + 0.6, u(k) - 0.6
+        return (a + b) / 2, b - a
+
+    def shield(self):
+        """VSS Metal4 under every gap between plates (the core's and the ring's), 0.2 under the plates on
+        either side, joined to the ring's Metal5 by Via4 at both ends: from the top plate, each bottom
+        plate's own Metal5 hides its drop and the shield hides the gaps, so the joins below (Metal3, Metal2)
+        are out of its sight."""
+        c = self.c
+        lo, hi = self.ux(0), self.ux(N - 1) + U
+        blo, bhi = self.uy(0), self.uy(N - 1) + U
+        for k in range(1, N):
+            g, w = self.gap(k, self.ux)
+            rect(c, "Metal4", g - w / 2 - 0.2, blo, g + w / 2 + 0.2, bhi)
+            for y in (blo + 0.5, bhi - 0.5):
+                v4(c, g, y)
+            g, w = self.gap(k, self.uy)
+            rect(c, "Metal4", lo, g - w / 2 - 0.2, hi, g + w / 2 + 0.2)
+            for x in (lo + 0.5, hi - 0.5):
+                v4(c, x, g)
+
+    def tracks(self):
+        """Each bit's Metal3 tracks under the core: {net: [(y, x of its rightmost unit)]}. A row of one bit
+        is joined through its units' Metal3 pads; in the two mixed rows each bit has a track of its own, at
+        an offset from the units' centres (stubs on Metal3 from the pads), all running to the left."""
+        c = self.c
+        out = {}
+        offsets = {4: {"2": 0.0, "1": 0.55, "0": 1.1, "3": -0.55},   # core rows 3 and 4 (array rows 4, 5)
+                   5: {"3": 0.0, "d": 0.55, "1": 1.1, "2": -0.55}}
+        for i in range(1, 9):
+            row = CORE[i - 1]
+            for b in sorted(set(row)):
+                cols = [j + 1 for j, u in enumerate(row) if u == b]
+                off = offsets[i][b] if len(set(row)) > 1 else 0.0
+                ty = self.cy(i) + off
+                for j in cols:
+                    if off:
+                        rect(c, "Metal3", self.cx(j) - 0.1, min(ty, self.cy(i)), self.cx(j) + 0.1, max(ty, self.cy(i)))
+                out.setdefault(bp(b), []).append((ty, self.cx(max(cols))))
+        return out
 
 
 # --- the driver strip -----------------------------------------------------------------------------------
@@ -268,6 +259,15 @@ X_SAMP, X_EN = XN + 0.34 + LN / 2, XN + 1.7 + 0.34 + LN / 2          # gate line
 X_ENB, X_SAMPB = XP + 1.7 + 0.34 + LP / 2, XP + 3.4 + 0.34 + LP / 2  # MEP (enb), MSP (sampb)
 # each slice's MS, MD and ME widths (um), as in cells/sardac.sch: bit 5 and 4 drive 32 and 16 units
 SLICE_W = {"5": 2.0, "4": 1.0, "3": 0.5, "2": 0.5, "1": 0.5, "0": 0.5, "d": 0.5}
+XR_CELL = 50.0             # the cell's right edge: adc_core's 50 um pitch
+JX = 7                     # the array column whose strap takes the top plate down (over the comparator's inn)
+DR = 0.44                  # the dummy ring's extra distance from the core: room for the top plate's reach
+TOP_REACH = 0.9            # the top plate past the core's MIMs: 0.6 of Metal5 and 0.3 of gap, as over a neighbour
+X1 = 20.6                  # MIM of the core's unit (1, 1): the ring's Metal5 to 49.84, column JX's centre at 41.3
+X_UP = 17.25               # each slice's bp track up to Metal3, right of the VDDA line
+X_BUS0, X_BUS_PITCH = 17.85, 0.47                  # the bit lines (Metal2) under the left dummy column
+BUS_ORDER = ["bpd", "bp0", "bp1", "bp2", "bp3", "bp4", "bp5"]
+X_TS, X_TB, X_VCM = 11.0, 11.7, 12.4              # tsamp, tsampb and vcm down to the bottom edge (Metal3)
 
 
 def hline(c, layer, x0, x1, y, w=0.3):
@@ -470,152 +470,168 @@ def logic(c, y):
     return top
 
 
-# --- the top-plate switch and the right edge ---------------------------------------------------------------
-def switch(c, xo, yv, x_r):
-    """MTN below and MTP above the top wire (Metal3 at yv) beside the array; vcm on Metal3 at yv - 2,
-    VSS on Metal3 at yv + 1.1, yv - 1 and yv - 3 (beside both); tsamp, tsampb on Metal2 lines from the
-    bottom edge, at the far side of the devices from the top wire's via; VSS and VDDA on Metal4 lines
-    from the bottom straps. Returns the lines' x."""
-    xd = xo + 2.0                              # the devices' Activ from xd
-    mtn = Mos(c, "nmosHV", xd, yv - 3.6, 0.5, LN)    # MTN 0.5/0.45: top to vcm while tsamp
-    mtp = Mos(c, "pmosHV", xd + 0.025, yv + 1.2, WTP, LP)   # MTP WTP/0.4: while tsampb is low
-    ytp = yv + 1.2 + WTP                       # MTP's Activ top
-    x_ts, x_tb = xd + 2.3, xd + 3.1            # tsamp, tsampb (Metal2)
-    x_vs, x_vd = x_r - 1.5, x_r - 0.5          # VSS, VDDA (Metal4)
-    s0, s1 = mtn.strip(0), mtn.strip(1)
-    p0, p1 = mtp.strip(0), mtp.strip(1)
-    # top: both s0 strips to a stack at yv; vcm: both s1 strips joined, a stack at yv - 2
-    rect(c, "Metal1", s0 - 0.08, yv - 3.1, s0 + 0.08, yv)
-    rect(c, "Metal1", p0 - 0.08, yv, p0 + 0.08, yv + 1.2)
-    rect(c, "Metal1", min(s0, p0) - 0.08, yv - 0.15, max(s0, p0) + 0.08, yv + 0.15)
-    stack(c, s0, yv, 1, 3)
-    rect(c, "Metal1", s1 - 0.08, yv - 3.1, max(s1, p1) + 0.08, yv - 2.9)
-    rect(c, "Metal1", s1 - 0.08, yv - 3.1, s1 + 0.08, yv - 2.0)
-    rect(c, "Metal1", p1 - 0.08, yv - 2.0, p1 + 0.08, yv + 1.2)
-    rect(c, "Metal1", min(s1, p1) - 0.08, yv - 2.15, max(s1, p1) + 0.08, yv - 1.85)
-    stack(c, p1, yv - 2.0, 1, 3)
-    hline(c, "Metal3", p1, x_r, yv - 2.0)                               # vcm to the right edge
-    # gates: MTN's at its bottom to tsamp, MTP's at its top to tsampb
-    mtn.gate_contact(c, 0, "bottom")
-    gpad(c, mtn.gate(0), yv - 3.6 - 0.42)
-    hline(c, "Metal2", mtn.gate(0) - 0.2, x_ts + 0.15, yv - 3.6 - 0.42)
-    mtp.gate_contact(c, 0, "top")
-    gpad(c, mtp.gate(0), ytp + 0.42)
-    hline(c, "Metal2", mtp.gate(0) - 0.2, x_tb + 0.15, ytp + 0.42)
-    vline(c, "Metal2", x_ts, 0, yv - 3.6 - 0.42 + 0.15)
-    vline(c, "Metal2", x_tb, 0, ytp + 0.42 + 0.15)
-    # taps: substrate under MTN, well over MTP, to the VSS and VDDA lines
-    yps, ynt = yv - 3.6 - 1.15, ytp + 0.9
-    tap(c, xd - 0.1, xd + 1.23, yps, "p")
-    rect(c, "Metal1", xd + 1.23, yps + 0.02, x_vs + 0.2, yps + 0.28)
-    stack(c, x_vs, yps + 0.15, 1, 4)
-    tap(c, xd - 0.1, xd + 1.23, ynt, "n")
-    rect(c, "Metal1", xd + 1.23, ynt + 0.02, x_vd + 0.2, ynt + 0.28)
-    stack(c, x_vd, ynt + 0.15, 1, 4)
-    rect(c, "NWell", xd - 0.72, yv + 1.2 - 0.62, xd + 1.85, ynt + 0.92)
-    rect(c, "ThickGateOx", xd - 0.9, yps - 0.4, xd + 2.0, ynt + 1.0)
-    # VSS beside top and vcm on Metal3, to the VSS line
-    for ys in (yv + 1.1, yv - 1.0, yv - 3.0):
-        hline(c, "Metal3", x_ts + 0.8 if ys != yv + 1.1 else x_tb + 0.6, x_r, ys)
-        v3(c, x_vs, ys)
-    return x_ts, x_tb, x_vs, x_vd
+GEOM = {}      # the DAC's figures that adc.py places by: lines at the bottom edge and the top
 
 
 def dac(ly):
+    """The DAC in the cell "adc_dac" (origin at its lower left); its pins are labels, the other lines that
+    adc.py continues are in GEOM["adc_dac"]."""
     c = ly.create_cell("adc_dac")
-    x0, y0 = 23.5, 4.6
-    arr = Array(c, x0, y0)
+    sw = tgate(ly, "adc_sw", 0.5, WTP, labels=False, gates_out=True)   # MTN 0.5/0.45, MTP WTP/0.4: top to vcm
+    swg = GEOM_CMP["adc_sw"]
+    swb = swg["block"]
+    y_sw = 3.5                                            # the switch's lower edge
+    ya_min = y_sw + swg["height"] + 0.3                   # the ring's Metal5 from here up
+    y1 = lambda ya: ya + 0.6 + P + DR                     # the core's lower MIM edge over the ring's edge ya
+    # the strip's slices from YS; the core's top track at most 1.39 over where it would be with the ring's
+    # edge at YS (the bit lines under the left dummies stay under the logic's Metal2), YS chosen so that no
+    # bit track comes within 0.55 of a slice's bp line on Metal3 (searched in 10 nm steps)
+    xs_t = {b: X_BUS0 + X_BUS_PITCH * k for k, b in enumerate(BUS_ORDER)}   # the bit lines (Metal2)
+    yA, YS = round(ya_min, 3), None
+    for k in range(300):
+        ys = round(yA + DR - 1.39 + 0.01 * k, 3)
+        t2 = slice_heights(ys)
+        rows = track_rows(y1(yA))
+        if all(abs(ty - y) >= 0.55 for ty in t2.values() for tys in rows.values() for y in tys):
+            YS = ys
+            break
+    if YS is None:
+        raise RuntimeError("no height for the strip that keeps the bit tracks off the slices' lines")
+    arr = Array(c, X1, y1(yA), JX)
     arr.draw()
-    xo, yv = arr.top_exit(7)
-    # the top plate down from the outer TopVia2 to Metal3: TopVia1, Via4, Via3
-    rect(c, "TopVia1", xo - 0.21, yv - 0.21, xo + 0.21, yv + 0.21)
-    rect(c, "Metal5", xo - 0.4, yv - 0.4, xo + 0.4, yv + 0.4)
-    v4(c, xo, yv)
-    v3(c, xo, yv)
-    x_r = xo + 7.5                              # the cell's right edge
-    x_ts, x_tb, x_vs, x_vd = switch(c, xo, yv, x_r)
-    hline(c, "Metal3", xo, x_r, yv)             # top to the right edge
+    xt, yl = arr.top_exit()
+    tracks = arr.tracks()
 
-    # the strip: slices from y 4.0, bit 5 at the bottom
-    y = 4.0
+    # --- the strip: slices from YS, bit 5 at the bottom; the logic above ---------------------------------------
+    y = YS
     t2 = {}
     for b in BITS:
         h, t2[b] = slice_(c, b, y)
         y += h
     nw_top = y - 1.85 - 0.5 + 0.62              # over the top slice's PMOS (w 0.5) by 0.62
-    rect(c, "NWell", NW[0], 4.0 - 0.62, NW[1], nw_top)
+    rect(c, "NWell", NW[0], YS - 0.62, NW[1], nw_top)
     y_logic = y + 0.1
     top = logic(c, y_logic)
-    rect(c, "ThickGateOx", XN - 1.0, 3.6, 21.2, top)
+    rect(c, "ThickGateOx", XN - 1.0, YS - 0.4, 21.2, top)
 
-    # the bottom-plate bus: one Metal3 line a net between strip and array
-    xbus = {"d": 17.4, "0": 18.1, "1": 18.8, "2": 19.5, "3": 20.2, "4": 20.9, "5": 21.6}
-    edge = arr.left - 0.5
+    # --- the bit lines: one Metal2 line a bottom-plate net under the left dummy column; the slice's bp track
+    # (Metal2) up to Metal3 at X_UP and on to it; the bit's tracks under the core (Metal3) on to it -----------
     for b in BITS:
-        net, xl = bp(b), xbus[b]
+        net = bp(b)
+        xl = xs_t[net]
         ys = [t2[b]]
-        hline(c, "Metal2", X_VDD + 0.4, xl + 0.2, t2[b])
-        v2(c, xl, t2[b])
-        for layer, ye, w in arr.exits[net]:
-            ys.append(ye)
-            if layer == "Metal4":
-                hline(c, "Metal4", xl - 0.2, edge + 0.1, ye, w)
-                v3(c, xl, ye)
-            else:                               # Metal3 exit: under the other lines on Metal2
-                v2(c, edge + 0.1, ye)
-                hline(c, "Metal2", xl - 0.2, edge + 0.3, ye)
-                v2(c, xl, ye)
-        vline(c, "Metal3", xl, min(ys) - 0.2, max(ys) + 0.2)
+        hline(c, "Metal2", X_VDD + 0.4, X_UP + 0.1, t2[b])
+        via2(c, X_UP, t2[b])
+        rect(c, "Metal3", X_UP, t2[b] - 0.1, xl, t2[b] + 0.1)
+        via2(c, xl, t2[b])
+        for ty, xr in tracks[net]:
+            ys.append(ty)
+            rect(c, "Metal3", xl - 0.15, ty - 0.1, xr + 0.1, ty + 0.1)
+            via2(c, xl, ty)
+        vline(c, "Metal2", xl, min(ys) - 0.15, max(ys) + 0.15, w=0.2)
+    if max(ty for tr in tracks.values() for ty, _ in tr) + 0.15 > y_logic + 3.2 - 0.15 - 0.21:
+        raise RuntimeError("a bit line reaches the logic's Metal2")
 
-    # the strip's lines (Metal3)
-    y_first_g = 4.0 + 1.15 - 0.42
+    # --- the strip's lines (Metal3) ----------------------------------------------------------------------------
+    y_first_g = YS + 1.15 - 0.42
     ytop_logic_ch = lambda net: y_logic + 1.25 + 1.0 + 0.95 + 0.55 * CH[net]
-    vline(c, "Metal3", X_VSS, 0.3, y_logic + 0.3, w=0.4)
-    vline(c, "Metal3", X_VDD, 0.3, top - 0.62, w=0.4)
-    vline(c, "Metal3", X_VIN, 0, t2["d"] + 0.55 + 0.2)
+    vline(c, "Metal3", X_VSS, 0.3, top, w=0.4)
+    vline(c, "Metal3", X_VDD, 0.3, top, w=0.4)
+    t3_5 = YS + 1.15 + SLICE_W["5"] + 1.5
+    vline(c, "Metal3", X_VIN, t3_5 - 0.2, top)
     vline(c, "Metal3", X_SAMP, 0, ytop_logic_ch("samp") + 0.2)
     vline(c, "Metal3", X_EN, y_first_g - 0.2, ytop_logic_ch("en") + 0.2)
     vline(c, "Metal3", X_ENB, y_first_g - 0.2, ytop_logic_ch("enb") + 0.2)
     sampb_top = y_logic + 1.25 + 0.5 + 0.42
     vline(c, "Metal3", X_SAMPB, 0, sampb_top + 0.2)
-    yb = 4.0
+    yb = YS
     for b in BITS[:-1]:
         vline(c, "Metal3", XB[BITS.index(b)], 0, yb + 1.15 - 0.42 + 0.2)
         yb += 3.0 + SLICE_W[b]
 
-    # supplies: VDDA and VSS straps (Metal4) along the bottom, the full width
-    rect(c, "Metal4", 0, 0.3, x_r, 1.5)
-    rect(c, "Metal4", 0, 2.0, x_r, 3.2)
+    # --- the top-plate switch, right of the top line: a (top) at its left edge, b (vcm) at its right -------------
+    xs = xt + 1.6
+    c.insert(pya.DCellInstArray(sw.cell_index(), pya.DTrans(xs, y_sw)))
+    ya_sw = y_sw + swb.track_of[1]["a"]
+    hline(c, "Metal2", xt - 0.15, xs + 0.3, ya_sw)
+    via2(c, xt, ya_sw)
+    x_b = xs + swg["width"] + 0.4                         # vcm up from the row of lines to b
+    yb_sw = y_sw + swb.track_of[1]["b"]
+    hline(c, "Metal2", xs + swg["width"] - 0.3, x_b + 0.15, yb_sw)
+    via2(c, x_b, yb_sw)
+    # the lines under the straps (Metal2): vcm, tsamp, tsampb, to their pins' lines at the left
+    y_vcm, y_ts, y_tb = 0.75, 1.45, 2.15
+    vline(c, "Metal3", x_b, y_vcm - 0.15, yb_sw + 0.15)
+    via2(c, x_b, y_vcm)
+    for name, x_pin, yh, x_from in (("vcm", X_VCM, y_vcm, x_b), ("tsamp", X_TS, y_ts, xs + 0.5),
+                                    ("tsampb", X_TB, y_tb, xs + 3.6)):
+        hline(c, "Metal2", x_pin - 0.15, x_from + 0.15, yh)
+        via2(c, x_pin, yh)
+        vline(c, "Metal3", x_pin, 0, yh + 0.15)
+        label(c, "Metal3", name, x_pin, 0.15)
+        if name != "vcm":
+            vline(c, "Metal3", x_from, yh - 0.15, y_sw + 0.2)
+            via2(c, x_from, yh)
+    # top down to the bottom edge, vcm (to the comparator's inp) 2 um left of it, VSS lines beside both
+    vline(c, "Metal3", xt, 0, yl)
+    vline(c, "Metal3", xt - 2.0, 0, y_vcm + 0.15)
+    via2(c, xt - 2.0, y_vcm)
+    for xv in (xt - 3.0, xt - 1.0, xt + 1.0):
+        vline(c, "Metal3", xv, 0, yA - 0.4)
+        v3(c, xv, 2.6)
+    # the switch's rails: VSS left to the line beside top, VDDA right and down to its strap
+    yv_sw = y_sw + swb.track_of[0]["VSS"]
+    hline(c, "Metal2", xt + 0.85, xs + 0.3, yv_sw)
+    via2(c, xt + 1.0, yv_sw)
+    yd_sw = y_sw + swb.track_of[2]["VDDA"]
+    x_vd = x_b + 0.7
+    hline(c, "Metal2", xs + swg["width"] - 0.3, x_vd + 0.15, yd_sw)
+    via2(c, x_vd, yd_sw)
+    vline(c, "Metal3", x_vd, 0.9, yd_sw + 0.15)
+    v3(c, x_vd, 0.9)
+
+    # --- supplies: VDDA and VSS straps (Metal4) along the bottom, the full width ---------------------------------
+    rect(c, "Metal4", 0, 0.3, XR_CELL, 1.5)
+    rect(c, "Metal4", 0, 2.0, XR_CELL, 3.2)
     v3(c, X_VSS, 2.6)
     v3(c, X_VDD, 0.9)
-    vline(c, "Metal4", x_vs, 2.0, yv + 1.3, w=0.6)
-    # VDDA to the switch: under the VSS strap on Metal3, then up on Metal4
-    v3(c, x_vd, 0.9)
-    vline(c, "Metal3", x_vd, 0.9, 3.9)
-    v3(c, x_vd, 3.9)
-    vline(c, "Metal4", x_vd, 3.7, yv + 1.2 + WTP + 0.9 + 0.35, w=0.6)
-    # the dummy ring's Metal5 to the VSS strap: Via4 under the bottom row, Metal4 down
-    for j in (0, 3, 6, 9):
-        xj = arr.ux(j) + 0.9
-        for dx in (-0.3, 0.3):
-            v4(c, xj + dx, y0 + 0.9)
-        rect(c, "Metal4", xj - 0.5, 2.0, xj + 0.5, y0 + 1.1)
+    # the shield (and with it the ring) down to the VSS strap on Metal4 from three of its lines
+    for j in (1, 3, 5):
+        g, w = arr.gap(j, arr.ux)
+        rect(c, "Metal4", g - w / 2 - 0.2, 2.0, g + w / 2 + 0.2, arr.uy(0) + 0.5)
 
-    # pins
-    label(c, "Metal3", "vin", X_VIN, 0.15)
+    # pins and lines for adc.py
+    label(c, "Metal3", "vin", X_VIN, top - 0.15)
     label(c, "Metal3", "samp", X_SAMP, 0.15)
     label(c, "Metal3", "sampb", X_SAMPB, 0.15)
     for k, b in enumerate(BITS[:-1]):
         label(c, "Metal3", f"bb{b}", XB[k], 0.15)
-    # b5 .. b0: not used inside (each driver needs only bb); short Metal3 pins at the bottom edge
-    for k in range(6):
-        xk = 17.4 + 0.7 * k
-        vline(c, "Metal3", xk, 0, 1.0)
-        label(c, "Metal3", f"b{5 - k}", xk, 0.15)
-    label(c, "Metal2", "tsamp", x_ts, 0.15)
-    label(c, "Metal2", "tsampb", x_tb, 0.15)
-    label(c, "Metal3", "top", x_r - 0.2, yv)
-    label(c, "Metal3", "vcm", x_r - 0.2, yv - 2.0)
+    label(c, "Metal3", "top", xt, 0.15)
     label(c, "Metal4", "VDDA", 0.5, 0.9)
     label(c, "Metal4", "VSS", 0.5, 2.6)
+    GEOM["adc_dac"] = {"top": (xt, 0.0), "inp": (xt - 2.0, 0.0), "vss": [xt - 3.0, xt - 1.0, xt + 1.0],
+                       "x_vss": X_VSS, "x_vdd": X_VDD, "height": top, "strap_vdda": 0.9, "strap_vss": 2.6,
+                       "yA": yA, "YS": YS}
     return c
+
+
+def slice_heights(ys):
+    """The bp track's height of each slice when the slices start at ys (as slice_ draws them)."""
+    out, y = {}, ys
+    for b in BITS:
+        w = SLICE_W[b]
+        out[b] = y + 1.15 + w + 0.95
+        y += 3.0 + w
+    return out
+
+
+def track_rows(y1):
+    """{net: [y of its tracks]} for an array whose core's lower MIM edge is at y1 (as Array.tracks)."""
+    offsets = {4: {"2": 0.0, "1": 0.55, "0": 1.1, "3": -0.55}, 5: {"3": 0.0, "d": 0.55, "1": 1.1, "2": -0.55}}
+    out = {}
+    for i in range(1, 9):
+        row = CORE[i - 1]
+        for b in sorted(set(row)):
+            off = offsets[i][b] if len(set(row)) > 1 else 0.0
+            out.setdefault(bp(b), []).append(y1 + (i - 1) * P + U / 2 + off)
+    return out
