@@ -1,6 +1,6 @@
 # bidplatesense: readout column of a capacitive fingerprint sensor, IHP SG13G2.
 # `make` builds the netlists and the logic, runs the whole column at typical and prints its eight codes.
-# `make test` runs pytest, then signoff on each configuration in signoff/ (after `make layout` draws the tile).
+# `make test` runs pytest, then signoff on each configuration in signoff/ (after `make layout` and `make lef`).
 # `make crossings` runs the leaf cells' shortest benches at the crossings (outside CI) into doc/crossings.md.
 # `make logic` and `make flow` run the SAR control's bench and reset test, and its pass through the stock flow.
 
@@ -22,7 +22,7 @@ KITV        := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 KIT_CELLS   := sg13g2_inv_1 sg13g2_lgcp_1 sg13g2_and2_1
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all pydeps netlists rtl logic flow column layout crosstalk test crossings datasheet clean
+.PHONY: all pydeps netlists rtl logic flow column layout lef crosstalk test crossings datasheet clean
 all: column
 
 # the Python packages that the measurements import: checked, and installed when missing
@@ -48,7 +48,8 @@ KLAYOUT_HOME := $(CURDIR)/build/klayout_home
 DRAW = mkdir -p build/gds $(KLAYOUT_HOME) && HOME=$(KLAYOUT_HOME) \
   KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $< -rd out=build/gds
 layout: build/gds/pixel_site.gds build/gds/tile.gds build/gds/adc_core.gds \
-  build/gds/rowdrv.gds build/gds/lshift.gds build/gds/colbias.gds
+  build/gds/rowdrv.gds build/gds/lshift.gds build/gds/colbias.gds \
+  build/gds/readout.gds build/gds/column_macro.gds build/gds/array_seams.gds
 
 build/gds/pixel_site.gds build/gds/tile.gds &: layout/tile.py layout/draw.py
 	$(DRAW)
@@ -64,6 +65,30 @@ build/gds/lshift.gds: layout/lshift.py layout/draw.py
 	$(DRAW)
 build/gds/colbias.gds: layout/colbias.py layout/draw.py
 	$(DRAW)
+
+# the column: the readout slice (colbias, adc_core, ten shifters), then the 32-site macro and the small
+# array of its seams (two columns of two sites, a row driver a row), both drawn by column.py on the leaves' GDS
+LEAVES := build/gds/colbias.gds build/gds/adc_core.gds build/gds/lshift.gds build/gds/pixel_site.gds
+build/gds/readout.gds: layout/readout.py layout/draw.py $(LEAVES)
+	$(DRAW)
+build/gds/column_macro.gds build/gds/array_seams.gds &: layout/column.py layout/readout.py layout/draw.py \
+  $(LEAVES) build/gds/rowdrv.gds
+	$(DRAW)
+
+# the macro's abstract: Magic turns the top cell's labels into ports and writes CLASS BLOCK, a PIN a port
+# and one obstruction a layer (built, never committed)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+# labels for probing only (col, adc_in, top, tsamp_h), which port makeall would make pins: their port taken away again
+LEF_PROBES := col adc_in top tsamp_h
+lef: build/lef/column_macro.lef
+build/lef/%.lef: build/gds/%.gds
+	@mkdir -p build/lef
+	rm -f $@
+	printf '%s\n' 'gds readonly true' 'gds read $<' 'load $*' 'select top cell' 'port makeall' \
+	  'foreach n {$(LEF_PROBES)} { if {![catch {findlabel $$n}]} { select area label; port remove } }' \
+	  'select top cell' 'lef write $@ -hide' 'quit -noprompt' | \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) > build/lef/$*.log 2>&1
+	@test -s $@ || { echo "magic wrote no LEF for $*; build/lef/$*.log:"; tail build/lef/$*.log; exit 1; }
 
 # the pictures of the drawn tile, ADC core and periphery in doc/ (committed)
 doc/tile.png: build/gds/tile.gds layout/png.py
@@ -106,7 +131,7 @@ column: pydeps netlists rtl layout
 	  test $$(wc -w <<< "$$codes") -eq 8 || { echo "column: the eight codes were not printed"; exit 1; }; \
 	  echo "$$codes"
 
-test: pydeps netlists rtl layout
+test: pydeps netlists rtl layout lef
 	python3 -m pytest -q tests
 	@failed=""; for config in $(CONFIGS); do echo "== signoff run $$config"; \
 	  signoff run $$config || failed="$$failed $$config"; done; \

@@ -19,14 +19,15 @@ cf7 plate7 0 30f
 .control
 * with d_cosim's 'A' devices ngspice lowers trtol to 1 for the whole circuit; 2 as in the mismatch read
 set xtrtol=2
-save v(clk) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(samp_o) v(xcol.tsamp_h)
-+ v(xcol.adc_in) i(vdda) i(vddl) v(plate0) v(plate1) v(plate2) v(plate3) v(plate4) v(plate5) v(plate6) v(plate7)
-+ v(xcol.col) v(xcol.top)
+save v(clk) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(samp_o) v(xcol.xmac.tsamp_h)
++ v(xcol.xmac.adc_in) i(vdda) i(vddl) v(plate0) v(plate1) v(plate2) v(plate3) v(plate4) v(plate5) v(plate6)
++ v(plate7) v(xcol.xmac.col) v(xcol.xmac.top)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata column.dat v(clk) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(samp_o) v(xcol.tsamp_h) v(xcol.adc_in) i(vdda) i(vddl)
-+ v(plate0) v(plate1) v(plate2) v(plate3) v(plate4) v(plate5) v(plate6) v(plate7) v(xcol.col) v(xcol.top)
+wrdata column.dat v(clk) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(samp_o)
++ v(xcol.xmac.tsamp_h) v(xcol.xmac.adc_in) i(vdda) i(vddl) v(plate0) v(plate1) v(plate2) v(plate3) v(plate4)
++ v(plate5) v(plate6) v(plate7) v(xcol.xmac.col) v(xcol.xmac.top)
 * the simulation's CPU seconds, for the record of bench times
 rusage time
 quit

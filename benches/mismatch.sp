@@ -6,11 +6,13 @@ mismatch: one read of a 30 fF pixel (row 0) in the whole column, from a defined 
 * with d_cosim's 'A' devices ngspice lowers trtol from 7 to 1 for the whole circuit; 2 keeps code and
 * vsample within 0.7 mV of trtol 1 at typ and slow_cold (doc/runs.md), 7 does not (doc/failures.md)
 set xtrtol=2
-save v(clk) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(samp_o) v(xcol.tsamp_h) v(xcol.adc_in)
+save v(clk) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(samp_o)
++ v(xcol.xmac.tsamp_h) v(xcol.xmac.adc_in)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata mismatch.dat v(clk) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(samp_o) v(xcol.tsamp_h) v(xcol.adc_in)
+wrdata mismatch.dat v(clk) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(samp_o)
++ v(xcol.xmac.tsamp_h) v(xcol.xmac.adc_in)
 * the simulation's CPU seconds, for the record of bench times
 rusage time
 quit

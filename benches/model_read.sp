@@ -5,11 +5,13 @@ model_read: one read of a pixel of {cf} (row 0) in the whole column, from a defi
 .control
 * xtrtol 2 and the saved vectors as in mismatch.sp
 set xtrtol=2
-save v(clk) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(samp_o) v(xcol.tsamp_h) v(xcol.adc_in)
+save v(clk) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(samp_o)
++ v(xcol.xmac.tsamp_h) v(xcol.xmac.adc_in)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata model_read.dat v(clk) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(samp_o) v(xcol.tsamp_h) v(xcol.adc_in)
+wrdata model_read.dat v(clk) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(samp_o)
++ v(xcol.xmac.tsamp_h) v(xcol.xmac.adc_in)
 rusage time
 quit
 .endc

@@ -27,21 +27,11 @@ xbf_sel5  sel5_d  sel5_l  VDDL VSS sg13g2_buf_1
 xbf_sel6  sel6_d  sel6_l  VDDL VSS sg13g2_buf_1
 xbf_sel7  sel7_d  sel7_l  VDDL VSS sg13g2_buf_1
 
-* shared shifters: in out outb VDDL VDDA VSS
+* the row-side shifters (in out outb VDDL VDDA VSS): the shared rst, cplb and fon lines, and one select
+* shifter a row, in the row's pitch; the column's own ten shifters are in column_macro's readout
 xls_rst   rst_d   rst_h   rstb_h   VDDL VDDA VSS lshift
 xls_cplb  cplb_d  cplb_h  cplbb_h  VDDL VDDA VSS lshift
-xls_tsamp tsamp_d tsamp_h tsampb_h VDDL VDDA VSS lshift
-xls_samp  samp_d  samp_h  sampb_h  VDDL VDDA VSS lshift
-xls_b5    b5_d    b5_h    b5b_h    VDDL VDDA VSS lshift
-xls_b4    b4_d    b4_h    b4b_h    VDDL VDDA VSS lshift
-xls_b3    b3_d    b3_h    b3b_h    VDDL VDDA VSS lshift
-xls_b2    b2_d    b2_h    b2b_h    VDDL VDDA VSS lshift
-xls_b1    b1_d    b1_h    b1b_h    VDDL VDDA VSS lshift
-xls_b0    b0_d    b0_h    b0b_h    VDDL VDDA VSS lshift
-xls_cclk  cclk_d  cclk_h  cclkb_h  VDDL VDDA VSS lshift
-xls_en    en_d    en_h    enb_h    VDDL VDDA VSS lshift
 xls_fon   fon_d   fon_h   fonb_h   VDDL VDDA VSS lshift
-* one select shifter a row, in the row's pitch
 xls_sel0  sel0_d  sel0_h  sel0b_h  VDDL VDDA VSS lshift
 xls_sel1  sel1_d  sel1_h  sel1b_h  VDDL VDDA VSS lshift
 xls_sel2  sel2_d  sel2_h  sel2b_h  VDDL VDDA VSS lshift
@@ -51,9 +41,8 @@ xls_sel5  sel5_d  sel5_h  sel5b_h  VDDL VDDA VSS lshift
 xls_sel6  sel6_d  sel6_h  sel6b_h  VDDL VDDA VSS lshift
 xls_sel7  sel7_d  sel7_h  sel7b_h  VDDL VDDA VSS lshift
 
-* --- 8 active rows: row driver (rst cplb sel selb fon rst_k cplb_k selb_k) and pixel site (sns col fb
-* vbp rst cplb selb: the pixel and its power-gated follower, fb tied to col here for unity gain); the
-* follower's power gate is on while its row is selected and fon is high
+* --- the row drivers of the 8 active rows (rst cplb sel selb fon rst_k cplb_k selb_k); each row's follower
+* is powered while its row is selected and fon is high
 xrd0 rst_h cplb_h sel0_h sel0b_h fon_h rst_k0 cplb_k0 selb_k0 VDDA VSS rowdrv
 xrd1 rst_h cplb_h sel1_h sel1b_h fon_h rst_k1 cplb_k1 selb_k1 VDDA VSS rowdrv
 xrd2 rst_h cplb_h sel2_h sel2b_h fon_h rst_k2 cplb_k2 selb_k2 VDDA VSS rowdrv
@@ -62,25 +51,21 @@ xrd4 rst_h cplb_h sel4_h sel4b_h fon_h rst_k4 cplb_k4 selb_k4 VDDA VSS rowdrv
 xrd5 rst_h cplb_h sel5_h sel5b_h fon_h rst_k5 cplb_k5 selb_k5 VDDA VSS rowdrv
 xrd6 rst_h cplb_h sel6_h sel6b_h fon_h rst_k6 cplb_k6 selb_k6 VDDA VSS rowdrv
 xrd7 rst_h cplb_h sel7_h sel7b_h fon_h rst_k7 cplb_k7 selb_k7 VDDA VSS rowdrv
-xs0 plate0 col col vbp rst_k0 cplb_k0 selb_k0 VDDA VSS pixel_site
-xs1 plate1 col col vbp rst_k1 cplb_k1 selb_k1 VDDA VSS pixel_site
-xs2 plate2 col col vbp rst_k2 cplb_k2 selb_k2 VDDA VSS pixel_site
-xs3 plate3 col col vbp rst_k3 cplb_k3 selb_k3 VDDA VSS pixel_site
-xs4 plate4 col col vbp rst_k4 cplb_k4 selb_k4 VDDA VSS pixel_site
-xs5 plate5 col col vbp rst_k5 cplb_k5 selb_k5 VDDA VSS pixel_site
-xs6 plate6 col col vbp rst_k6 cplb_k6 selb_k6 VDDA VSS pixel_site
-xs7 plate7 col col vbp rst_k7 cplb_k7 selb_k7 VDDA VSS pixel_site
 
-* --- 24 load rows (cells/load_rows.spice, six a block), held in reset with their followers powered down
-xl0 plate8 plate9 plate10 plate11 plate12 plate13 col vbp VDDA VSS load_rows6
-xl1 plate14 plate15 plate16 plate17 plate18 plate19 col vbp VDDA VSS load_rows6
-xl2 plate20 plate21 plate22 plate23 plate24 plate25 col vbp VDDA VSS load_rows6
-xl3 plate26 plate27 plate28 plate29 plate30 plate31 col vbp VDDA VSS load_rows6
-
-* --- column bias; the ADC core (the mux onto adc_in, the DAC, the comparator on its top plate)
-xcb   vbp ibias VDDA VSS colbias
-xadc  col adc_in top vcm en_h enb_h samp_h sampb_h tsamp_h tsampb_h b5_h b4_h b3_h b2_h b1_h b0_h
-+     b5b_h b4b_h b3b_h b2b_h b1b_h b0b_h cclk_h cmp VDDA VDDL VSS adc_core
+* --- the column as drawn (cells/column_macro.spice): 32 pixel sites above the readout (colbias, adc_core,
+* the column's ten shifters). Rows 0..7 come from the drivers above; the other 24 rows' lines are held at
+* their idle levels (rst and cplb high: the sense node and the coupling plate at VSS; selb high: the
+* follower powered down), so their sites load col and vbp as real unread rows do
+xmac tsamp_d samp_d b5_d b4_d b3_d b2_d b1_d b0_d cclk_d en_d cmp vcm ibias VDDA VDDL VSS rst_k0
++ rst_k1 rst_k2 rst_k3 rst_k4 rst_k5 rst_k6 rst_k7 VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA
++ VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA cplb_k0 cplb_k1 cplb_k2
++ cplb_k3 cplb_k4 cplb_k5 cplb_k6 cplb_k7 VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA
++ VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA selb_k0 selb_k1 selb_k2 selb_k3
++ selb_k4 selb_k5 selb_k6 selb_k7 VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA
++ VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA plate0 plate1 plate2 plate3 plate4 plate5
++ plate6 plate7 plate8 plate9 plate10 plate11 plate12 plate13 plate14 plate15 plate16 plate17
++ plate18 plate19 plate20 plate21 plate22 plate23 plate24 plate25 plate26 plate27 plate28 plate29
++ plate30 plate31 column_macro
 
 * --- wire-load estimates (kit-free). The column line, fb and vbp are the 32 stacked sites' own bus
 * segments (1.6 mm at a 50 um pitch), held by each site's extraction; adc_in and the DAC's wiring are

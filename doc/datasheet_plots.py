@@ -75,8 +75,8 @@ def read_window(table, row):
         raise PlotError(f"the column waveform holds {len(starts)} reads, not {row + 1}")
     start = starts[row]
     end = starts[row + 1] if len(starts) > row + 1 else table["time"][-1]
-    vdda = float(np.max(table["v(xcol.tsamp_h)"]))
-    falls = [t for t in waves.crossings(table["time"], table["v(xcol.tsamp_h)"], vdda / 2, "fall") if start < t < end]
+    vdda = float(np.max(table["v(xcol.xmac.tsamp_h)"]))
+    falls = [t for t in waves.crossings(table["time"], table["v(xcol.xmac.tsamp_h)"], vdda / 2, "fall") if start < t < end]
     if not falls:
         raise PlotError(f"read {row}: no sampling instant (tsamp's fall) between {start:g} and {end:g} s")
     return start, falls[0], end
@@ -113,8 +113,8 @@ def plot_read(table, run_name, out, row=3):
     t = (table["time"][keep] - start) * 1e6
     fig, ax = plt.subplots(figsize=(6.4, 3.8), dpi=100)
     ax.plot(t, table[f"v(plate{row})"][keep], label="sense node (sns, row 3, Cf 30 fF)")
-    ax.plot(t, table["v(xcol.col)"][keep], label="follower output (column line)")
-    ax.plot(t, table["v(xcol.top)"][keep], label="DAC top plate")
+    ax.plot(t, table["v(xcol.xmac.col)"][keep], label="follower output (column line)")
+    ax.plot(t, table["v(xcol.xmac.top)"][keep], label="DAC top plate")
     ax.axvline((sample - start) * 1e6, color="grey", ls=":", lw=1, label="sampling instant (tsamp falls)")
     ax.set_xlabel("time from the read's c0 (us)")
     ax.set_ylabel("V")
@@ -126,7 +126,7 @@ def plot_read(table, run_name, out, row=3):
     plt.close(fig)
 
 
-WAVES = ["v(clk)", "v(samp_o)", "v(xcol.tsamp_h)", "v(plate3)", "v(xcol.col)", "v(xcol.top)"]
+WAVES = ["v(clk)", "v(samp_o)", "v(xcol.xmac.tsamp_h)", "v(plate3)", "v(xcol.xmac.col)", "v(xcol.xmac.top)"]
 
 
 def main(argv):

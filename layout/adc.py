@@ -1,22 +1,3 @@
-# Draws the column's ADC core, adc_core (cells/adc_core.spice): the column mux, the 6-bit DAC and the
-# comparator as one cell on the 50 um column pitch, and writes build/gds/adc_core.gds (the folder is the
-# `out` variable, -rd out=...). Run by `make layout`: klayout -zz -r layout/adc.py, with KLAYOUT_PATH at the
-# kit's klayout folder.
-#
-# The three blocks are cells of their own, drawn by layout/adc_dac.py (adc_dac: the array, its drivers and
-# switches) and layout/adc_cmp.py (adc_cmp: the comparator; adc_mux: the mux); this script stacks them by
-# signal flow, from the top (um, origin at the lower left):
-#   mux         at the top left, mirrored: col comes down on Metal3 at X_COL from the top edge and runs left on
-#               Metal2 to its a; its b (adc_in) joins the DAC's vin line (Metal3) under it; its en and enb go
-#               down on Metal4 through the DAC's strip, and on Metal3 under the DAC's straps to the bottom edge.
-#   DAC         at (0, YD): its strip at the left, its array at the right; its straps (Metal4, VDDA under VSS)
-#               at its lower edge run across the full width, the comparator's power columns joined to them.
-#   comparator  under the DAC's array, a quarter turn clockwise on its cell: its inputs at its top edge, inn
-#               on the DAC's top line and inp on its vcm line (2 um left), the VSS lines beside them going on
-#               into its own VSS columns; clk (cclk) and out (cmp) leave its left edge on Metal2 and turn down.
-#   left of the comparator, every control line runs straight down to the bottom edge.
-# Labels: every port of adc_core on metal drawn in this cell; the blocks' own labels are taken out, so that
-# no net carries two names.
 import os
 import sys
 

@@ -1,39 +1,3 @@
-# The ADC's comparator (cell adc_cmp, cells/comparator.sch) and the column mux (cell adc_mux,
-# cells/colmux.sch), drawn with IHP's PCells in the KLayout layout that the caller gives:
-#   comparator(ly) -> the cell "adc_cmp", colmux(ly) -> the cell "adc_mux" (tgate(ly, ...): a transmission
-#   gate, the mux and the DAC's top-plate switch); each cell's origin is its lower left.
-# Both are rows of one-finger devices (gates vertical) with Metal2 channels between the rows: every terminal
-# goes up or down on Metal1 to a track of its net in the channel next to its row; a channel's tracks are
-# packed by a left-edge pass that keeps a terminal from above clear of one from below; Metal3 columns join a
-# net's tracks in different channels, and full-height Metal3 power columns at both ends join the supply tracks.
-#
-# adc_cmp is drawn in its own frame (x along the rows, the symmetry axis at x = 0) and turned a quarter
-# clockwise into the cell: own (x, y) -> cell (y, XR - x). The axis then lies along x at cell y = XR, the
-# inputs enter at the left edge, clk and out leave at the bottom edge. Own frame, bottom to top (in the
-# cell: left to right):
-#     C0  VSS rail, swon (the isolation NMOS's gates); inn (x = -1) and inp (x = +1) enter from the bottom
-#         edge on Metal3, VSS at x = -2, 0, 2
-#     R1  NMOS: the isolation gates' MSNN | MSNP at -/+0.85..1.98, source on inn | inp; a substrate tie on the
-#         axis; the switch control and clock chain (x 7.2 .. 20.3)
-#     C1  swon, swonb, gn | gp, inn | inp, the clock chain's nets; clk out at the right edge
-#     R2  PMOS: MSPN | MSPP over their NMOS, then the switch control's and clock chain's PMOS, one well
-#     C2  VDDA, VSS, cke to the tail, swonb (the isolation PMOS's gates). The hold capacitors CHN | CHP
-#         (cap_cmim 3.6 x 3.6) lie over R2..R3 at -/+0.9..4.5, their Metal5 bottom plates on VSS, their top
-#         plates down to gn | gp at -/+5.95
-#     R3  the tail M0 on the axis
-#     C3  VSS, gp, cs, gn, VSS: gp and gn see the same neighbours
-#     R4  the input pair D A B | B A D, 1/1 pieces at a 2.3 pitch: A = M1 (gp), B = M2 (gn); A's drains
-#         (x1) face B's (x2), the sources (cs) lie outside them; the dummies' terminals all on VSS
-#     C4  VSS, x1, x2, VSS
-#     R5  the NMOS latch M4 | M3; the SR latch's NMOS and MNO
-#     C5  VSS, o1, o2, VSS (o1 and o2 over the same x range), then the SR latch's nets; out at the right edge
-#     R6  PMOS: M10 M8 M6 | M5 M7 M9; the SR latch's PMOS; MPO in a well of its own on VDDL
-#     C6  VDDA, VDDL, cke to the resets
-# The left half (x < 0) is the inn side (gn, x2, o2), the right half the inp side (gp, x1, o1).
-# The StrongARM's x1 and x2 want the same capacitance within a few tens of aF: on the extracted netlist at
-# typ, 0.24 fF added to x2 moved the offset by 8 mV (0.25 fF on gn: 0.3 mV). So their tracks run over the
-# same x range between VSS tracks and the pair's drains face each other; gp | gn (kicked by swon, swonb and
-# cke) and o1 | o2 are drawn the same way.
 import os
 import sys
 

@@ -3,12 +3,14 @@
 # colours, framed on the cell's bounding box with 2 um around it; the top metals (TopMetal1 and the sense
 # plates' TopMetal2) are drawn as outlines so that the devices and wiring under them show. gds may name
 # several files, comma-separated: their top cells are then shown side by side, 5 um apart, bottoms aligned.
+# top=Y (um, optional) shows the cell only up to that height: the lowest part of a tall cell.
 import os
 import tempfile
 import pya
 
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 GDS, PNG = globals()["gds"], globals()["png"]
+TOP = globals().get("top")
 SHOWN = {(1, 0), (5, 0), (14, 0), (31, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (36, 0), (126, 0),
          (134, 0), (134, 24)}
 HOLLOW = {(126, 0), (134, 0)}
@@ -47,6 +49,8 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.max_hier()
 box = view.cellview(0).layout().top_cell().dbbox()
+if TOP is not None:
+    box = pya.DBox(box.left, box.bottom, box.right, min(box.top, float(TOP)))
 view.zoom_box(pya.DBox(box.left - 2, box.bottom - 2, box.right + 2, box.top + 2))
 side = max(box.width(), box.height()) + 4
 view.save_image(PNG, int(round(640 * (box.width() + 4) / side)), int(round(640 * (box.height() + 4) / side)))

@@ -48,7 +48,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from measure.reads import ideal_code, level, reads
+from measure.reads import ADC_IN, TSAMP, ideal_code, level, reads
 from measure.waves import WaveError, at, crossings, env_float, load, report, run
 
 READS = 8
@@ -146,7 +146,7 @@ def conversions(data, vdd, vddl):
     """The bench's reads (measure/reads.py's Read: c0, sampling instant, vsample, code), found as the
     column's reads are, on this bench's names."""
     view = dict(data)
-    view["v(xcol.tsamp_h)"], view["v(xcol.adc_in)"] = data["v(tsamp)"], data["v(adc_in)"]
+    view[TSAMP], view[ADC_IN] = data["v(tsamp)"], data["v(adc_in)"]
     return reads(view, vdd, vddl, READS)
 
 

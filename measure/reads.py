@@ -5,7 +5,10 @@ import numpy as np
 from measure.waves import WaveError, at, crossings
 
 CODE_BITS = [f"v(code{bit})" for bit in range(5, -1, -1)]
-NAMES = ["v(clk)", "v(done)", *CODE_BITS, "v(samp_o)", "v(xcol.tsamp_h)", "v(xcol.adc_in)"]
+# tsamp's shifter output and adc_in, inside the column's macro (cells/column.spice's xmac)
+TSAMP = "v(xcol.xmac.tsamp_h)"
+ADC_IN = "v(xcol.xmac.adc_in)"
+NAMES = ["v(clk)", "v(done)", *CODE_BITS, "v(samp_o)", TSAMP, ADC_IN]
 
 
 @dataclass
@@ -38,7 +41,7 @@ def reads(data, vdd, vddl, count):
     """The first count reads, in order."""
     time = data["time"]
     c0s = crossings(time, data["v(samp_o)"], vddl / 2, "rise")
-    samples = crossings(time, data["v(xcol.tsamp_h)"], vdd / 2, "fall")
+    samples = crossings(time, data[TSAMP], vdd / 2, "fall")
     done_rise = crossings(time, data["v(done)"], vddl / 2, "rise")
     done_fall = crossings(time, data["v(done)"], vddl / 2, "fall")
     clk_rise = crossings(time, data["v(clk)"], vddl / 2, "rise")
@@ -59,7 +62,7 @@ def reads(data, vdd, vddl, count):
             raise WaveError(f"the done pulse at {t_done:g} s does not end inside the table")
         middle = (t_done + t_end[0]) / 2
         cycles = int(np.count_nonzero((clk_rise > c0 + period / 4) & (clk_rise <= t_done + period / 4)))
-        found.append(Read(c0, t_sample, at(time, data["v(xcol.adc_in)"], t_sample), t_done,
+        found.append(Read(c0, t_sample, at(time, data[ADC_IN], t_sample), t_done,
                           code_at(data, middle, vddl), cycles))
     if len(found) < count:
         raise WaveError(f"{len(found)} reads in the table, not {count}")

@@ -21,7 +21,7 @@ def table(starts, vdd=3.3, vddl=1.2):
         samp[(time >= c0) & (time < c0 + 2 * T)] = vddl
         tsamp[(time >= c0) & (time < c0 + 1.5 * T)] = vdd
     clk = np.where((time % T) < T / 2, vddl, 0.0)
-    return {"time": time, "v(clk)": clk, "v(samp_o)": samp, "v(xcol.tsamp_h)": tsamp}
+    return {"time": time, "v(clk)": clk, "v(samp_o)": samp, "v(xcol.xmac.tsamp_h)": tsamp}
 
 
 def test_the_read_window_is_that_rows_read_with_its_sampling_instant():

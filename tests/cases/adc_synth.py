@@ -38,8 +38,8 @@ def adc_table(volts, vdd=3.3, vddl=1.2, att=0.9, e=-2e-3, t_c=1e-3, codes=None, 
         codes = [63 - n for _, n in made]
     table = synth.column_table(codes, volts, vdd, vddl)
     time = table["time"]
-    table["v(tsamp)"] = table.pop("v(xcol.tsamp_h)")
-    adc = table.pop("v(xcol.adc_in)")
+    table["v(tsamp)"] = table.pop("v(xcol.xmac.tsamp_h)")
+    adc = table.pop("v(xcol.xmac.adc_in)")
     for k in range(8):
         del table[f"v(plate{k})"]
     del table["i(vdda)"], table["i(vddl)"]

@@ -53,7 +53,7 @@ def column_table(codes, volts, vdd=3.3, vddl=1.2, c0_first=625e-9, code_edge="do
     columns = {"time": time, "v(clk)": clk, "v(done)": done}
     for bit in range(5, -1, -1):
         columns[f"v(code{bit})"] = bits[bit]
-    columns.update({"v(samp_o)": samp, "v(xcol.tsamp_h)": tsamp, "v(xcol.adc_in)": adc,
+    columns.update({"v(samp_o)": samp, "v(xcol.xmac.tsamp_h)": tsamp, "v(xcol.xmac.adc_in)": adc,
                     "i(vdda)": i_vdda, "i(vddl)": i_vddl})
     columns.update({f"v(plate{row})": plates[row] for row in range(8)})
     return columns

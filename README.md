@@ -149,8 +149,8 @@ PDK_ROOT (default /opt/pdk), and **signoff**, the sign-off command. Only signoff
 .ci/run installs what a registry serves and runs `make test`.
 
 ## Layout of the project
-cells/ (xschem leaves, one block a file; column.spice, load_rows.spice, pixel_site.spice, tile.spice and
-adc_core.spice by hand),
+cells/ (xschem leaves, one block a file; column.spice, column_macro.spice, readout.spice, array_seams.spice,
+load_rows.spice, pixel_site.spice, tile.spice and adc_core.spice by hand),
 benches/ (ngspice decks; crossings.toml, the leaf benches at the crossings), measure/ (Python figures),
 tests/ (pytest; cases/ self-made inputs, faults/ planted bugs), rtl/ (sar_ctrl.sv), model/
 (column_model.sv, the column's real-number model, and its sweep bench), layout/ (tile.py,

@@ -22,7 +22,10 @@ The row driver, the level shifter and the column bias are drawn too, each by its
 (layout/rowdrv.py, layout/lshift.py, layout/colbias.py; section "The drawn periphery"), each judged drawn
 by its own configuration (signoff/rowdrv.toml, signoff/lshift.toml, signoff/colbias.toml), and keyed in
 column.toml: every analog leaf of the column is simulated as its extraction. layout/draw.py holds the few
-drawing helpers that the scripts share. The pixel's schematic carries no wire-load estimate: its plate, buses and
+drawing helpers that the scripts share. The column itself is drawn as one macro on the 50 um pitch,
+column_macro (cells/column_macro.spice by hand; layout/readout.py and layout/column.py; section "The
+column macro"), judged by signoff/column_macro.toml; cells/column.spice instantiates it, so that the
+column's rows run on the readout netlist that LVS ties to the drawing. The pixel's schematic carries no wire-load estimate: its plate, buses and
 wiring come from the extraction. Cs (cap_cmim 3.32 x 3.32 um) was sized against the site's extracted
 Cp for k = Cs/(Cs+Cp) = 0.49 at typ; tile_read prints the k, Cs and Cp that the read sees.
 
@@ -40,6 +43,8 @@ Cp for k = Cs/(Cs+Cp) = 0.49 at typ; tile_read prints the k, Cs and Cp that the 
 | pixel_site | sns col fb vbp rst cplb selb VDDA VSS |
 | tile | sns00 sns01 sns10 sns11 col0 col1 fb0 fb1 vbp0 vbp1 rst0 rst1 cplb0 cplb1 selb0 selb1 VDDA VSS |
 | load_rows6 | sns0..sns5 col vbp VDDA VSS |
+| readout | col vbp adc_in top tsamp samp b5..b0 cclk col_en cmp vcm ibias VDDA VDDL VSS |
+| column_macro | tsamp samp b5..b0 cclk col_en cmp vcm ibias VDDA VDDL VSS rst0..rst31 cplb0..cplb31 selb0..selb31 sns0..sns31 |
 | column | rst_l cplb_l tsamp_l samp_l b5_l..b0_l cclk_l col_en_l fon_l sel0_l..sel7_l cmp plate0..plate31 ibias vcm VDDA VDDL VSS |
 
 ## Departures from the architecture, and why
@@ -68,9 +73,9 @@ Cp for k = Cs/(Cs+Cp) = 0.49 at typ; tile_read prints the k, Cs and Cp that the 
   benches/ctrl.inc holds the clock, reset, start, d_cosim and the bridges, shared by the column and
   mismatch decks. The hold and follower_ac decks drive the blocks directly.
 - **24 load rows without row drivers.** Their pixel sites are held in reset and their followers powered
-  down by tying rst, cplb and selb to VDDA, as their row drivers would with sel low
-  (cells/load_rows.spice: six rows a block, used by the column and by every deck that loads the column
-  line: hold, follower_ac, noise, model_front). Those 24 drivers' segments of the shared rst, cplb and
+  down by tying rst, cplb and selb to VDDA, as their row drivers would with sel low: in the column, the
+  macro's rows 8 to 31 (cells/column.spice); in the decks that load the column line without the macro
+  (hold, follower_ac, noise, model_front), cells/load_rows.spice, six rows a block. Those 24 drivers' segments of the shared rst, cplb and
   fon lines and their inputs are kit-free capacitor estimates in cells/column.spice, 24 times what one
   extracted driver, unselected, carries at typ (rst 12.1, cplb 9.5, fon 10.2 fF); the 8 drivers that
   are simulated carry their own in their extraction.
@@ -219,7 +224,8 @@ column's power falls from about 66 to about 25 uW.
 ## Sign-off configurations
 signoff/column.toml holds the column's rows at the specification's three corners (the locked
 signoff/column.limits.toml). signoff/tile.toml and signoff/adc.toml judge the drawn tile and ADC core
-with their locked rows. signoff/rowdrv.toml and signoff/colbias.toml judge the drawn row driver and
+with their locked rows. signoff/column_macro.toml judges the column macro and array_seams (section "The column macro"), with
+one row of its own (a budget of the architecture, unlocked). signoff/rowdrv.toml and signoff/colbias.toml judge the drawn row driver and
 column bias, each with one row of its own (a budget of the architecture, unlocked) at the column's
 three corners. signoff/lshift.toml judges the drawn level shifter at the supply and process pairings
 that no corner of the column reaches: slow NMOS against fast PMOS (mos_sf) and both slow (mos_ss),
@@ -339,29 +345,44 @@ mismatch read at typ took 121 s of CPU with it against 97 s now, the two run sid
 holds 1062 MOS now, of them 576 in its sites, against 1318).
 
 ## The drawn ADC core (adc_core)
-layout/adc.py places three cells and joins them with straight straps (doc/adc.png; 108 x 53 um):
-- adc_dac (layout/adc_dac.py): the 64 units (cap_cmim 1.8 x 1.8 um at a 3.3 um pitch) in an 8 x 8 core
-  with a ring of 36 dummies (both plates on VSS), each bit point-symmetric about the core's centre (bit 0
-  and the terminating unit beside it); each unit's Metal5 bottom plate drops to Metal4 under itself and
-  a bit's units join there under their own plates, leaving the array at the left under the dummies'
-  Metal5; the top plate is a TopMetal1 grid over the 64 units and leaves on the right only, to the top
-  switch. The driver strip at the left holds one slice a bit in bit order (sampling gate and tri-state
-  driver), the break-before-make logic above it.
-- adc_cmp (layout/adc_cmp.py): drawn about a horizontal axis: the input gates, the hold capacitors, the
-  tail, the input pair D A B | B A D (two 1 um pieces a side, a dummy at each end), the NMOS latch and
-  the PMOS latch and resets mirrored about it; the clock chain, switch control, SR latch and output
-  inverter below. inn and inp enter at its left edge 2 um apart, VSS lines on both sides.
-- adc_mux: the transmission gate where col enters, at the lower left.
-The DAC's top plate and vcm lines meet the comparator's inn and inp on two straight 1.5 um straps, the
-DAC's VSS lines beside them joined to the comparator's shields; every control comes out at the bottom
-edge. The extraction (capacitance only, Magic, typ style) as the cells' drawings were checked: the top
-plate carries 9.6 fF to VSS besides its units (dac_att 0.88 to 0.89 in the model bench against 0.93 with
-the schematic's estimates gone), 0.36 to 0.50 fF to each unit's bottom plate wiring, and 0.08 and 0.02 fF
-to tsampb and tsamp; bit 5 is 0.1 LSB light (doc/failures.md, ADC core); x1 and x2 in the comparator
-within 0.06 fF. The core extracts as 100 MOS (the comparator's pair in four pieces and two dummies,
-which LVS merges and drops), 102 MIM (the 36 dummies among them, shorted) and 462 wiring
-capacitors. signoff/adc.toml: DRC zero errors, LVS match, and adc_read on the extraction (row
-adc_conversion).
+layout/adc.py places three cells, by signal flow from the top, in the 50 um pitch (doc/adc.png; 50.00 x
+97.16 um, rails included; it was 108 x 53 um, two pitches, before the column was drawn as one macro):
+- adc_mux (layout/adc_cmp.py, a transmission gate): at the top left, mirrored. col comes down Metal3 at
+  x = 40.8 from the top edge (the pixel sites' col bus) and runs left on Metal2 to it; its output,
+  adc_in, drops onto the DAC's vin line at x = 1.4. en and enb go down through the strip on Metal4.
+- adc_dac (layout/adc_dac.py): the driver strip on the left (x 0 to 17: seven slices, bit 5 lowest, the
+  break-before-make logic above them), the array on the right (the units' MIM from x 20.6 to 47.0, the
+  ring's Metal5 to 49.84). The 64 units (cap_cmim 1.8 x 1.8 um at a 3.3 um pitch) form the 8 x 8 core
+  with a full ring of 36 dummies (both plates on VSS, drawn without the PCell: the MIM and its Vmim), each
+  bit point-symmetric about the core's centre (bit 0 and the terminating unit beside it), as in section 9
+  of the architecture. Every unit drops alike under its own MIM (Via4 2 x 2, a Metal4 pad, a Via3), and a
+  VSS Metal4 shield lies under every gap between plates; the bits join below the shield, on one Metal3
+  track a row (one a bit in the two mixed rows), then on one Metal2 line a bit under the left dummies,
+  which also meets the bit's slice. The top plate is one TopMetal1 sheet over the core that runs 0.9 um
+  past it on every side, so that an edge unit sees the plate over its outer Metal5 and the gap as an
+  inner unit sees it over its neighbour; a VSS TopMetal1 band lies along the ring's outer side, 1.64 um
+  from the sheet. The top plate leaves at the bottom, on TopMetal2 from the sheet over column 7 down to
+  Metal3 below the ring, where the top-plate switch (a transmission gate whose gate lines leave away from
+  top's side) meets it; vcm runs 2 um to the left of top, with VSS lines beside both. VDDA and VSS Metal4
+  straps cross the full width at the DAC's lower edge, between the DAC and the comparator.
+- adc_cmp (layout/adc_cmp.py): the comparator, drawn about its axis as before (the input gates, the hold
+  capacitors, the tail, the input pair D A B | B A D with a dummy at each end, the NMOS latch, the PMOS
+  latch and resets mirrored; the clock chain, switch control, SR latch and output inverter), turned a
+  quarter turn clockwise, in x 16.7 to 49.7 and y 0 to 34.7: its inn lies on top's line and its inp on
+  vcm's. The isolation gates' lines leave into the channels on either side of the inputs' (swon into C0,
+  swonb into C2) and join on mirrored Metal3 columns, so that neither runs beside the inputs.
+Every control (en, enb, samp, sampb, tsamp, tsampb, bb5..bb0, the unused b5..b0 stubs, cclk, cmp, vcm,
+VDDL) runs straight down to the bottom edge in the 17 um left of the comparator, on Metal3 (cclk and cmp
+on Metal2), 0.6 um apart at the closest.
+
+The extraction (capacitance only, Magic, typ style; `make dac_coupling`, measure/dac_coupling.py): the
+top plate couples to each bit's bottom-plate wiring besides its units 0.3157 to 0.3162 fF a unit for
+bits 5 to 0 (0.316 fF for the terminating unit), a spread of 0.15 % and an MSB weight error of +0.0013
+LSB (the earlier drawing: 0.36 to 0.46 fF a unit, the MSB 0.1 LSB light, doc/failures.md); to swon and
+swonb 0.11 and 0.10 fF (0.27 and 0.46 before), to tsamp and tsampb 0.06 and 0.08 fF. The core extracts
+as the same devices as before (100 MOS, 102 MIM, the 36 dummies among them shorted, which LVS drops) and
+530 wiring capacitors. signoff/adc.toml: DRC zero errors, LVS match (162 devices and 27 ports), and
+adc_read on the extraction (row adc_conversion).
 
 Each deck that used the mux, the DAC or the comparator instantiates adc_core, driving col and probing
 adc_in and top through its ports: the column and mismatch reads (cells/column.spice), hold,
@@ -407,6 +428,63 @@ working tree while drawing (2026-12-23); the CI run's are in the README.
   Metal3 for col and fb on their way to the ADC core. Extracted: 4 devices, 14 capacitors, 41.6 fF of
   wiring. signoff/colbias.toml, row colbias_ratio (benches/colbias_tb.sp: the tail of the extracted
   pixel site's follower over ibias 10 uA): 1.988, 1.978 and 1.998 at typ, slow_cold and fast_hot.
+
+## The column macro (column_macro, readout, array_seams)
+The column is one macro on the 50 um pitch, so that columns abut for a column-parallel array with the row
+drivers once at its edge. Sizes are read from the GDS (`make layout` prints them): adc_core 50.00 x
+97.16 um, readout 50.00 x 193.11 um, column_macro 50.00 x 1793.11 um, array_seams 110.00 x 293.11 um.
+
+readout (layout/readout.py; cells/readout.spice), from its top edge down: colbias, its vbp, VDDA and VSS
+buses continuing the sites'; the sites' col and fb (Metal3) pass through its free lane and join just
+below it (unity gain), then run straight down into adc_core's col at x 40.8. A top channel (3.6 um)
+brings colbias's VSS (Metal4), ibias (a Metal2 jog) and VDDA to three Metal5 trunks at the left. adc_core
+is as wide as the readout; its pins are read from its labels. The trunks cross it where it has no Metal5
+(left of its DAC), VSS and VDDA dropping onto its Metal4 straps, which reach both side edges and so join
+abutted columns. A channel (5.4 um) below it gives one Metal2 track to each net whose core pin is not
+above its run down; the trunks turn right on Metal5 onto the shifters' VDDA (Metal3) and VSS (Metal4)
+trunks at x 47.3 to 49.3, ibias onto a Metal3 run of its own to the bottom edge. Lowest, five rows of two
+level shifters (col_en and cclk lowest, then tsamp and samp, b0 and b1, b2 and b3, b4 and b5), their
+Metal1 rails (VSS, VDDA, VDDL) from edge to edge (the readout-to-readout seam), a via stack from each
+trunk onto every rail, VDDL's Metal3 run between the two shifters of a row. Each output jogs on Metal2
+above its row to a Metal3 riser of its own, each input below its row to a Metal3 run down to the bottom
+edge. Every VDDL-level pin, vcm, ibias and the supplies are on the bottom edge.
+
+column_macro (layout/column.py; cells/column_macro.spice): the 32 pixel sites, unchanged, abutted above
+the readout, row 0 lowest. The sites' Metal2 row lines (rst, cplb, selb) and rails already cross the
+whole pitch; the macro labels them on both side edges (rstk, cplbk, selbk, VDDA, VSS) and each sense
+plate on its TopMetal2 (snsk, the finger's side). col, adc_in, top and tsamp_h are labelled inside for
+the benches' probes, and the LEF rule takes their port away again. The hand netlist repeats the
+readout's instances at its own level, so that these nets keep their names in the flat extraction. Its
+ports begin with the bottom edge's pins and the supplies (doc/failures.md, Column macro: an ngspice
+trap). The abstract is Magic's `lef write` of the GDS (`make lef`, build/lef/column_macro.lef, never
+committed): CLASS BLOCK, a PIN a port on its metal, one obstruction a layer. The datasheet's macro
+section gives the pin table and the area by part (doc/macro_sheet.py from the LEF and the GDS).
+
+array_seams (layout/column.py, the same code; cells/array_seams.spice): two columns of two sites on their
+readouts, side by side, with a row driver at the left of each row. Each net is labelled once, so that a
+seam that does not join leaves a piece that LVS counts: driver to site (the driver's outputs on its
+row's pins), site to site in x and y, site to readout, readout to readout (VDDL joins the two columns
+only through the shifters' rails, which is where the planted fault vddl_rail_short_of_edge breaks it).
+
+cells/column.spice instantiates column_macro (xmac) with, around it, what stays outside a column in an
+array: the kit buffers at the logic's outputs, the row-side shifters (rst, cplb, fon, sel0..sel7), the
+row drivers of the eight active rows, the other 24 rows' lines at their idle levels (rst, cplb and selb
+at VDDA: the sense node and coupling plate at VSS, the follower off) and the line estimates of the shared
+rst, cplb and fon. signoff/column.toml keys the leaves only; the probes moved to xcol.xmac.*.
+
+signoff/column_macro.toml: DRC, LVS, pex and the lef check of column_macro; DRC, LVS and pex of
+array_seams; rowdrv and lshift as drawn for the bench; the row macro_read_conv_error on
+benches/macro_read.sp: two reads of the flat extracted macro, a 0 fF pixel on row 0 and a 60 fF pixel
+on row 31 (the far end of the column line), each code against v(adc_in) at its sampling instant (tsamp_h's
+fall through VDDA/2, with the same functions as adc_read, measure/reads.py), so that a slip between the
+shifters and the DAC that the hand netlist repeats still shows (b1's and b2's shifters swapped in a
+scratch copy: read 1 gave 50 against an ideal 52, conv_error 2 LSB, on the hierarchical netlist at typ).
+The two rows' lines come from rowdrv cells driven through the row-side shifters (sel1 of the logic's
+select register drives row 31's driver); the other 30 rows' lines are held at VDDA through 4.3 kOhm each,
+rowdrv's idle output PMOS (1/0.4 um) as extracted at typ (a 1 uA pull: 4.28 kOhm at typ, 5.36 at
+slow_cold, 3.61 at fast_hot; the typ value at every corner), each of those rows with a 30 fF finger as
+the column bench's load rows; the shifters' inputs come from the SAR control in d_cosim through VDDL
+bridges (benches/ctrl_logic.inc, shared with ctrl.inc).
 
 ## Crossings
 benches/crossings.toml, outside signoff/ (CI runs every configuration there), holds the leaf cells'

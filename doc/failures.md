@@ -211,7 +211,8 @@ Each entry names the run where it was seen. Newest last.
   top plate's fringe reaches the dummies (VSS) instead of a neighbour's bottom plate. Tried: the straps
   run on past the edge units' MIM: -0.074 LSB, with 0.58 fF more from the top plate to VSS; not kept.
   Left: adc_read's read 7, 3 mV below the mid-scale edge at its source (5 mV in vsample), reads one code
-  high at every corner, conv_error_lsb 1 against the row's 1.
+  high at every corner, conv_error_lsb 1 against the row's 1. Mended when the core was redrawn into the
+  pitch (below: every unit's neighbourhood alike, the top plate one sheet).
 - **The first extracted comparator decided 1 for every input within 60 mV** (layout/adc_cmp.py, a deck of
   benches/comparator_offset.sp on the extraction). Cause: x2 and o2 about 1 fF heavier than x1 and o1
   (track order; o2 running farther to the SR latch). Fix: VSS tracks on both sides of x1/x2 and o1/o2,
@@ -242,12 +243,63 @@ Each entry names the run where it was seen. Newest last.
   isolation went from -1.2 to +1.2 mV but the differential error at the isolated inputs from -1.7 to
   -2.0 mV: not taken. The model now fits the ADC's threshold from eight conversions of the drawn core
   around code edges (adc_thr_mv) instead of a ramp on a stand-in top plate.
+- **The first 50 um core: the top plate kicked by its own switch's gates** (adc_read at typ on the first
+  pitch drawing: threshold shift -8.9 mV, top_shift -7.6 mV, reads 1 and 7 one code low). Cause: the
+  top switch drawn as the mux's transmission gate put its tsamp and tsampb gate lines beside the top
+  plate's strips and tracks (0.52 and 0.31 fF). Fix: the gate cell's lines leave away from its a and b
+  tracks (tgate's gates_out in layout/adc_cmp.py): 0.06 and 0.08 fF, top_shift -1.8 mV on that drawing.
+- **Edge units coupled less to the top plate than inner ones** (R32, measure/dac_coupling.py on trial
+  extractions of the pitch drawing). With the TopMetal1 grid the coupling a unit ran from 0.340 fF (bit
+  5, 20 of its 32 units on the core's edge) to 0.385 fF (bit 0): a spread of 13 %, the MSB 0.078 LSB
+  light. Tried: the grid's straps run on to the 1.64 um that the dummies' pads allow (no better); longer
+  straps, in trial extractions that break the spacing rule (7.6 % at 0.46 um, 3.5 % at 0.9 and at
+  1.7 um); the grid's edge holes filled (14.8 %: the holes' edges' fringe dominates); a solid sheet
+  (9.1 % at 0.13 um past the core, 1.1 % at 0.9 um). Fix: one TopMetal1 sheet 0.9 um past the core,
+  the dummies drawn without the PCell (MIM and Vmim) under a VSS TopMetal1 band on the ring's outer
+  side, the ring 0.44 um farther out: 0.15 % and +0.0013 LSB; adc_read's read 7 reads 32 at every corner.
+- **swon and swonb coupled 0.27 and 0.46 fF onto the top plate** (the extraction of the earlier core).
+  Cause: the isolation gates' Metal1 lines ran beside the inputs' strips in the channel between them.
+  Fix: the gates leave into the channels on either side (swon into C0, swonb into C2) and join on
+  Metal3 columns: 0.11 and 0.10 fF. The first try put the columns on gp's side only, which unbalanced
+  swonb's coupling to gn and gp (0.79 against 1.17 fF); mirrored columns restore it (1.171 and 1.174 fF).
+- **The first pitch drawing was 50.08 um wide**: the right dummies' TopMetal1 pads reached past the
+  ring's Metal5. Fix: the array moved left, and later the pads gave way to the ring's band.
 - **The tile's planted fault no longer applied** (`.ci/run` on a clean clone of commit de8101f under
   /work/CleanCI: tile.toml's faults check, "patch exited with 1: 1 out of 3 hunks FAILED"). Cause: the
   drawing helpers and the layer table moved from layout/tile.py into layout/draw.py, and the patch's
   first hunk edited the old table; its drawing also called the old layer(). Fix:
   tests/faults/plate_under_sense.patch made again against today's tile.py and draw.py (the same slip);
   `signoff run signoff/tile.toml` catches it again.
+
+## Column macro
+- **Nothing could pass beside the core in the readout** (the first readout, drawn against the earlier
+  core). Cause: its VSS and VDDA trunks ran down beside adc_core at the sites' bus x, which needs a core
+  of at most about 45 um; the redrawn core is 50 um wide with Metal4 straps from edge to edge. Fix:
+  three Metal5 trunks (VSS, ibias, VDDA) cross the core where it has no Metal5 (left of its DAC),
+  dropping onto its straps, and turn on Metal5 in the channels above and below it.
+- **The shifters' inputs had no bottom-edge labels** (LVS of the readout: "port tsamp has no label on a
+  drawn shape"). Cause: the shifters' inputs and adc_core's pins share names (tsamp, samp, b5..b0,
+  cclk), and one entry of layout/readout.py's routing table overwrote the other. Fix: the inputs are
+  kept under keys of their own.
+- **Jog vias 0.04 um apart** (DRC of the readout: M2.b, M3.b). Cause: a riser took a free x 0.44 um
+  from its own core pin, so the jog's two via pads nearly met. Fix: a run is directly under its pin or
+  at least one track (0.6 um) away from it.
+- **Two Metal2 pins stepped up at the same height** (DRC: M3.b). Cause: adc_core's cclk and cmp, 0.6 um
+  apart, both stepped up to Metal3 at the same y, their pads 0.2 um apart. Fix: neighbouring Metal2
+  pins step up 0.6 um apart in y.
+- **The probe labels became LEF pins** (signoff's lef check: "PIN col is no port of the schematic").
+  Cause: Magic's `port makeall` turns every label of the top cell into a port, col, adc_in and top
+  among them. Fix: the Makefile's LEF rule takes their port away again (`port remove`) before `lef write`.
+- **The column's first run on the macro failed at its operating point** ("Transient op failed", a
+  singular matrix at the bias; every shifter output in the macro at 1 uV; `signoff sim
+  signoff/column.toml column --corner typ` on the first cells/column.spice with column_macro). Cause:
+  ngspice puts a parameter's value in place of a node that stands 100th or later on an instance line and
+  bears the parameter's name: the macro's VDDL, 142nd of its 144 ports, became the parameter vddl's
+  value and the net floated (a two-node subcircuit with 98 dummy ports before VDDL worked, with 99 it
+  failed, nested or not). A 0 V source joining VDDL to another name made the runs 3 to 8 times slower
+  (KLU; the column bench reached signoff's 30-minute time-out). Fix: column_macro's ports begin with the
+  bottom-edge pins and the supplies, so that VDDL stands 15th; the rows' pins, which bear no
+  parameter's name, come after them.
 
 ## Logic
 - **cclk stayed high after rst_n fell during a decision.** Seen in the first run of the logic bench
