@@ -102,6 +102,11 @@ doc/periphery.png: $(PERIPHERY) layout/png.py
 	@mkdir -p $(KLAYOUT_HOME)
 	HOME=$(KLAYOUT_HOME) klayout -zz -r layout/png.py -rd gds=$(shell echo $(PERIPHERY) | tr ' ' ,) -rd png=$@
 
+# the readout and the two lowest sites of the column macro (the macro's top cut at 300 um)
+doc/macro.png: build/gds/column_macro.gds layout/png.py
+	@mkdir -p $(KLAYOUT_HOME)
+	HOME=$(KLAYOUT_HOME) klayout -zz -r layout/png.py -rd gds=$< -rd png=$@ -rd top=300
+
 # KITCELLS: where the copy goes (the logic bench writes one into its own run folder)
 KITCELLS    ?= build/rtl/kitcells.v
 $(KITCELLS): $(KITV)/sg13g2_stdcell.v Makefile
@@ -163,8 +168,9 @@ crossings: pydeps netlists layout
 # (RUN: that run's build/signoff folder; RUN_NAME: the run's name as the datasheet gives it)
 RUN      ?= build/signoff
 RUN_NAME ?= the last make test in this tree
-datasheet: pydeps doc/tile.png doc/adc.png doc/periphery.png
+datasheet: pydeps doc/tile.png doc/adc.png doc/periphery.png doc/macro.png lef
 	python3 doc/datasheet_tables.py $(RUN) "$(RUN_NAME)"
+	python3 doc/macro_sheet.py build/lef/column_macro.lef build/gds/column_macro.gds "$(RUN_NAME)"
 	python3 doc/datasheet_plots.py $(RUN)/column "$(RUN_NAME)"
 
 clean:

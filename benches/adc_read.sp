@@ -79,6 +79,21 @@ rbb2 bb2_s bb2 1.2k
 rbb1 bb1_s bb1 1.2k
 rbb0 bb0_s bb0 1.2k
 rcclk cclk_s cclk 1.2k
+* the readout's wiring from each shifter to the core: what the drawn column macro's extraction holds on each
+* control beyond the core's own wiring, at typ (signoff/column_macro.toml's pex); without it cclk's edge
+* reached the comparator through nothing but the core's 8 fF, and the model's conversions near a code
+* edge stopped with 'timestep too small' at cclk (typ, slow_cold)
+cw_samp   samp   0 16.4f
+cw_sampb  sampb  0 11.5f
+cw_tsamp  tsamp  0 13.0f
+cw_tsampb tsampb 0 13.1f
+cw_bb5    bb5    0 8.8f
+cw_bb4    bb4    0 6.2f
+cw_bb3    bb3    0 12.6f
+cw_bb2    bb2    0 8.8f
+cw_bb1    bb1    0 15.4f
+cw_bb0    bb0    0 11.8f
+cw_cclk   cclk   0 17.0f
 * the mux on: col_en's shifter held high (out at VDDA, outb at VSS)
 ven en_s 0 {vdd}
 ren en_s en 1.2k

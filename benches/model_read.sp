@@ -2,6 +2,8 @@ model_read: one read of a pixel of {cf} (row 0) in the whole column, from a defi
 * The read and its state are read_one.inc's, as in mismatch.sp; measure/model.py sets .param cf (the
 * finger on rows 0 to 7) before this deck and names the table after the finger in place of model_read.dat.
 .include read_one.inc
+* KLU: the same code and vsample as Sparse 1.3 at typ and slow_cold, with a faster factor and solve
+.option klu
 .control
 * xtrtol 2 and the saved vectors as in mismatch.sp
 set xtrtol=2

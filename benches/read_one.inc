@@ -16,7 +16,5 @@ cf5 plate5 0 {cf}
 cf6 plate6 0 {cf}
 cf7 plate7 0 {cf}
 
-* KLU: the same code and vsample as Sparse 1.3 at typ and slow_cold, with a faster factor and solve
-.option klu
 * stop 13 ns after done's fall, which the figures need; steps of at most 10 ns between edges
 .tran 1n 2.64u 0 10n

@@ -32,10 +32,12 @@ SOURCE = {
     "rowdrv_tb": "extracted row driver and site",
     "lshift_tb": "extracted level shifter",
     "colbias_tb": "extracted bias and site",
+    "macro_read": "extracted column macro",
 }
 # the drawn periphery's configurations, each with its own rows and corners
 PERIPHERY = [("rowdrv", "The drawn row driver"), ("colbias", "The drawn column bias"),
-             ("lshift", "The drawn level shifter, at its supply pairings")]
+             ("lshift", "The drawn level shifter, at its supply pairings"),
+             ("column_macro", "The column macro, read alone")]
 # the noise bench's terms (mV rms at adc_in) and what each is
 NOISE = [("follower_mv", "selected follower with its load (.noise)"),
          ("sense_ktc_mv", "sense node's reset opening (kT/C)"),
@@ -144,7 +146,7 @@ def generated(build, run_name):
     tile = values(build / "tile" / "spec" / "values.csv")
     out = [BEGIN, "",
            f"From {run_name}: signoff's values.csv and the benches' logs under build/signoff/ (column, "
-           "tile, adc, rowdrv, colbias, lshift). \"from\" says what was simulated: the column's benches run "
+           "tile, adc, rowdrv, colbias, lshift, column_macro). \"from\" says what was simulated: the column's benches run "
            "every analog block as extracted from its drawing (the pixel sites, the ADC core with its mux, DAC "
            "and comparator, the row drivers, the shifters and the bias); the kit's buffers at the logic's "
            "outputs are the kit's cells.", "",

@@ -25,6 +25,7 @@ LEVEL = {"tsamp": "VDDL", "samp": "VDDL", "b5": "VDDL", "b4": "VDDL", "b3": "VDD
 PARTS = ("pixel_site", "colbias", "adc_core", "lshift")
 READOUT = "readout"
 TOL = 1e-3                                   # um: a rectangle on the boundary
+FACE = "TopMetal2"                           # the sense plates' metal: their pins face the finger
 
 
 class SheetError(Exception):
@@ -109,6 +110,13 @@ def edges(rects, size):
     return " and ".join(found) if found else "inside"
 
 
+def where(rects, size):
+    """A pin's place: 'face' for a plate on the top metal (the finger's side), else the edges it reaches."""
+    if all(layer == FACE for layer, _ in rects):
+        return "face"
+    return edges(rects, size)
+
+
 def level(name):
     base = row_base(name) or name
     if base not in LEVEL:
@@ -127,7 +135,7 @@ def row_base(name):
 def pin_rows(lef):
     """The pin table's rows (pin, edge, layer, level): a row line's 32 pins as one row where they agree."""
     pins, size = lef["pins"], lef["size"]
-    described = {name: (edges(rects, size), " ".join(sorted({layer for layer, _ in rects})), level(name))
+    described = {name: (where(rects, size), " ".join(sorted({layer for layer, _ in rects})), level(name))
                  for name, rects in pins.items()}
     rows, done = [], set()
     for name in pins:

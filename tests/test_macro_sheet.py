@@ -33,6 +33,8 @@ def test_a_row_line_is_one_row_only_where_every_row_agrees(two_rows):
     assert ("selb0", "left and right", "Metal2", "VDDA") in rows
     assert ("selb1", "left", "Metal2", "VDDA") in rows
     assert ("tsamp", "bottom", "Metal2", "VDDL") in rows
+    # a sense plate's pin is its plate on TopMetal2, on the finger's side, whatever edge it touches
+    assert ("sns0", "face", "TopMetal2", "analog (the finger's plate)") in rows
     assert ("VSS", "left and right and bottom and top", "Metal2 Metal4", "ground") in rows
 
 

@@ -23,6 +23,15 @@ finger Cf                                                                       
   rowdrv_k: rst_k = rst OR !sel_k, cplb_k = cplb OR !sel_k,   ^ samp tsamp b[5:0]   ^ cclk +--------+
             selb_k = NAND(sel_k, fon): the follower on from c7 to c2 of its read only
   level shifters (VDDL -> VDDA): rst cplb fon tsamp samp b[5:0] cclk col_en sel[7:0] <- sar_ctrl and pins
+
+  column_macro, 50 x 1793 um (one column of the array, drawn; columns abut side by side):
+  +--------------------------------------------------+  rst_k, cplb_k, selb_k and the rails of each row
+  | 32 pixel sites, 50 x 50 um each (row 31 at top)   |  cross it on Metal2 and reach both side edges;
+  |   ...                                            |  sns_k is row k's TopMetal2 plate
+  | readout, 50 x 193 um: colbias; adc_core (colmux, |
+  |   sardac, comparator); the column's ten shifters |  outside it: the row drivers and the row-side
+  +--------------------------------------------------+  shifters (rst cplb fon sel), at the array's edge
+    bottom edge: tsamp samp b[5:0] cclk col_en (VDDL in), cmp (VDDL out), vcm, ibias, VDDA, VDDL, VSS
 ```
 
 ## Results
@@ -139,10 +148,12 @@ Two commands do all the set-up on a machine with the tools below:
     make crosstalk  # a 0 fF pixel read beside a 0 and a 60 fF neighbour, typ and fast_hot (not in CI)
     make logic      # the SAR control's bench around the model and its reset test (also a bench of make test)
     make flow       # sar_ctrl through the stock OpenROAD flow at its slow and fast corners (also in make test)
+    make lef        # the column macro's LEF abstract, Magic's lef write of its GDS (also a step of make test)
+    make dac_coupling   # the ADC core's top plate against each bit's bottom-plate wiring, from its extraction
     make datasheet RUN=build/signoff RUN_NAME="..."   # doc/datasheet.md's tables and plots from a run of make test
 
 The project needs these tools on PATH: ngspice (with d_cosim and Icarus's ivlng), xschem, KLayout
-(with the kit's PCells), Icarus Verilog, yosys and OpenROAD with OpenROAD-flow-scripts at FLOW_HOME
+(with the kit's PCells), Magic (the LEF abstract), Icarus Verilog, yosys and OpenROAD with OpenROAD-flow-scripts at FLOW_HOME
 (platform ihp-sg13g2), GNU make, Python 3 with numpy, scipy, pytest and matplotlib (requirements.txt), the IHP SG13G2 kit under
 PDK_ROOT (default /opt/pdk), and **signoff**, the sign-off command. Only signoff's last line
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item stands on signoff/pending.
@@ -156,8 +167,9 @@ tests/ (pytest; cases/ self-made inputs, faults/ planted bugs), rtl/ (sar_ctrl.s
 (column_model.sv, the column's real-number model, and its sweep bench), layout/ (tile.py,
 the script that draws the pixel site and the 2x2 tile; adc.py, which draws the ADC core from the DAC of
 adc_dac.py and the comparator and mux of adc_cmp.py; rowdrv.py, lshift.py and colbias.py, the periphery;
-draw.py, the helpers they share; png.py, the pictures), signoff/ (column.toml, tile.toml, adc.toml,
-rowdrv.toml, lshift.toml, colbias.toml, the limits copies, pending), doc/ (datasheet.md with its plots and
+readout.py, the readout slice, and column.py, the column macro and array_seams; draw.py, the helpers they
+share; png.py, the pictures), signoff/ (column.toml, tile.toml, adc.toml, rowdrv.toml, lshift.toml,
+colbias.toml, column_macro.toml, the limits copies, pending), doc/ (datasheet.md with its plots and
 the scripts that make them, design.md, design_review.rst, failures.md, runs.md with runs_cpu.py and
-devices.py, crossings.md, tile.png, adc.png, periphery.png, model/ the model's parameters at each
+devices.py, crossings.md, tile.png, adc.png, periphery.png, macro.png, macro_sheet.py, model/ the model's parameters at each
 corner), flow/ (flow.sh, sar_ctrl through the stock OpenROAD flow, with its config.mk and SDC).
