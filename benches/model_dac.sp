@@ -48,6 +48,18 @@ rbb3 bb3s bb3 1k
 rbb2 bb2s bb2 1k
 rbb1 bb1s bb1 1k
 rbb0 bb0s bb0 1k
+* the readout's wiring from each shifter to the core, as in adc_read.sp (the drawn macro's extraction beyond
+* the core's own); without it the sampling edges stopped the run at fast_hot ('timestep too small' at vcm)
+cw_samp   samp   0 16.4f
+cw_sampb  sampb  0 11.5f
+cw_tsamp  tsamp  0 13.0f
+cw_tsampb tsampb 0 13.1f
+cw_bb5    bb5    0 8.8f
+cw_bb4    bb4    0 6.2f
+cw_bb3    bb3    0 12.6f
+cw_bb2    bb2    0 8.8f
+cw_bb1    bb1    0 15.4f
+cw_bb0    bb0    0 11.8f
 * the comparator as in the column (inp = vcm, inn = top), held in reset; its output into a 2 fF load
 xadc col vin top vcm vdda 0 samp sampb tsamp tsampb b5 b4 b3 b2 b1 b0 bb5 bb4 bb3 bb2 bb1 bb0
 + 0 cmpo vdda vddl 0 adc_core

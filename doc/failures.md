@@ -300,6 +300,25 @@ Each entry names the run where it was seen. Newest last.
   (KLU; the column bench reached signoff's 30-minute time-out). Fix: column_macro's ports begin with the
   bottom-edge pins and the supplies, so that VDDL stands 15th; the rows' pins, which bear no
   parameter's name, come after them.
+- **The model's conversions stopped, and one mismatch sample found no operating point, in the first CI
+  run with the macro** (`.ci/run` on a clean clone of 8906787 under /work/CleanCI6: column.toml's model
+  bench, 'timestep too small ... trouble with node "cclk"' in its ADC deck at typ (7.75 us) and slow_cold
+  (1.25 us); the mismatch read at typ, sample 11, 'Transient op failed', NaN after gmin and source
+  stepping; the planted fault dac_bit3_slice_on_bit4 then had nothing to catch). Causes: in adc_read's
+  deck (which the model's ADC deck is) cclk reached the comparator through 1.2 kOhm and the redrawn
+  core's 8 fF of cclk wiring alone, the readout's wiring between shifter and core missing; the operating
+  point of that sample was lost by KLU (the same deck with Sparse converges). Tried on copies of the
+  failing run folders: gmin 1e-11 (the model's deck at slow_cold still stopped, and mismatch sample 1,
+  which had passed, lost its operating point); xtrtol 1 (slow_cold ran, typ stopped at 4.5 us); steps
+  of at most 5 ns, or reltol 1e-4 (slow_cold still stopped); xtrtol 3 ran, but loosens the step control
+  that the reads were checked with (not taken).
+  Fix: adc_read.sp gives each switching control the readout's wiring that the drawn macro's extraction
+  holds beyond the core's own (6 to 17 fF; cclk 17 fF): the model's ADC deck runs at all three corners;
+  mismatch.sp runs on Sparse (samples 1 and 11 converge, about 16 % more CPU a run), the model's
+  transistor reads keep KLU. The next CI run (f8c865b, /work/CleanCI7) passed every mismatch sample and
+  the model's ADC deck, and stopped in the model's DAC deck at fast_hot ('timestep too small' at vcm at
+  the sampling edge, 408 ns): benches/model_dac.sp takes the same wiring capacitors, and its DAC steps
+  stay as they were to six digits (top_b5 0.26205, 0.28639 V at slow_cold and typ) and run at fast_hot.
 
 ## Logic
 - **cclk stayed high after rst_n fell during a decision.** Seen in the first run of the logic bench
