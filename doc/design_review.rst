@@ -3,7 +3,7 @@ Design review table
 
 Every finding of the design reviews (R1 to R10 on the plan, R11 to R18 on the first cut, R19 to R24 on
 the plan of the tile, crossings and budget, R25 to R31 on the built specification and the plan of the
-drawn ADC core and the periphery) and the level shifter's pairing case, each with the failing case, its
+drawn ADC core and the periphery, R32 to R37 on the plan of the column on its pitch) and the level shifter's pairing case, each with the failing case, its
 severity, the fix or the reason for none, the test or run that shows it, and its result now. Severity:
 *high* would give wrong codes or miss a row; *medium* would hide a miss or make a figure
 untrustworthy; *low* is a record or a tidy-up. "CI run" is `.ci/run` on a clean clone of commit
@@ -241,6 +241,73 @@ drawn and every analog block of the column is simulated as its extraction.
        245 fF, from one extracted row driver).
      - the column bench at every corner; the logic bench checks fon's edges against the edge table.
      - Met: conv_error_lsb 0 at every corner (each read's code against adc_in at its sampling instant), the codes as before fon but the 10 fF read at typ, 39 where it read 40 (its sampled voltage now 2.0 mV above the N = 24 level); the logic bench's reference holds fon low from c2's rise to c7's rise, 0 failures (CI run of c686f0d).
+   * - R32
+     - The drawn DAC's MSB was about 0.1 LSB light, and it alone held adc_conversion at its limit (the
+       mid-scale read 7 read 31 where 32 was right).
+     - high
+     - In the pitch redraw every unit drops alike under its own plate, a VSS Metal4 shield lies under
+       every gap, the bits join on Metal3 and Metal2 under it, and the top plate is one TopMetal1 sheet
+       0.9 um past the core with the dummy ring under a VSS band; the top switch's and the comparator's
+       isolation gates' lines leave away from the top plate.
+     - `make dac_coupling` (measure/dac_coupling.py on the extracted core); adc_read at every corner;
+       the model's fitted weights and DNL.
+     - Met: the top plate couples 0.3157 to 0.3162 fF a unit to each bit's bottom-plate wiring, a
+       spread of 0.15 % (2 % allowed), the MSB's weight error +0.0013 LSB (0.03 allowed); swon and swonb
+       0.11 and 0.10 fF onto the top plate (0.27 and 0.46 before). adc_read: every read at its ideal
+       code at every corner, the mid-scale read 7 reading 32 (conv_error_lsb 0); the model's fitted bit-5
+       weight 0.5004 to 0.5006 and the DAC's largest DNL 0.006 to 0.009 LSB (0.16 to 0.20 before) (CI run of
+       3a444bb).
+   * - R33
+     - The column could not be repeated for a column-parallel array: adc_core was 108 x 53 um.
+     - high
+     - adc_core redrawn 50 um wide; the readout slice and the column macro drawn on the 50 um pitch, its
+       LEF from Magic; the seams checked on array_seams.
+     - the GDS widths; signoff/column_macro.toml (DRC, LVS, lef, pex, macro_read); array_seams' LVS.
+     - Met: adc_core 50.00 x 97.16 um, readout 50.00 x 193.11 um, column_macro 50.00 x 1793.11 um
+       (`make layout`); column_macro.toml SIGNOFF PASS: DRC zero errors, LVS match for column_macro,
+       array_seams and rowdrv, the lef check (CLASS BLOCK, 144 pins), macro_read conv_error_lsb 0 at
+       every corner (CI run of 3a444bb).
+   * - R34
+     - A span of two codes on the macro passes a bit-order slip that the hand netlist repeats.
+     - high
+     - macro_read's row is each read's code against v(adc_in) at its sampling instant; cells/column.spice
+       instantiates column_macro, so the column's rows run on the readout netlist that LVS ties to the
+       drawing.
+     - macro_read at every corner; the column rows on column.spice with column_macro inside.
+     - Met: macro_read reads 33 and 52 at typ, 31 and 51 at slow_cold, 34 and 53 at fast_hot, each at
+       its ideal code; with b1's and b2's shifters swapped in a scratch copy (hierarchical netlist, typ)
+       the 60 fF read gave 50 against 52, conv_error 2 LSB: the row fails it (run once, not a planted
+       fault). The column's rows all hold on column.spice with the macro (CI run of 3a444bb).
+   * - R35
+     - Nothing joined the row drivers to the row lines that they are drawn to abut.
+     - high
+     - array_seams: two rowdrv cells at the left of two columns of two sites on their readouts, its LVS
+       against a netlist that wires each driver's outputs to its row's pins and the two columns' lines
+       together.
+     - array_seams' LVS; a copy with two of rowdrv's output tracks swapped; the planted fault
+       vddl_rail_short_of_edge.
+     - Met: array_seams' LVS matches (612 devices, 40 ports); a copy with rowdrv's rst_k and cplb_k
+       tracks swapped passes DRC and rowdrv's own LVS and fails array_seams' (run once while drawing);
+       vddl_rail_short_of_edge, which DRC and the macro's own LVS pass, is caught by array_seams' LVS
+       (CI run of 3a444bb).
+   * - R36
+     - The macro's CPU left out the layout checks and the fault's rebuild.
+     - medium
+     - Their seconds counted in doc/runs.md with the simulations; the seams checked on the small
+       array_seams.
+     - doc/runs.md of the CI run.
+     - Counted in doc/runs.md: column_macro.toml's DRC, LVS, extraction and lef check 14 to 19 s each
+       (wall), its fault 10 s, `make lef` 32 s of CPU. Not met: the total is 12,111 s of simulation CPU
+       against 9,000 s (the mismatch read 6,915 s on Sparse; the macro's read 391 s), open in
+       signoff/pending (cpu-budget) (CI run of 3a444bb).
+   * - R37
+     - The macro had no pin for the finger.
+     - medium
+     - sns0..sns31 are ports of column_macro, labelled on each plate's TopMetal2 (TopMetal2 pins in the
+       LEF).
+     - macro_read puts Cf on the ports.
+     - Met: the LEF's sns0..sns31 are TopMetal2 pins; macro_read's two reads' v(adc_in) differ by 19.4
+       LSB at typ (18.7 to 19.9 over the corners) (CI run of 3a444bb).
    * - LS
      - The level shifter flips only if its NMOS (VDDL on its gate) overpowers a cross-coupled PMOS
        with VDDA of drive; slow NMOS against fast PMOS (mos_sf), cold, VDDA 3.6 V, VDDL 1.08 V is in

@@ -36,12 +36,11 @@ finger Cf                                                                       
 
 ## Results
 
-Copied from signoff's spec/table.md of `.ci/run` on a clean clone of commit c686f0d under /work/CleanCI4
-(2026-12-23, 20 min 13 s on eight cores with nothing else running, 7,725 s of simulation CPU;
-doc/runs.md): build/signoff/column/spec/table.md and those of tile, adc, rowdrv, colbias and lshift.
-All six configurations ended SIGNOFF PASS, and the six planted faults were caught. A later CI run of
-commit cfbaa80 (the same decks) gave the same six tables, with 9,793 s of simulation CPU on a slower hour
-of this machine (doc/runs.md). "Where" is the corner that gave the worst value. doc/datasheet.md gives every row at each corner, from the same run.
+Copied from signoff's spec/table.md of `.ci/run` on a clean clone of commit 3a444bb under /work/CleanCI8
+(2026-12-23, 33 min 3 s on eight cores with nothing else running, 12,111 s of simulation CPU, over the
+9,000 s budget: signoff/pending, cpu-budget; doc/runs.md): build/signoff/column/spec/table.md and those of
+tile, adc, rowdrv, colbias, lshift and column_macro. All seven configurations ended SIGNOFF PASS, and the
+seven planted faults were caught. "Where" is the corner that gave the worst value. doc/datasheet.md gives every row at each corner, from the same run.
 
 The column (signoff/column.toml). What each row simulated:
 - transistor rows (span, steps, cycles, sigma, leakage, droop, power, conversion, sensing law, phase
@@ -64,26 +63,26 @@ The column (signoff/column.toml). What each row simulated:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Code span between 0 and 60 fF, whole column | at least 16 | 19 | codes | typ | 19 | 20 | met on the schematic |
+| Code span between 0 and 60 fF, whole column | at least 16 | 19 | codes | fast_hot | 19 | 20 | met on the schematic |
 | Least code rise over each 10 fF step from 0 to 60 fF | at least 1 | 1 | codes | typ | 1 | 1 | met on the schematic |
 | Clock cycles from the start of a pixel read to its valid code | at most 8 | 8 | cycles | typ | 8 | 8 | met on the schematic |
-| Code sigma at 30 fF over pixel, buffer and comparator mismatch | at most 1 | 0.48936 | LSB | slow_cold, sigma of 20 samples | 0.22361 | 0.48936 | met on the schematic |
-| Leakage of an unselected pixel, from its supply and the column line (worst at fast, 3.6 V, 85 C) | at most 5 | 0.47226 | nA | fast_hot | 0.14696 | 0.47226 | met |
-| Sense-node droop over one read, 8 cycles held after coupling (worst at fast, 3.6 V, 85 C) | at most 0.25 | 0.02202 | LSB | typ | 0.020368 | 0.02202 | met |
-| Active power from both supplies at 500 kpixel/s | at most 0.4 | 0.087519 | mW | typ | 0.087519 | 0.087519 | met on the schematic |
+| Code sigma at 30 fF over pixel, buffer and comparator mismatch | at most 1 | 0.51299 | LSB | typ, sigma of 20 samples | 0.22361 | 0.51299 | met on the schematic |
+| Leakage of an unselected pixel, from its supply and the column line (worst at fast, 3.6 V, 85 C) | at most 5 | 0.47273 | nA | fast_hot | 0.14696 | 0.47273 | met |
+| Sense-node droop over one read, 8 cycles held after coupling (worst at fast, 3.6 V, 85 C) | at most 0.25 | 0.027222 | LSB | typ | 0.024822 | 0.027222 | met |
+| Active power from both supplies at 500 kpixel/s | at most 0.4 | 0.088152 | mW | typ | 0.088152 | 0.088152 | met on the schematic |
 | Code decreases in a 1 fF sweep from 0 to 60 fF (model) | at most 0 | 0 | steps | typ | 0 | 0 | met |
-| Stretch: code span of 20 codes | at least 20 | 19 | codes | typ | 19 | 20 | missed on the schematic (stretch) |
-| Stretch: follower settles to 0.5 LSB within one clock cycle | at most 250 | 103.32 | ns | slow_cold | 101.61 | 103.32 | met (stretch) |
-| Each read's code against the voltage that the DAC sampled | at most 1 | 0 | LSB | typ | 0 | 0 | met on the schematic |
-| Codes at 0 to 60 fF against a fit of the charge-redistribution law | at most 1 | 0.44458 | codes | typ | 0.44458 | 0.44458 | met on the schematic |
-| Follower phase margin with its column and DAC load | at least 60 | 85.67 | deg | fast_hot | 85.67 | 89.528 | met |
-| Model against transistors at 0, 30 and 60 fF | at most 1 | 0 | codes | typ | 0 | 0 | met |
+| Stretch: code span of 20 codes | at least 20 | 19 | codes | fast_hot | 19 | 20 | missed on the schematic (stretch) |
+| Stretch: follower settles to 0.5 LSB within one clock cycle | at most 250 | 108.31 | ns | typ | 106.87 | 108.31 | met (stretch) |
+| Each read's code against the voltage that the DAC sampled | at most 1 | 1 | LSB | typ | 0 | 1 | met on the schematic |
+| Codes at 0 to 60 fF against a fit of the charge-redistribution law | at most 1 | 0.26619 | codes | typ | 0.26619 | 0.26619 | met on the schematic |
+| Follower phase margin with its column and DAC load | at least 60 | 86.052 | deg | fast_hot | 86.052 | 89.804 | met |
+| Model against transistors at 0, 30 and 60 fF | at most 1 | 1 | codes | slow_cold | 0 | 1 | met |
 | Self-checking bench of the SAR control around the model | at most 0 | 0 | failures | typ | 0 | 0 | met |
 | Outputs unknown after reset, in Icarus | at most 0 | 0 | outputs | typ | 0 | 0 | met |
 | Worst setup and hold slack at the slow corner | at least 0 | 0.4276 | ns | typ | 0.4276 | 0.4276 | met |
 | Worst setup and hold slack at the fast corner | at least 0 | 0.1805 | ns | typ | 0.1805 | 0.1805 | met |
 | Routing violations of the SAR control | at most 0 | 0 | violations | typ | 0 | 0 | met |
-| Stretch (the project's aim; the specification sets no noise limit): the read's input-referred noise, rms, an estimate from .noise and kT/C | at most 0.1 | 0.021755 | LSB | fast_hot | 0.018362 | 0.021755 | met on the schematic (stretch) |
+| Stretch (the project's aim; the specification sets no noise limit): the read's input-referred noise, rms, an estimate from .noise and kT/C | at most 0.1 | 0.022184 | LSB | fast_hot | 0.018657 | 0.022184 | met on the schematic (stretch) |
 
 The drawn 2x2 tile (signoff/tile.toml; extracted; DRC zero errors and LVS match for pixel_site and tile;
 the planted layout fault caught):
@@ -97,7 +96,7 @@ layout fault, the comparator's x2 track drawn on to the cell's edge, caught at 3
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Each conversion's code against the voltage that the drawn ADC core sampled, over the column's input range, the core alone | at most 1 | 1 | LSB | typ | 1 | 1 | met |
+| Each conversion's code against the voltage that the drawn ADC core sampled, over the column's input range, the core alone | at most 1 | 0 | LSB | typ | 0 | 0 | met |
 
 The drawn row driver (signoff/rowdrv.toml; extracted, with one extracted pixel site as its row's load;
 DRC zero errors and LVS match for rowdrv and pixel_site; its row is the architecture's budget):
@@ -122,21 +121,28 @@ match for lshift; corners typ, sf_cold_hi and ss_cold_hi; its rows are the archi
 | Both outputs past VDDA/2 after the input falls past VDDL/2, 0.3 pF on each, extracted shifter | at most 20 | 3.3503 | ns | ss_cold_hi | 2.6807 | 3.3503 | met |
 | Static current from VDDA and VDDL in either state (a shifter that never fully flips draws current) | at most 10 | 0.0014352 | nA | typ | 2.8615e-05 | 0.0014352 | met |
 
-Codes at typical, Cf = 0, 10, 20, 30, 40, 50, 60, 30 fF (the same run's column bench): 33 39 44 47 49 51
-52 47. At slow_cold 31 38 42 46 48 50 51 46, at fast_hot 34 41 45 48 50 52 53 48. The model bench's
-transistor reads at 0, 30 and 60 fF gave 33 47 52 at typ, 31 46 51 at slow_cold and 34 48 53 at
-fast_hot, and the model the same at each corner. The ADC's threshold, fitted from eight conversions of
-the drawn core near code edges: -3.7, -2.6 and -5.6 mV at typ, slow_cold and fast_hot (model bench);
-adc_read's threshold shift -3.0, -2.9 and -3.2 mV; the DAC's largest DNL from the fitted weights 0.16
-to 0.20 LSB, INL 0.08 to 0.11 LSB. The read's noise, an estimate: 1.05 mV rms at typ (0.020 LSB),
-0.86 to 1.22 mV over the corners. Power at typ, with the selected follower powered only from c7's rise
-to c2's rise (fon): 87.0 uW from VDDA and 0.5 uW from VDDL on transistors (0.125 mW in the CI run of
-a0970df, before fon), with sar_ctrl's 14.8 uW from the flow's estimate beside it (not in the column's
-figure). The extracted site at typ: Cs 17.45 fF, Cp 17.89 fF, k 0.494 as the read sees them
-(tile_read). sns_min_v -88, -81 and -97 mV at typ, slow_cold and fast_hot (-42, -40 and -48 mV before
-fon; doc/design.md, Logic). A 0 fF pixel moves -0.41 LSB
-when its same-row neighbour goes from 0 to 60 fF, with an estimate of the plates' coupling (`make
-crosstalk` on commit 70b0ca5, before the ADC core was drawn; doc/design.md).
+The column macro (signoff/column_macro.toml; 32 pixel sites on the readout, 50.00 x 1793.11 um, read as
+extracted from its drawing; DRC zero errors and LVS match for column_macro and array_seams, its LEF
+judged by the lef check; the planted slip at the readout-to-readout seam caught by array_seams' LVS; its
+row is the architecture's budget):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| The drawn column macro read alone, a 0 fF pixel on row 0 and a 60 fF pixel on row 31 (the far end of the column line): each read's code against the voltage that its ADC core sampled (adc_in at tsamp's fall); the two codes and their span are printed | at most 1 | 0 | LSB | typ | 0 | 0 | met |
+
+Codes at typical, Cf = 0, 10, 20, 30, 40, 50, 60, 30 fF (the same run's column bench, the column on
+the macro's netlist with the 50 um ADC core): 32 39 44 47 49 51 52 47 (the first read, 2.6 mV under its
+code edge at its sampling instant, reads 32 where it read 33 on the earlier core; conv_error_lsb 1 at
+typ, 0 at the other corners). At slow_cold 31 38 42 46 48 50 51 46, at fast_hot 34 41 45 48 50 52 53 48.
+The macro read alone (macro_read, its flat extraction): 33 and 52 at typ for 0 fF on row 0 and 60 fF on
+row 31, 31 and 51 at slow_cold, 34 and 53 at fast_hot, each at its ideal code. The ADC core redrawn into
+the pitch reads every adc_read conversion at its ideal code at every corner (the mid-scale read 32); the
+top plate's coupling to each bit's wiring is 0.3157 to 0.3162 fF a unit (`make dac_coupling`); the
+model's fitted bit-5 weight is 0.5004 to 0.5006 and the DAC's largest DNL 0.006 to 0.009 LSB (0.16 to
+0.20 LSB on the earlier core). Power at typ 0.0882 mW. The sizes: adc_core 50.00 x 97.16 um, readout
+50.00 x 193.11 um, column_macro 50.00 x 1793.11 um (doc/datasheet.md, the column macro: pins and area
+by part). Earlier figures (noise, crosstalk, the extracted site's Cs and Cp): doc/design.md and the
+datasheet.
 
 ## Use
 

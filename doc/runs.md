@@ -2,120 +2,112 @@
 
 ## The CI run
 
-`.ci/run` on a clean clone of commit c686f0d in /work/CleanCI4 (a folder name with capitals) beside
-../shared, with an empty HOME and CI=true, on 2026-12-23 from 14:26:05 to 14:46:18 UTC (20 min 13 s) on
-this machine: 8 cores (AMD EPYC), 23 GiB, nothing else running. pytest: 179 passed. signoff/adc.toml,
-signoff/colbias.toml, signoff/column.toml, signoff/lshift.toml, signoff/rowdrv.toml and signoff/tile.toml:
-SIGNOFF PASS; the six planted faults caught (cmp_x2_track_to_edge by adc_conversion with 3 LSB at every
-corner, colbias_diode_width by droop with 0.93 to 0.99 LSB, dac_bit3_slice_on_bit4 by model_agreement
-with 5 to 9 codes, logic_code_lsb by logic_bench with 250 failures, logic_fon_reset by logic_bench with
-8 failures, plate_under_sense by sense_headroom with 0.71 to 0.74 VDDA). The README's tables,
-doc/datasheet.md's tables and plots and doc/model/ are taken from this run. In the column's benches
-every analog block is the extraction of its drawing (the pixel sites, the ADC core, the row drivers, the
-level shifters and the column bias); tile_read, adc_read, rowdrv_tb, colbias_tb and lshift_tb simulate
-their drawn blocks alone (rowdrv_tb and colbias_tb with one extracted pixel site as load); the model
-bench fits its parameters from block decks on the same netlists.
+`.ci/run` on a clean clone of commit 3a444bb in /work/CleanCI8 (a folder name with capitals) beside
+../shared, with an empty HOME and CI=true, on 2026-12-23 from 20:37:00 to 21:10:02 UTC (33 min 3 s) on
+this machine: 8 cores (AMD EPYC), nothing else running. pytest: 212 passed. signoff/adc.toml,
+signoff/colbias.toml, signoff/column.toml, signoff/column_macro.toml, signoff/lshift.toml,
+signoff/rowdrv.toml and signoff/tile.toml: SIGNOFF PASS; the seven planted faults caught
+(cmp_x2_track_to_edge by adc_conversion with 3 to 4 LSB, colbias_diode_width by droop with 0.94 to
+1.00 LSB, dac_bit3_slice_on_bit4 by model_agreement with 4 to 7 codes, logic_code_lsb by logic_bench
+with 250 failures, logic_fon_reset by logic_bench with 8 failures, plate_under_sense by sense_headroom
+with 0.71 to 0.74 VDDA, vddl_rail_short_of_edge by array_seams' LVS: 271 nets in the layout against 270).
+The README's tables, doc/datasheet.md's tables, plots and macro section and doc/model/ are taken from
+this run. In the column's benches every analog block is the extraction of its drawing, the column on
+the macro's hand netlist (cells/column_macro.spice) with the 50 um ADC core; macro_read simulates the
+flat extraction of the drawn macro.
 
-The run after it, `.ci/run` on a clean clone of commit cfbaa80 in /work/CleanCI5 (the same decks and
-netlists: the column's run.sp and cells.spice at typ byte for byte the same; its commits after c686f0d
-changed docs, the crossings' configuration, and how the drawing scripts write their GDS, with every GDS
-the same by KLayout's LayoutDiff), from 15:35:00 to 16:00:09 UTC (25 min 9 s, nothing else running but
-for a cancelled run's pytest in its first half minute), was green with the same six tables and the six
-faults caught, and took 9,793 s of simulation CPU in 106 runs: over the 9,000 s of `make test`. Every
-column deck ran 25 to 60 % slower than in the run of c686f0d (the column bench 552 to 571 s a corner
-against 436 to 451 s, the mismatch read 5,213 s against 4,107 s, hold at typ 75 s against 47 s), while
-adc_read, which ran first, took the same 27 s. The same hold deck at typ, run alone right after it in
-this tree (`signoff sim signoff/column.toml hold --corner typ`), took 42 s. The machine's speed moves by
-this much from hour to hour (as recorded below for the mismatch read); the budget is met in the run of
-c686f0d and missed in this one, and signoff/pending (cpu-budget) says so.
-
-The CI run before c686f0d, of commit a0970df in /work/CleanCI3 (07:52:15 to 08:13:15 UTC, 21 min 0 s, with
-`make crossings` beside it until about 08:05), had the periphery schematic and no fon; its total was
-8,434 s of simulation CPU in 99 runs. The run before that, of commit fefbae6 in /work/CleanCI (19 min 3 s,
-nothing else running), had no noise bench yet: 7,445 s in 96 runs.
+The two CI runs before it, of 8906787 (/work/CleanCI6, 18:49 to 19:20) and f8c865b (/work/CleanCI7,
+19:52 to 20:25), failed on column.toml alone: the model bench's ADC deck and one mismatch sample, then
+the model bench's DAC deck at fast_hot (doc/failures.md, Column macro); their other configurations
+ended SIGNOFF PASS. The run of 8906787 took 10,809 s of simulation CPU with the mismatch read on KLU.
 
 ### CPU seconds per bench and corner
 
-Each figure of a deck is ngspice's own 'Total analysis time' of one run (its CPU seconds; the decks
-print it with `rusage time`); each figure of a command bench (model, logic, flow) is the `cpu_s` line
-that the command printed, the user and system CPU of every process it ran (ngspice, iverilog, vvp;
-yosys and OpenROAD for the flow). All are from the run folders under build/signoff/ of that run;
-signoff ran eight simulations at once, one ngspice thread each. Not counted: setting-up and post
-scripts, the tile's and the ADC core's DRC, LVS and extraction (seconds in signoff's report: under
-10 s each), and pytest (24 s).
+Each figure of a deck is ngspice's own 'Total analysis time' of one run (its CPU seconds); each figure
+of a command bench (model, logic, flow) is the `cpu_s` line that the command printed. signoff ran eight
+simulations at once, one ngspice thread each.
 
-CPU seconds of the simulations in the CI run of commit c686f0d (generated by doc/runs_cpu.py; runs, then the sum of their seconds: ngspice's analysis time for a deck, the cpu_s line of a command bench).
+CPU seconds of the simulations in the CI run of commit 3a444bb (generated by doc/runs_cpu.py; runs, then the sum of their seconds: ngspice's analysis time for a deck, the cpu_s line of a command bench).
 
 | configuration | part | bench | corner | runs | CPU s |
 |---|---|---|---|---|---|
-| adc | fault cmp_x2_track_to_edge | adc_read | fast_hot | 1 | 26 |
-| adc | fault cmp_x2_track_to_edge | adc_read | slow_cold | 1 | 24 |
-| adc | fault cmp_x2_track_to_edge | adc_read | typ | 1 | 25 |
-| adc | main | adc_read | fast_hot | 1 | 27 |
-| adc | main | adc_read | slow_cold | 1 | 24 |
-| adc | main | adc_read | typ | 1 | 27 |
+| adc | fault cmp_x2_track_to_edge | adc_read | fast_hot | 1 | 30 |
+| adc | fault cmp_x2_track_to_edge | adc_read | slow_cold | 1 | 27 |
+| adc | fault cmp_x2_track_to_edge | adc_read | typ | 1 | 27 |
+| adc | main | adc_read | fast_hot | 1 | 29 |
+| adc | main | adc_read | slow_cold | 1 | 29 |
+| adc | main | adc_read | typ | 1 | 30 |
 | colbias | main | colbias_tb | fast_hot | 1 | 1 |
 | colbias | main | colbias_tb | slow_cold | 1 | 1 |
 | colbias | main | colbias_tb | typ | 1 | 1 |
-| column | fault colbias_diode_width | hold | fast_hot | 1 | 42 |
-| column | fault colbias_diode_width | hold | slow_cold | 1 | 41 |
-| column | fault colbias_diode_width | hold | typ | 1 | 43 |
-| column | fault dac_bit3_slice_on_bit4 | model | fast_hot | 1 | 252 |
-| column | fault dac_bit3_slice_on_bit4 | model | slow_cold | 1 | 258 |
-| column | fault dac_bit3_slice_on_bit4 | model | typ | 1 | 259 |
+| column | fault colbias_diode_width | hold | fast_hot | 1 | 49 |
+| column | fault colbias_diode_width | hold | slow_cold | 1 | 51 |
+| column | fault colbias_diode_width | hold | typ | 1 | 50 |
+| column | fault dac_bit3_slice_on_bit4 | model | fast_hot | 1 | 323 |
+| column | fault dac_bit3_slice_on_bit4 | model | slow_cold | 1 | 304 |
+| column | fault dac_bit3_slice_on_bit4 | model | typ | 1 | 296 |
 | column | fault logic_code_lsb | logic | typ | 1 | 0 |
 | column | fault logic_fon_reset | logic | typ | 1 | 0 |
-| column | main | column | fast_hot | 1 | 451 |
-| column | main | column | slow_cold | 1 | 446 |
-| column | main | column | typ | 1 | 436 |
-| column | main | flow | typ | 1 | 169 |
-| column | main | follower_ac | fast_hot | 1 | 3 |
-| column | main | follower_ac | slow_cold | 1 | 2 |
-| column | main | follower_ac | typ | 1 | 1 |
-| column | main | hold | fast_hot | 1 | 62 |
-| column | main | hold | slow_cold | 1 | 46 |
-| column | main | hold | typ | 1 | 47 |
+| column | main | column | fast_hot | 1 | 587 |
+| column | main | column | slow_cold | 1 | 611 |
+| column | main | column | typ | 1 | 572 |
+| column | main | flow | typ | 1 | 214 |
+| column | main | follower_ac | fast_hot | 1 | 7 |
+| column | main | follower_ac | slow_cold | 1 | 3 |
+| column | main | follower_ac | typ | 1 | 5 |
+| column | main | hold | fast_hot | 1 | 112 |
+| column | main | hold | slow_cold | 1 | 89 |
+| column | main | hold | typ | 1 | 76 |
 | column | main | logic | typ | 1 | 0 |
-| column | main | mismatch | fast_hot | 20 | 1438 |
-| column | main | mismatch | slow_cold | 20 | 1345 |
-| column | main | mismatch | typ | 20 | 1324 |
-| column | main | model | fast_hot | 1 | 273 |
-| column | main | model | slow_cold | 1 | 265 |
-| column | main | model | typ | 1 | 271 |
-| column | main | noise | fast_hot | 1 | 25 |
-| column | main | noise | slow_cold | 1 | 20 |
-| column | main | noise | typ | 1 | 21 |
+| column | main | mismatch | fast_hot | 20 | 2474 |
+| column | main | mismatch | slow_cold | 20 | 2281 |
+| column | main | mismatch | typ | 20 | 2160 |
+| column | main | model | fast_hot | 1 | 372 |
+| column | main | model | slow_cold | 1 | 376 |
+| column | main | model | typ | 1 | 395 |
+| column | main | noise | fast_hot | 1 | 29 |
+| column | main | noise | slow_cold | 1 | 31 |
+| column | main | noise | typ | 1 | 30 |
+| column_macro | main | macro_read | fast_hot | 1 | 133 |
+| column_macro | main | macro_read | slow_cold | 1 | 121 |
+| column_macro | main | macro_read | typ | 1 | 137 |
 | lshift | main | lshift_tb | sf_cold_hi | 1 | 1 |
 | lshift | main | lshift_tb | ss_cold_hi | 1 | 1 |
 | lshift | main | lshift_tb | typ | 1 | 1 |
-| rowdrv | main | rowdrv_tb | fast_hot | 1 | 4 |
-| rowdrv | main | rowdrv_tb | slow_cold | 1 | 4 |
-| rowdrv | main | rowdrv_tb | typ | 1 | 4 |
-| tile | fault plate_under_sense | tile_read | fast_hot | 1 | 3 |
-| tile | fault plate_under_sense | tile_read | slow_cold | 1 | 2 |
-| tile | fault plate_under_sense | tile_read | typ | 1 | 2 |
-| tile | main | tile_read | fast_hot | 1 | 3 |
-| tile | main | tile_read | slow_cold | 1 | 2 |
-| tile | main | tile_read | typ | 1 | 2 |
+| rowdrv | main | rowdrv_tb | fast_hot | 1 | 6 |
+| rowdrv | main | rowdrv_tb | slow_cold | 1 | 6 |
+| rowdrv | main | rowdrv_tb | typ | 1 | 5 |
+| tile | fault plate_under_sense | tile_read | fast_hot | 1 | 5 |
+| tile | fault plate_under_sense | tile_read | slow_cold | 1 | 3 |
+| tile | fault plate_under_sense | tile_read | typ | 1 | 4 |
+| tile | main | tile_read | fast_hot | 1 | 6 |
+| tile | main | tile_read | slow_cold | 1 | 4 |
+| tile | main | tile_read | typ | 1 | 4 |
 
-Total: 7725 s of simulation CPU in 106 runs.
+Total: 12111 s of simulation CPU in 109 runs.
 
-Against the architecture's budget (this run; in brackets the run of a0970df, with the crossings beside
-it): the column bench 436 to 451 s a corner, 1,333 s (1,699 s) against 1,800 s; the model bench 265 to
-273 s a corner, 809 s (716 s) against 1,200 s; the logic bench and reset test under 1 s and the flow
-169 s (63 s; the flow's CPU moved from 76 to 169 s between runs of this machine, with one output more),
-170 s against 650 s together; the faults 895 s (962 s) against 1,500 s; the tile_read runs 7 s. The
-later items: adc_core's adc_read 78 s and its fault 75 s, against 300 s with DRC, LVS and extraction
-under 10 s; the noise bench 20 to 25 s a corner, 66 s against 60 s. The periphery (section 10 of the
-architecture, 850 s): its three configurations' benches 18 s (rowdrv_tb 4 s, colbias_tb and lshift_tb
-1 s a corner), their DRC 4.5 to 5.1 s and LVS and extraction under 0.5 s each in signoff's report,
-and the growth of the column's decks with the drawn periphery and fon: see below. Two shares are over,
-as before: the mismatch read took 59 to 89 s a run, 66 to 72 s on average at a corner, 4,107 s against
-3,300 s (4,689 s), and the hold, follower_ac, lshift, rowdrv and colbias benches came to 179 s (168 s)
-against 150 s. The total, 7,725 s (8,434 s), is within the 9,000 s of `make test`. The two shares
-stay on signoff/pending (cpu-budget). The same benches' CPU moves from run to run on this machine: the
-mismatch read at typ took 66 s a run on average alone here and 87 s beside the crossings in the run of
-a0970df.
+The total, 12,111 s, is over the 9,000 s of `make test` (signoff/pending, cpu-budget). The shares
+against the architecture's budget: the mismatch read 6,915 s against 3,300 s (115 s a run on average,
+on ngspice's Sparse solver since one sample's operating point failed with KLU; 5,588 s on KLU in the run
+of 8906787, 4,107 s before the macro in the run of c686f0d); the column bench 1,770 s against 1,800 s;
+the model bench 1,143 s against 1,200 s; the faults 1,169 s against 1,500 s; the macro's read 391 s
+(121 to 137 s a corner) against 450 s (150 s a corner); adc_read 88 s and its fault 84 s. The column's
+decks ran about 30 % longer than with the earlier core and netlist (the column bench 590 s a corner
+against 436 to 451 s; one mismatch sample, alone with five others on the machine, 90 s on KLU); the
+cause is not found here.
+
+Layout checks (R36; signoff's report.json gives each check's wall seconds; KLayout's DRC, Magic and
+netgen run on one thread a cell): column_macro.toml's DRC 13.6 s, LVS 14.7 s, extraction 14.3 s, lef
+check 19.4 s (column_macro, array_seams, rowdrv and lshift) and its fault, the rebuild with array_seams'
+LVS, 9.9 s; `make lef` (Magic writing the LEF) 32 s of CPU and the macro's drawing 3 s, measured while
+drawing with /usr/bin/time, where DRC, LVS, extraction and the lef check took 29.1, 8.0, 7.1 and 19.0 s
+of CPU run one at a time. adc.toml's DRC, LVS and extraction 6.8, 0.9 and 0.9 s (wall).
+
+### The column's devices
+
+doc/devices.py on this run's column deck at typ: 1112 MOS, 135 MIM, 1 other kit device, 4198 capacitors
+and 27 resistors (4130 capacitors in the run of c686f0d: the redrawn core extracts 530 wiring
+capacitors against 462). The macro's read deck: 934 MOS, 135 MIM, 3614 capacitors, 117 resistors.
 
 ### The column's devices and CPU before and after the drawn periphery
 
