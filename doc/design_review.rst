@@ -3,7 +3,7 @@ Design review table
 
 Every finding of the design reviews (R1 to R10 on the plan, R11 to R18 on the first cut, R19 to R24 on
 the plan of the tile, crossings and budget, R25 to R31 on the built specification and the plan of the
-drawn ADC core and the periphery, R32 to R37 on the plan of the column on its pitch) and the level shifter's pairing case, each with the failing case, its
+drawn ADC core and the periphery, R32 to R37 on the plan of the column on its pitch, R38 on the supplies' order) and the level shifter's pairing case, each with the failing case, its
 severity, the fix or the reason for none, the test or run that shows it, and its result now. Severity:
 *high* would give wrong codes or miss a row; *medium* would hide a miss or make a figure
 untrustworthy; *low* is a record or a tidy-up. "CI run" is `.ci/run` on a clean clone of commit
@@ -308,6 +308,12 @@ drawn and every analog block of the column is simulated as its extraction.
      - macro_read puts Cf on the ports.
      - Met: the LEF's sns0..sns31 are TopMetal2 pins; macro_read's two reads' v(adc_in) differ by 19.4
        LSB at typ (18.7 to 19.9 over the corners) (CI run of 3a444bb).
+   * - R38
+     - With VDDA up and VDDL not, every level shifter conducts from VDDA to VSS.
+     - low
+     - The order stated: VDDL up before or with VDDA, down after it.
+     - None (documents only).
+     - Stated in doc/datasheet.md (Conditions) and the README.
    * - LS
      - The level shifter flips only if its NMOS (VDDL on its gate) overpowers a cross-coupled PMOS
        with VDDA of drive; slow NMOS against fast PMOS (mos_sf), cold, VDDA 3.6 V, VDDL 1.08 V is in

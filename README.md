@@ -1,9 +1,11 @@
 # bidplatesense: readout column of a capacitive fingerprint sensor (IHP SG13G2)
 
 Product IP: one readout column of a 500 dpi capacitive fingerprint sensor in IHP SG13G2, on sg13_hv
-devices at 3.3 V (3.0 to 3.6 V) with its control logic on sg13g2_stdcell at 1.2 V (1.08 to 1.32 V),
--40 to 85 C. It turns 0 to 60 fF of finger capacitance into a 6-bit untrimmed code that rises with the
-finger capacitance, one pixel every 8 cycles of a 4 MHz clock (500 kpixel/s).
+devices at 3.3 V (VDDA, 3.0 to 3.6 V) with its control logic on sg13g2_stdcell at 1.2 V (VDDL, 1.08 to
+1.32 V), -40 to 85 C. It turns 0 to 60 fF of finger capacitance into a 6-bit untrimmed code that rises
+with the finger capacitance, one pixel every 8 cycles of a 4 MHz clock (500 kpixel/s). VDDL must come up
+before or with VDDA, and go down after it. While VDDA is up and VDDL is not, every level shifter
+conducts from VDDA to VSS.
 
 The sensing technique is charge redistribution on a stacked plate pair: the sense plate is precharged
 to ground with its coupling plate grounded, then the coupling plate is driven to VDDA, and the sense

@@ -25,6 +25,8 @@ the follower puts on the column line and the ADC converts: code = 63 - N, where 
 for the sampled voltage (N*VDDA/64 at or below it).
 
 Conditions: VDDA 3.0 to 3.6 V (sg13_hv devices), VDDL 1.08 to 1.32 V (sg13g2_stdcell), -40 to 85 C.
+VDDL must come up before or with VDDA, and go down after it. While VDDA is up and VDDL is not, every level
+shifter conducts from VDDA to VSS.
 The three corners of every figure below: slow_cold (ss, wcs passives, 3.0 V / 1.08 V, -40 C), typ
 (tt, 3.3 V / 1.2 V, 27 C) and fast_hot (ff, bcs passives, 3.6 V / 1.32 V, 85 C).
 
@@ -47,7 +49,7 @@ full column has a select a row.
 | ibias | in, analog | VDDA | 10 uA into the pin | bias current of the followers' tails (tail = 2 x ibias) |
 | vcm | in, analog | VDDA | VDDA/2 | the DAC top plate's common mode, from a reference of about 500 ohm, decoupled |
 | VDDA | supply | | 3.0 to 3.6 V | analog supply: pixels, followers, row drivers, mux, DAC, comparator, shifters |
-| VDDL | supply | | 1.08 to 1.32 V | logic supply: sar_ctrl, the comparator's output stage, the shifters' inputs |
+| VDDL | supply | | 1.08 to 1.32 V | logic supply: sar_ctrl, the comparator's output stage, the shifters' inputs; up before or with VDDA, down after it (Conditions) |
 | VSS | ground | | 0 V | |
 
 ## One read (8 cycles, T = 250 ns)
