@@ -208,7 +208,7 @@ drawn and every analog block of the column is simulated as its extraction.
        ./cosim0.vvp; `make test` runs every configuration and fails at the end.
      - tests/test_model.py::test_decks_under_a_root_with_capitals_name_no_capital_in_sim_args;
        `.ci/run` on a clean clone under a path with capitals.
-     - Met: the pytest case passes; `.ci/run` green on clean clones under /work/CleanCI and /work/CleanCI3 (CI run and the run of fefbae6), the model bench's reads and conversions under lower-case links.
+     - Met: the pytest case passes; `.ci/run` green on clean clones under two paths with capitals (CI run and the run of fefbae6), the model bench's reads and conversions under lower-case links.
    * - R28
      - The first read after reset would find its follower off.
      - high

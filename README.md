@@ -38,7 +38,7 @@ finger Cf                                                                       
 
 ## Results
 
-Copied from signoff's spec/table.md of `.ci/run` on a clean clone of commit 3a444bb under /work/CleanCI8
+Copied from signoff's spec/table.md of `.ci/run` on a clean clone of commit 3a444bb
 (2026-12-23, 33 min 3 s on eight cores with nothing else running, 12,111 s of simulation CPU, over the
 9,000 s budget: signoff/pending, cpu-budget; doc/runs.md): build/signoff/column/spec/table.md and those of
 tile, adc, rowdrv, colbias, lshift and column_macro. All seven configurations ended SIGNOFF PASS, and the

@@ -264,8 +264,8 @@ Each entry names the run where it was seen. Newest last.
   swonb's coupling to gn and gp (0.79 against 1.17 fF); mirrored columns restore it (1.171 and 1.174 fF).
 - **The first pitch drawing was 50.08 um wide**: the right dummies' TopMetal1 pads reached past the
   ring's Metal5. Fix: the array moved left, and later the pads gave way to the ring's band.
-- **The tile's planted fault no longer applied** (`.ci/run` on a clean clone of commit de8101f under
-  /work/CleanCI: tile.toml's faults check, "patch exited with 1: 1 out of 3 hunks FAILED"). Cause: the
+- **The tile's planted fault no longer applied** (`.ci/run` on a clean clone of commit de8101f:
+  tile.toml's faults check, "patch exited with 1: 1 out of 3 hunks FAILED"). Cause: the
   drawing helpers and the layer table moved from layout/tile.py into layout/draw.py, and the patch's
   first hunk edited the old table; its drawing also called the old layer(). Fix:
   tests/faults/plate_under_sense.patch made again against today's tile.py and draw.py (the same slip);
@@ -301,7 +301,7 @@ Each entry names the run where it was seen. Newest last.
   bottom-edge pins and the supplies, so that VDDL stands 15th; the rows' pins, which bear no
   parameter's name, come after them.
 - **The model's conversions stopped, and one mismatch sample found no operating point, in the first CI
-  run with the macro** (`.ci/run` on a clean clone of 8906787 under /work/CleanCI6: column.toml's model
+  run with the macro** (`.ci/run` on a clean clone of 8906787: column.toml's model
   bench, 'timestep too small ... trouble with node "cclk"' in its ADC deck at typ (7.75 us) and slow_cold
   (1.25 us); the mismatch read at typ, sample 11, 'Transient op failed', NaN after gmin and source
   stepping; the planted fault dac_bit3_slice_on_bit4 then had nothing to catch). Causes: in adc_read's
@@ -315,7 +315,7 @@ Each entry names the run where it was seen. Newest last.
   Fix: adc_read.sp gives each switching control the readout's wiring that the drawn macro's extraction
   holds beyond the core's own (6 to 17 fF; cclk 17 fF): the model's ADC deck runs at all three corners;
   mismatch.sp runs on Sparse (samples 1 and 11 converge, about 16 % more CPU a run), the model's
-  transistor reads keep KLU. The next CI run (f8c865b, /work/CleanCI7) passed every mismatch sample and
+  transistor reads keep KLU. The next CI run (f8c865b) passed every mismatch sample and
   the model's ADC deck, and stopped in the model's DAC deck at fast_hot ('timestep too small' at vcm at
   the sampling edge, 408 ns): benches/model_dac.sp takes the same wiring capacitors, and its DAC steps
   stay as they were to six digits (top_b5 0.26205, 0.28639 V at slow_cold and typ) and run at fast_hot.

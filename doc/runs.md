@@ -2,7 +2,7 @@
 
 ## The CI run
 
-`.ci/run` on a clean clone of commit 3a444bb in /work/CleanCI8 (a folder name with capitals) beside
+`.ci/run` on a clean clone of commit 3a444bb in a folder whose name has capitals, beside
 ../shared, with an empty HOME and CI=true, on 2026-12-23 from 20:37:00 to 21:10:02 UTC (33 min 3 s) on
 this machine: 8 cores (AMD EPYC), nothing else running. pytest: 212 passed. signoff/adc.toml,
 signoff/colbias.toml, signoff/column.toml, signoff/column_macro.toml, signoff/lshift.toml,
@@ -16,8 +16,8 @@ this run. In the column's benches every analog block is the extraction of its dr
 the macro's hand netlist (cells/column_macro.spice) with the 50 um ADC core; macro_read simulates the
 flat extraction of the drawn macro.
 
-The two CI runs before it, of 8906787 (/work/CleanCI6, 18:49 to 19:20) and f8c865b (/work/CleanCI7,
-19:52 to 20:25), failed on column.toml alone: the model bench's ADC deck and one mismatch sample, then
+The two CI runs before it, of 8906787 (18:49 to 19:20) and f8c865b
+(19:52 to 20:25), failed on column.toml alone: the model bench's ADC deck and one mismatch sample, then
 the model bench's DAC deck at fast_hot (doc/failures.md, Column macro); their other configurations
 ended SIGNOFF PASS. The run of 8906787 took 10,809 s of simulation CPU with the mismatch read on KLU.
 
@@ -237,7 +237,7 @@ driver's, column bias's and level shifter's extractions (rowdrv_tb and colbias_t
 site as load), adc_read the drawn ADC core's; the other benches read the schematics. The row driver's
 new budget, selb_k's delay, is 0.74 to 0.87 ns; its slowest edge 1.04 ns (ss_rc_bcs); the drawn
 shifter's slowest flip 3.57 ns (slow_cold); the tail ratio 1.977 to 1.992. A run on commit c686f0d
-(in /work/CleanCI4, 15:00 to 15:12 UTC, beside `make` there) with the shifter still schematic in this
+(in its clean clone, 15:00 to 15:12 UTC, beside `make` there) with the shifter still schematic in this
 configuration also passed every budget.
 
 The run before, `make crossings` on the files of commit 6b769f4 (2026-12-23, from 07:49 to 08:05 UTC, three simulations
@@ -264,7 +264,7 @@ read the pixel's 0 fF level at 0.77 VDDA (no Cp), and pixel_tb was moved onto th
 
 ## The main job at typical
 
-`make` in the clean clone of commit c686f0d (/work/CleanCI4), after its CI run (so netlists, logic and
+`make` in the clean clone of commit c686f0d, after its CI run (so netlists, logic and
 layout were already built there), with an empty HOME, ran `signoff sim signoff/column.toml column
 --corner typ --samples 0` in 7 min 3 s (416 s of ngspice CPU; `make crossings` ran beside it), exited 0
 and printed the codes 33 39 44 47 49 51 52 47 for Cf = 0, 10, 20, 30, 40, 50, 60, 30 fF (every analog
